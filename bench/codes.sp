@@ -1,0 +1,54 @@
+* sietempmonitor output at every trim code against the trim law
+.include ../netlist/sietempmonitor.spice
+.include fixture.spice
+
+.save v(vout) v(xdut.xptat.r1t) v(xdut.eb) i(vunit)
+.save @m.xdut.xmirror.xsource3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xsource3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xdut.xmirror.xcascode.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+.control
+set num_threads=1
+
+* Readings start negative so that a code that never ran cannot pass as a reading.
+let readings = vector(32)*0 - 1
+let at16 = vector(2)*0 - 1
+let k = 0
+while k < 32
+  alterparam code = $&k
+  reset
+  op
+  let readings[k] = v(vout)
+  if k = 16
+    * R1 is 25.5 string units
+    let at16[0] = (v(xdut.xptat.r1t) - v(xdut.eb)) * (-i(vunit)) / 25.5
+    * The upper two of the copy's stack sit in triode as parts of one long device, so only
+    * its lowest device and the cascode are held to saturation.
+    let margins = vector(2)
+    let margins[0] = abs(@m.xdut.xmirror.xsource3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmirror.xsource3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let margins[1] = abs(@m.xdut.xmirror.xcascode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmirror.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let at16[1] = vecmin(margins)
+  end
+  let reading = readings[k]
+  echo "code $&k vout $&reading"
+  let k = k + 1
+end
+
+* STEP ERROR
+let codes = vector(32)
+let law = 1 + 0.004*(codes - 16)
+let errors = abs(readings/readings[16] - law)/0.004
+let worst = vecmax(errors)
+let lowest = vecmin(readings)
+let vout_16 = readings[16]
+let i_core_ua = at16[0]*1e6
+let mirror_margin_mv = at16[1]*1000
+if lowest > 0
+  echo "code_error_steps = $&worst"
+  echo "vout_16_v = $&vout_16"
+  echo "i_core_ua = $&i_core_ua"
+  echo "mirror_margin_mv = $&mirror_margin_mv"
+else
+  echo "no figure: a code gave no reading or a non-positive vout"
+end
+.endc
+.end

@@ -1,0 +1,27 @@
+* macro on a supply with 10 Ohm of source impedance, trim pins driven to code through 1 kOhm
+* The supply and the pins hold their DC values, and with ramped=1 rise together from 0 V in a transient.
+.param code=16 ramp=100u ramped=0
+vsupply supply 0 dc {vdd} pwl(0 {vdd*(1 - ramped)} {ramp} {vdd})
+rsupply supply vdd 10
+
+.param bit4={floor(code/16) - 2*floor(code/32)}
+.param bit3={floor(code/8) - 2*floor(code/16)}
+.param bit2={floor(code/4) - 2*floor(code/8)}
+.param bit1={floor(code/2) - 2*floor(code/4)}
+.param bit0={code - 2*floor(code/2)}
+vtrim4 pin4 0 dc {vdd*bit4} pwl(0 {vdd*bit4*(1 - ramped)} {ramp} {vdd*bit4})
+vtrim3 pin3 0 dc {vdd*bit3} pwl(0 {vdd*bit3*(1 - ramped)} {ramp} {vdd*bit3})
+vtrim2 pin2 0 dc {vdd*bit2} pwl(0 {vdd*bit2*(1 - ramped)} {ramp} {vdd*bit2})
+vtrim1 pin1 0 dc {vdd*bit1} pwl(0 {vdd*bit1*(1 - ramped)} {ramp} {vdd*bit1})
+vtrim0 pin0 0 dc {vdd*bit0} pwl(0 {vdd*bit0*(1 - ramped)} {ramp} {vdd*bit0})
+rtrim4 pin4 trim4 1k
+rtrim3 pin3 trim3 1k
+rtrim2 pin2 trim2 1k
+rtrim1 pin1 trim1 1k
+rtrim0 pin0 trim0 1k
+
+xdut vdd 0 vout trim4 trim3 trim2 trim1 trim0 sietempmonitor
+
+* R1 is 25.5 of this unit, so the unit's current at 1 V gives the core current.
+vunit unit 0 1
+xunit unit 0 0 sky130_fd_pr__res_high_po w=1.41 l=3.5

@@ -1,0 +1,17 @@
+* smallest |Vds| - |Vdsat| of the core op-amp's devices, after the analysis
+.control
+let margin_pair_p = abs(@m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_pair_n = abs(@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_tail = abs(@m.xdut.xamp.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmt.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_load = abs(@m.xdut.xamp.xml2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xml2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_stage2 = abs(@m.xdut.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_sink2 = abs(@m.xdut.xamp.xm2s.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xm2s.msky130_fd_pr__nfet_01v8[vdsat])
+
+* elementwise minimum, as (a + b - |a - b|) / 2
+let opamp_margin = margin_pair_p
+let opamp_margin = (opamp_margin + margin_pair_n - abs(opamp_margin - margin_pair_n)) / 2
+let opamp_margin = (opamp_margin + margin_tail - abs(opamp_margin - margin_tail)) / 2
+let opamp_margin = (opamp_margin + margin_load - abs(opamp_margin - margin_load)) / 2
+let opamp_margin = (opamp_margin + margin_stage2 - abs(opamp_margin - margin_stage2)) / 2
+let opamp_margin = (opamp_margin + margin_sink2 - abs(opamp_margin - margin_sink2)) / 2
+.endc

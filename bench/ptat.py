@@ -1,0 +1,19 @@
+import os
+import sys
+
+from sietempmonitor import measure
+
+
+def main():
+    temps, (vout, i_core, idd, margin) = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "ptat.dat"), 4)
+
+    print(f"slope_mv_per_k = {measure.slope_mv_per_k(temps, vout):.5f}")
+    print(f"nonlinearity_c = {measure.nonlinearity_c(temps, vout):.4f}")
+    print(f"vout_27c_v = {measure.value_at(temps, vout, 27.0):.5f}")
+    print(f"i_core_ua = {measure.value_at(temps, i_core, 27.0) * 1e6:.4f}")
+    print(f"idd_ua = {measure.value_at(temps, idd, 27.0) * 1e6:.3f}")
+    print(f"opamp_margin_mv = {margin.min() * 1e3:.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,25 @@
+* sietempmonitor start-up on a 100 us supply ramp from 0 V
+.include ../netlist/sietempmonitor.spice
+.include fixture.spice
+
+.save v(supply) v(vout) v(xdut.xptat.r1t) v(xdut.eb) v(xdut.xbias.degen) i(vsupply) i(vunit)
+
+.control
+set num_threads=1
+
+* live operating point at full supply, the final values the ramp must reach
+op
+let reference = v(xdut.xbias.degen)
+let core = v(xdut.xptat.r1t) - v(xdut.eb)
+let i_core = core * (-i(vunit)) / 25.5
+wrdata startup_op.dat v(vout) reference core i_core
+
+alterparam ramped=1
+reset
+tran 0.1u 350u 0 0.2u
+let reference = v(xdut.xbias.degen)
+let core = v(xdut.xptat.r1t) - v(xdut.eb)
+let idd = -i(vsupply)
+wrdata startup.dat v(supply) v(vout) reference core idd
+.endc
+.end

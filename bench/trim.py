@@ -1,0 +1,86 @@
+import os
+import re
+import subprocess
+import sys
+
+from sietempmonitor import measure
+from sietempmonitor.trim import trim_code
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+READ_TEMP_C = 27.0
+READ_CODE = 16
+
+CONTROL_READ = """
+.control
+set num_threads=1
+set numdgt=12
+option temp={temp}
+op
+print v(vout)
+.endc
+"""
+
+CONTROL_SWEEP = """
+.control
+set num_threads=1
+set numdgt=12
+option temp={temp}
+op
+print v(vout)
+alterparam code={code}
+reset
+dc temp -40 125 5
+wrdata sweep.dat v(vout)
+.endc
+"""
+
+READING = re.compile(r"^v\(vout\) = (\S+)$", re.MULTILINE)
+
+
+def circuit():
+    lines = [
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/netlist/sietempmonitor.spice",
+        f".include {ROOT}/bench/fixture.spice",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(name, control):
+    directory = os.environ["SIGNOFF_DIR"]
+    path = os.path.join(directory, name + ".sp")
+    with open(path, "w") as deck:
+        deck.write(f"* trim {name}\n" + circuit() + control + ".end\n")
+    result = subprocess.run(["ngspice", "-b", path], cwd=directory, capture_output=True, text=True)
+    with open(os.path.join(directory, name + ".log"), "w") as log:
+        log.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+        raise RuntimeError(f"ngspice failed in {name}, see {name}.log")
+    readings = READING.findall(result.stdout)
+    if len(readings) != 1:
+        raise RuntimeError(f"{name}: expected one reading of vout, found {len(readings)}")
+    return float(readings[0])
+
+
+def main():
+    reading = run("read", CONTROL_READ.format(temp=READ_TEMP_C))
+    code = trim_code(reading, READ_TEMP_C, code=READ_CODE)
+
+    # The sweep repeats the reading in a second process, which must draw the same mismatch.
+    repeat = run("sweep", CONTROL_SWEEP.format(temp=READ_TEMP_C, code=code))
+    if repeat != reading:
+        raise RuntimeError(f"second process read {repeat!r} V, first read {reading!r} V")
+
+    temps, (vout,) = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "sweep.dat"), 1)
+    error, _ = measure.trim_error_c(temps, vout)
+    span = measure.value_at(temps, vout, 125.0) - measure.value_at(temps, vout, -40.0)
+
+    print(f"reading_v = {reading:.6f}")
+    print(f"code = {code}")
+    print(f"error_c = {error:.4f}")
+    print(f"span_v = {span:.5f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,24 @@
+.subckt sietempmonitor vdd vss vout trim4 trim3 trim2 trim1 trim0
+
+* REFERENCE
+xbias vdd vss nbias pbias pcas tsm_bias
+
+* PTAT CORE LOOP
+xptat vdd vss pgate pcas na nb ea eb dp tsm_ptat
+xcore ea eb nb na dp dn tail vss tsm_core
+xamp vdd vss nbias dp dn tail pgate tsm_amp
+
+* COPY, STRING AND TRIM
+xmirror vdd vss pgate pcas trim4 trim3 trim2 trim1 trim0 vtap tsm_mirror
+
+* OUTPUT
+xfollower vdd vss nbias pbias vtap vout vout tsm_follower
+
+* routing between blocks
+cw_pgate pgate vss 30f
+cw_pcas pcas vss 20f
+cw_nbias nbias vss 30f
+cw_pbias pbias vss 20f
+cw_vtap vtap vss 10f
+cw_vout vout vss 20f
+.ends sietempmonitor

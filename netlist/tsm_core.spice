@@ -1,0 +1,51 @@
+.subckt tsm_core ea eb inp inn dp dn tail vss
+
+* PNP ARRAY
+* Q1 is the centre unit of the 3x3 array and Q8 the eight around it, so both share one centroid.
+* W3p40L3p40 units: tnf1/tnf2 far smaller than the 0.68 um unit's, and 0.13x its Is mismatch.
+xq1 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8a vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8b vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8c vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8d vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8e vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8f vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8g vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8h vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* dummy ring, 16 units shorted
+xqd01 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd02 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd03 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd04 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd05 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd06 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd07 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd08 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd09 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd10 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd11 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd12 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd13 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd14 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd15 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd16 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* INPUT PAIR
+* Cross-coupled quad, each side two halves of 120/10, 2400 um2 a side: sigma(Vos) near 0.1 mV
+* with the kit's 3.36 mV*um, since the offset reaches vout times 9.8 and does not trim out.
+* W/L of 24 a side puts the pair deep in weak inversion at 0.5 uA, so its VGS leaves the
+* tail sink saturated at na = 0.7 V and 125 C.
+xm1a dp inp tail vss sky130_fd_pr__nfet_01v8 w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xm2a dn inn tail vss sky130_fd_pr__nfet_01v8 w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xm2b dn inn tail vss sky130_fd_pr__nfet_01v8 w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xm1b dp inp tail vss sky130_fd_pr__nfet_01v8 w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58
+
+* row-end dummies
+xmd1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xmd2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58
+
+cw_ea ea vss 10f
+cw_eb eb vss 20f
+cw_tail tail vss 10f
+.ends tsm_core
