@@ -10,24 +10,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 READ_TEMP_C = 27.0
 READ_CODE = 16
 
-CONTROL_READ = """
-.control
-set num_threads=1
+# The sweep's process first repeats the reading, so both processes must see the same mismatch.
+READ = """set num_threads=1
 set numdgt=12
 option temp={temp}
 op
 print v(vout)
-.endc
 """
-
-CONTROL_SWEEP = """
-.control
-set num_threads=1
-set numdgt=12
-option temp={temp}
-op
-print v(vout)
-alterparam code={code}
+CONTROL_READ = ".control\n" + READ + ".endc\n"
+CONTROL_SWEEP = ".control\n" + READ + """alterparam code={code}
 reset
 dc temp -40 125 5
 wrdata sweep.dat v(vout)
@@ -67,7 +58,6 @@ def main():
     reading = run("read", CONTROL_READ.format(temp=READ_TEMP_C))
     code = trim_code(reading, READ_TEMP_C, code=READ_CODE)
 
-    # The sweep repeats the reading in a second process, which must draw the same mismatch.
     repeat = run("sweep", CONTROL_SWEEP.format(temp=READ_TEMP_C, code=code))
     if repeat != reading:
         raise RuntimeError(f"second process read {repeat!r} V, first read {reading!r} V")
