@@ -10,8 +10,7 @@ all: netlist
 # PYTHON ENVIRONMENT
 $(VENV)/bin/activate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e ".[test]"
+	$(VENV)/bin/pip install --quiet --no-build-isolation -e ".[test]"
 	touch $@
 
 venv: $(VENV)/bin/activate
