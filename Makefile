@@ -8,9 +8,11 @@ MAIN_CONFIG := signoff/sietempmonitor.toml
 all: netlist
 
 # PYTHON ENVIRONMENT
+# The benches run their scripts as modules from the project's root, so the package is
+# imported from the tree and only its dependencies are installed.
 $(VENV)/bin/activate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --no-build-isolation -e ".[test]"
+	$(VENV)/bin/pip install --quiet numpy pytest
 	touch $@
 
 venv: $(VENV)/bin/activate

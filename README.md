@@ -79,7 +79,7 @@ CI itself is `bash .ci/run`, which installs what it uses and then calls `make te
 
 - `signoff`, the project's sign-off command, must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 and the sky130A kit under `$PDK_ROOT`.
-- Python 3.9 or later with NumPy, and pytest for the tests. `make` creates a virtual environment in `build/venv` and installs the package `sietempmonitor` there.
+- Python 3.9 or later with NumPy, and pytest for the tests. `make` creates a virtual environment in `build/venv` with both. The benches run their scripts as modules from the project's root, so they import the package `sietempmonitor` from the tree. `pip install .` installs it elsewhere.
 
 The kit has no transmission-gate cell, so the ADC's sampling switch in `bench/adc_input.spice` is built from nfet_01v8 and pfet_01v8 and driven by kit inverters. That cell is part of the benches, not of the macro.
 
