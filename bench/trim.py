@@ -16,6 +16,8 @@ set numdgt=12
 option temp={temp}
 op
 print v(vout)
+let i_core = (v(xdut.xptat.r1t) - v(xdut.eb)) * (-i(vunit)) / 25.5
+print i_core
 """
 CONTROL_READ = ".control\n" + READ + ".endc\n"
 CONTROL_SWEEP = ".control\n" + READ + """alterparam code={code}
@@ -26,6 +28,7 @@ wrdata sweep.dat v(vout)
 """
 
 READING = re.compile(r"^v\(vout\) = (\S+)$", re.MULTILINE)
+CORE_CURRENT = re.compile(r"^i_core = (\S+)$", re.MULTILINE)
 
 
 def circuit():
@@ -49,16 +52,17 @@ def run(name, control):
     if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         raise RuntimeError(f"ngspice failed in {name}, see {name}.log")
     readings = READING.findall(result.stdout)
-    if len(readings) != 1:
-        raise RuntimeError(f"{name}: expected one reading of vout, found {len(readings)}")
-    return float(readings[0])
+    currents = CORE_CURRENT.findall(result.stdout)
+    if len(readings) != 1 or len(currents) != 1:
+        raise RuntimeError(f"{name}: expected one reading of vout and of the core current")
+    return float(readings[0]), float(currents[0])
 
 
 def main():
-    reading = run("read", CONTROL_READ.format(temp=READ_TEMP_C))
+    reading, i_core = run("read", CONTROL_READ.format(temp=READ_TEMP_C))
     code = trim_code(reading, READ_TEMP_C, code=READ_CODE)
 
-    repeat = run("sweep", CONTROL_SWEEP.format(temp=READ_TEMP_C, code=code))
+    repeat, _ = run("sweep", CONTROL_SWEEP.format(temp=READ_TEMP_C, code=code))
     if repeat != reading:
         raise RuntimeError(f"second process read {repeat!r} V, first read {reading!r} V")
 
@@ -67,6 +71,7 @@ def main():
     span = measure.value_at(temps, vout, 125.0) - measure.value_at(temps, vout, -40.0)
 
     print(f"reading_v = {reading:.6f}")
+    print(f"i_core_ua = {i_core * 1e6:.4f}")
     print(f"code = {code}")
     print(f"error_c = {error:.4f}")
     print(f"span_v = {span:.5f}")
