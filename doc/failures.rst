@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note is a failure met while the first whole circuit was brought up at tt and checked at ss_cold and ff_hot, with its cause and the fix that is now in the netlists.
+Each note is a failure met while the first whole circuit was brought up at tt and checked at ss_cold and ff_hot, with its cause and the fix that is now in the netlists. Every figure here comes from the schematic, either from ``signoff sim`` on one bench at one corner or from a scratch ngspice deck of one block. Figures are before trim, except the trim error, which is after the one-point trim over 30 mismatch samples.
 
 Slope at code 16 on the edge of its row
 ---------------------------------------
