@@ -1,7 +1,10 @@
 * smallest |Vds| - |Vdsat| of the core op-amp's devices, after the analysis
 .control
-let margin_pair_p = abs(@m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_pair_n = abs(@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vdsat])
+* The input pair sits in tsm_core, so its margin comes from node voltages. In weak inversion it
+* is saturated once its Vds exceeds about 4 kT/q.
+let pair_saturation = 4 * 8.617e-5 * v(kelvin)
+let margin_pair_p = v(xdut.dp) - v(xdut.tail) - pair_saturation
+let margin_pair_n = v(xdut.dn) - v(xdut.tail) - pair_saturation
 let margin_tail = abs(@m.xdut.xamp.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmt.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_load = abs(@m.xdut.xamp.xml2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xml2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_stage2 = abs(@m.xdut.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])

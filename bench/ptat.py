@@ -12,6 +12,7 @@ def main():
     print(f"vout_27c_v = {measure.value_at(temps, vout, 27.0):.5f}")
     print(f"i_core_ua = {measure.value_at(temps, i_core, 27.0) * 1e6:.4f}")
     print(f"idd_ua = {measure.value_at(temps, idd, 27.0) * 1e6:.3f}")
+    print(f"idd_max_ua = {idd.max() * 1e6:.3f}")
     print(f"opamp_margin_mv = {margin.min() * 1e3:.1f}")
 
 

@@ -1,6 +1,9 @@
-* sietempmonitor start-up on a 100 us supply ramp from 0 V
+* sietempmonitor start-up on a supply ramp from 0 V
 .include ../netlist/sietempmonitor.spice
 .include fixture.spice
+
+* the transient runs 250 us past the end of the ramp
+.csparam ramp_s={ramp}
 
 .save v(supply) v(vout) v(xdut.xptat.r1t) v(xdut.eb) v(xdut.xbias.degen) i(vsupply) i(vunit)
 
@@ -16,7 +19,8 @@ wrdata startup_op.dat v(vout) reference core i_core
 
 alterparam ramped=1
 reset
-tran 0.1u 350u 0 0.2u
+let stop = ramp_s + 250u
+tran 0.1u $&stop 0 0.2u
 let reference = v(xdut.xbias.degen)
 let core = v(xdut.xptat.r1t) - v(xdut.eb)
 let idd = -i(vsupply)

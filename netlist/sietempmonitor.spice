@@ -4,7 +4,7 @@
 xbias vdd vss nbias pbias pcas tsm_bias
 
 * PTAT CORE LOOP
-xptat vdd vss pgate pcas na nb ea eb dp tsm_ptat
+xptat vdd vss pgate pcas na nb ea eb tsm_ptat
 xcore ea eb nb na dp dn tail vss tsm_core
 xamp vdd vss nbias dp dn tail pgate tsm_amp
 

@@ -6,7 +6,7 @@ xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 p
 * LOAD
 * lvt, since a pfet_01v8 load leaves the pair no headroom at ss -40 C and 1.62 V.
 * 75/20 a side, 1500 um2. A larger load would cut its share of the offset, but its gate area on
-* dn must be charged by the pair's 0.5 uA at start-up, which already takes some 10 us.
+* dn slows the start-up, whose clamp must pull dn to its running level.
 xml1 dn dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
 xml2 dp dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
 
@@ -22,6 +22,26 @@ xm2s pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.5
 * the pgate pole and buys back some 10 degrees.
 xcc dp cz sky130_fd_pr__cap_mim_m3_1 w=88 l=88
 xrz cz pgate vss sky130_fd_pr__res_high_po w=1.41 l=600
+
+* START-UP
+* While the sources are dark, dark is high. It sinks 2.5 bias units from dn, which the load
+* mirrors into dp, so the Miller integrator ramps pgate down while dp and dn stay near their
+* running levels. The boost adds ten units to the second stage's sink, which keeps xm2 in
+* control during the ramp. A 1/16 copy of the sources releases both once they carry 35 to 60 %
+* of their running current, and pgate then holds where the ramp left it.
+xcopy sense pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.67 l=20 ad=0.48 as=0.48 pd=3.92 ps=3.92 $ 1/16 of a source stack's W/L, so it carries only the threshold's 35 to 100 nA once running
+xthreshold1 sense nbias threshold1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three in series, 1/14 of a unit, puts the release at 35 to 60 % of the core current
+xthreshold2 threshold1 nbias threshold2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xthreshold3 threshold2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinverterp dark sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvertern dark sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The clamp's switch sits next to dn, so that dn sees only an off switch once the core runs.
+* The boost's switch sits below it instead, so that the boost fades over a few microseconds
+* after release while its source node charges, which avoids a step on pgate.
+xclamp dn dark clamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, to keep its leakage into dn at 125 C near 10 pA
+xclampsink clamp nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 units, a ramp the second stage can follow at ss -40 C
+xboost pgate nbias boost vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten units, so that with xm2s's four it discharges pgate's 80 pF at the ramp that the clamp sets through 15.5 pF
+xboostswitch boost dark vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 cw_dp dp vss 10f
 cw_pgate pgate vss 40f

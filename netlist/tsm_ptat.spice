@@ -1,4 +1,4 @@
-.subckt tsm_ptat vdd vss pgate pcas na nb ea eb dp
+.subckt tsm_ptat vdd vss pgate pcas na nb ea eb
 
 * CORE SOURCES
 * Three 80/20 lvt in series act as one 80/60 device, 4800 um2 at Vov near 0.3 V.
@@ -131,22 +131,6 @@ xr1b48 r1b47 r1b48 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
 xr1b49 r1b48 r1b49 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
 xr1b50 r1b49 r1b50 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
 xr1b51 r1b50 eb vss sky130_fd_pr__res_high_po w=1.41 l=3.5
-
-* START-UP
-* A 1/63 copy of the sources tells whether they carry current. While the copy is dark, the weak
-* pull-up holds sx high, xpull drags pgate down and xlift holds the op-amp's dp node high, so that
-* its second stage does not fight the pull through the Miller capacitor. Sensing na instead fails
-* at -40 C, where a pnp holds VEB near 0.7 V on a few nA of capacitor discharge.
-xcopy on pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 30 nA once running
-xon on on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsense sx on vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.22 as=1.22 pd=9.22 ps=9.22 $ ten times xon, so sx falls once the sources reach a fraction of their current
-xup1 up1 pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 60 um in three pieces, tens of nA
-xup2 up2 pcas up1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xup3 sx pcas up2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpull pgate sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a few uA, so pgate is not slammed to vss
-xinvn sxb sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvp sxb pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ draws only while sx is high
-xlift dp sxb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ standard VT, since lvt leakage into dp at 125 C shifts the offset
 
 cw_na na vss 10f
 cw_nb nb vss 10f
