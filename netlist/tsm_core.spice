@@ -32,20 +32,19 @@ xqd15 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd16 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * INPUT PAIR
-* Cross-coupled quad, each side two halves of 120/10, 2400 um2 a side: sigma(Vos) near 0.1 mV
-* with the kit's 3.36 mV*um, since the offset reaches vout times 9.8 and does not trim out.
-* W/L of 24 a side puts the pair deep in weak inversion at 0.5 uA, so its VGS leaves the
-* tail sink saturated at na = 0.7 V and 125 C.
-xm1a dp inp tail vss sky130_fd_pr__nfet_01v8 w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xm2a dn inn tail vss sky130_fd_pr__nfet_01v8 w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xm2b dn inn tail vss sky130_fd_pr__nfet_01v8 w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xm1b dp inp tail vss sky130_fd_pr__nfet_01v8 w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* Cross-coupled quad, each side two halves of 400/3, 2400 um2 a side: sigma(Vos) near 0.1 mV
+* with the kit's 3.36 mV*um, since the offset reaches vout times 10 and does not trim out.
+* W/L of 267 a side puts the pair deep in weak inversion at 0.5 uA, so its VGS leaves the
+* tail sink 64 mV of saturation margin at ss, 125 C, 1.62 V with resistors low.
+xm1a dp inp tail vss sky130_fd_pr__nfet_01v8 w=400 l=3 ad=116 as=116 pd=800.58 ps=800.58
+xm2a dn inn tail vss sky130_fd_pr__nfet_01v8 w=400 l=3 ad=116 as=116 pd=800.58 ps=800.58
+xm2b dn inn tail vss sky130_fd_pr__nfet_01v8 w=400 l=3 ad=116 as=116 pd=800.58 ps=800.58
+xm1b dp inp tail vss sky130_fd_pr__nfet_01v8 w=400 l=3 ad=116 as=116 pd=800.58 ps=800.58
 
 * row-end dummies
-xmd1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xmd2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58
-
-cw_ea ea vss 10f
-cw_eb eb vss 20f
-cw_tail tail vss 10f
+* One gate at both ends of both rows, each as wide as one of the drawn fingers.
+xmd1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmd2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmd3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmd4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends tsm_core

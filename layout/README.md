@@ -1,0 +1,76 @@
+# tsm_core layout
+
+`tsm_core.py` draws tsm_core with klayout.db and writes `build/gds/tsm_core.gds`, which is not committed. The kit's KLayout PCells do not load on this machine, so the script draws the MOSFETs from shapes and places the kit's fixed cell `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` for every pnp unit. It needs a Python with the klayout module (`$PYTHON_EXE layout/tsm_core.py`). `signoff/tsm_core.toml` checks the drawing, and `klayout -zz -r doc/tsm_core_layout.py` redraws `doc/tsm_core_layout.png` from it.
+
+The cell is 196.9 x 56.5 um (11,112 um²), with the pnp field on the left and the op-amp's input pair on the right.
+
+## Drawing
+
+- The pnp field is 5 x 5 kit units at a 6.7 um pitch. Q1 is the centre unit and Q8 the eight around it, so both share one centroid. The 16 outer units are dummies, with emitter, base and collector shorted on li1.
+- Neighbouring units' collector rings are joined by tap and li1 into one grid, and a substrate-tap ring surrounds the field.
+- The input pair is a cross-coupled quad in two rows, 3 um from the substrate ring. Row A holds M1a then M2a and row B holds M2b then M1b. Each half is twenty fingers of 20/3, so that every point of the rows lies within 15 um of a p-tap, and each row ends in a dummy gate at both ends.
+- The pair has a guard ring of its own, with a tap strip between the two rows.
+- Nine base rings meet on one met1 plate over the inner 3 x 3 units, with a hole round each emitter. The plate meets anything else only at the star, an array of 51 vias at its lower edge.
+- Q8's eight emitters meet on a met2 ring through the unit centres. ea and eb leave side by side on met3 of 1.2 um.
+
+The pair's W, L and finger count are the constants at the top of the script. An assertion there stops a finger too wide for the taps.
+
+| Port | Metal | Place |
+|---|---|---|
+| ea, eb | met3 | top edge, above the pnp field |
+| inp, dp, tail, dn, inn | met3 | top edge, above the pair |
+| vss | met2 | pad below the pnp field |
+
+## Returns to vss
+
+Three returns meet only at the vss pad, each landing on it through its own vias.
+
+- The base plate, by a met2 neck of 5.5 um from the star.
+- The pnp field's substrate ring, by a met1 strap, carrying the collector current of 4 to 6 uA.
+- The pair's guard ring, with the tap strip between its rows, by a met1 strap along the bottom edge.
+
+In a scratch copy of the GDS we removed the vias of one landing at a time and traced li1 to met3 with KLayout's connectivity. Each time the return concerned came apart from the pad, so no other metal path joins them.
+
+## Base drop
+
+A difference between Q1's base and Q8's bases adds straight to delta-VBE. At the output 100 uV is worth 0.54 K, so we hold it under 10 uV.
+
+The star point carries only the nine base currents. It carries none of the collector current, which leaves by the substrate ring, nor anything of the pair, nor the rest of the macro's return current. The macro draws 46 uA at ff_hot and 125 C. That current reaches the core only at the vss pad, and the plate hangs from the pad by its neck alone (0.31 ohm, and 0.09 ohm of star vias). Whatever the pad carries therefore lifts all nine bases together and leaves their difference alone.
+
+We therefore bound the current in the plate, not the macro's. A base current cannot exceed its emitter current, and the core current is 2.89 uA a branch at its largest, at the 125 C end of the ptat bench at ff_hot. So we take 2.9 uA out of Q1's base, 2.9 uA out of the eight Q8 bases together, and 5.8 uA through every piece of plate on the way to the star.
+
+The sheet and contact resistances below are the kit's, from Magic's sky130A tech file.
+
+| Piece | Drawn | Resistance |
+|---|---|---|
+| met1 | | 0.125 ohm/sq |
+| one unit's base contacts | 48 mcon of 9.3 ohm | 0.19 ohm |
+| bars between emitter holes | 3.05 um wide | |
+| edge strip of the plate | 1.525 um wide | |
+| Q1 to the star | 5.75 um of bar below Q1, 3.65 um of bar beside the unit below, 0.6 um of edge strip, 3.5 sq in all | 0.44 ohm |
+| a top corner Q8 unit to the star | 17.6 um of bar and 0.6 um of edge strip, 6.2 sq in all | 0.78 ohm |
+
+Each path starts at the far end of the unit's base ring and runs on one side of the holes only, although the plate offers two or more, so the figures are high.
+
+- Q1's base above the star: 2.9 uA x 0.19 ohm + 5.8 uA x 0.44 ohm = 3.1 uV.
+- The farthest Q8 unit's base above the star: 0.36 uA x 0.19 ohm + 5.8 uA x 0.78 ohm = 4.6 uV.
+
+Both bases sit above the star, since a pnp's base current flows out toward vss, so they differ by at most 4.6 uV. The bound grows in proportion to the currents, which could double before it reached 10 uV. The kit's pnp model has a forward beta of about 19, so the real base currents, and the drop, are a small part of this. Capacitance-only extraction cannot show any of it, which is why the figure rests on this calculation.
+
+The emitter exits differ by 6.9 um of met3, about 0.27 ohm. At 2 uA that is 0.5 uV, 1e-5 of delta-VBE, a gain error that the trim removes.
+
+## Results
+
+From `signoff run signoff/tsm_core.toml` on the drawn core, before trim:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS, netgen | 33 devices and 8 ports match |
+| wiring capacitance, C only | 641 fF |
+| core_dvbe_slope, 175 to 187 uV/K | 182.43 uV/K at ss_cold, 182.44 at tt, 182.46 at ff_hot |
+| planted fault `q8_unit_dropped` | caught by LVS (8 Q8 units in the schematic, 7 drawn) and by core_dvbe_slope (170.75 uV/K) |
+
+The schematic gives the same core_dvbe_slope at each corner (`signoff sim signoff/tsm_core.toml core_dvbe --schematic`), as it should with capacitance-only extraction.
+
+With the extracted core in every bench of `signoff/sietempmonitor.toml`, the ptat bench at tt gives 1.7876 mV/K and 0.1474 C of nonlinearity before trim, against 1.7875 mV/K and 0.1430 C with the schematic core (`signoff sim signoff/sietempmonitor.toml ptat --corner tt`, with and without `--schematic`). Most of the difference comes from the junction areas and perimeters that Magic gives the pair's shared diffusions.
