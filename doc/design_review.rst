@@ -62,3 +62,45 @@ The plan was reviewed before any circuit existed. The table keeps each finding t
      - serious
      - A DC bench steps all 32 codes and holds each output over code 16's to the trim law within half a step.
      - codes at every corner, project row ``trim_law``, planted fault ``trim_pair_swapped``.
+
+The first whole circuit was reviewed again once it met every binding row on the schematic. Findings 11 to 16 came from reading its netlists and from short runs at one corner at a time, with more trim samples at another seed and the ptat bench at the resistor crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - At ss_cold a 1 us supply ramp left the output 0.51 C off 50 us after the supply reached 1.62 V, because the start-up dragged pgate to vss and held dp at vdd, and dp then slewed down through the Miller capacitor. On the 100 us ramp the core used 34.1 us of its 50 us.
+     - serious
+     - The start-up moved into tsm_amp. While a copy of the sources is dark it sinks current from dn and boosts the second stage's sink, so pgate ramps down with dp and dn near their running levels, and it releases at 35 to 60 % of the running current.
+     - startup at every corner on the 100 us ramp (rows startup, core_startup, startup_final, and project row ``core_settle`` within 25 us) and on a 1 us ramp (project rows ``startup_fast_error`` and ``startup_fast_final``). Planted fault ``core_startup_removed``. ``make startup-forced`` at ss_cold and tt and ``make ramp-1ms`` at every corner, outside CI, recorded in ``doc/crossings.rst``.
+   * - 12
+     - The core op-amp's tail sink had 22.7 mV of Vds - Vdsat at ff_hot and went out of saturation above 110 C at ss, 1.62 V with resistors low.
+     - serious
+     - The input pair keeps 2400 um2 a side at W/L 267 (400/3 halves), which lowers its VGS and leaves the tail at least 64 mV.
+     - ptat at every corner, project row ``opamp_margin`` of at least 50 mV, and ``idd_max_ua`` printed. ``make crossings`` at ss with resistors low and ff with resistors high, recorded in ``doc/crossings.rst``.
+   * - 13
+     - The 30-sample trim figure in CI understated the spread. 60 samples at another seed gave 3.81 C at ff_hot and 3.85 C at ss_cold (mean + 3 sigma), 0.15 C inside the 4.0 C row.
+     - serious
+     - The spread is attributed block by block in ``doc/mismatch.rst``. The pnp pair and the trim quantisation alone leave 0.87 K of sigma at 125 C, the core sources 0.44 to 0.56 K, the op-amp load 0.26 K. Cuts were measured in scratch copies. None is merged yet, so the 3.0 C goal is not met: 200 samples at seed 2 give 3.62 C at ff_hot and 3.55 C at ss_cold on the present circuit.
+     - trim at every corner, 30 samples in CI. ``make trim-200`` (200 samples at seed 2, ff_hot and ss_cold) and ``python3 -m bench.attribution``, outside CI, recorded in ``doc/mismatch.rst``.
+   * - 14
+     - A nominal part kept 0.73 C of error at 125 C after trim at tt.
+     - serious
+     - Not mended yet. The profile in ``doc/mismatch.rst`` shows that it is not an output offset but delta-VBE growing faster than PTAT, mostly through the pnp model's reverse Early effect and high injection, with the beta part working the other way. A small temperature coefficient between R1 and the string cancels it in a scratch copy.
+     - trim at ``--samples 0`` at every corner, recorded in ``doc/mismatch.rst``.
+   * - 15
+     - The pnp collectors inject into the substrate under the input pair, a base-to-base drop of 100 uV moves the output by 0.54 K, and the netlisted pair had dummies on one axis only.
+     - serious
+     - tsm_core is drawn with a substrate-tap ring round the pnp field on its own return, the pair in its own guard ring with a tap strip between its rows and dummies at both ends of both rows, and the bases on one star point that carries only base current.
+     - ``signoff/tsm_core.toml``: DRC, LVS, extraction, row ``core_dvbe_slope`` at every corner and planted fault ``q8_unit_dropped``. The base drop is bounded at 4.6 uV by hand from the drawn straps in ``layout/README.md``. Every bench of the main configuration runs on the extracted core.
+   * - 16
+     - The supply current exceeds 40 uA away from tt (46 uA at ff_hot, 50 uA at ss, 1.62 V, 125 C with resistors low).
+     - minor
+     - None in this round, since the specification bounds it at tt only.
+     - ptat prints ``idd_max_ua`` at every corner. ``make crossings`` records 50.7 uA at ss with resistors low, in ``doc/crossings.rst``. The datasheet, not yet written, must state it.

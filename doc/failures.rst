@@ -1,13 +1,13 @@
 Design failures
 ===============
 
-Each note is a failure met while the first whole circuit was brought up at tt and checked at ss_cold and ff_hot, with its cause and the fix that is now in the netlists. Every figure here comes from the schematic, either from ``signoff sim`` on one bench at one corner or from a scratch ngspice deck of one block. Figures are before trim, except the trim error, which is after the one-point trim over 30 mismatch samples.
+Each note is a failure met while the first whole circuit was brought up at tt and checked at ss_cold and ff_hot, or later while its review findings were mended and tsm_core was drawn, with its cause and the fix that is now in the netlists or the layout script. Every figure here comes from the schematic, unless a note names the extracted core, either from ``signoff sim`` on one bench at one corner or from a scratch ngspice deck of one block. Figures are before trim, except the trim error, which is after the one-point trim over 30 mismatch samples.
 
 Slope at code 16 on the edge of its row
 ---------------------------------------
 With R1 of 25 units and tap k at 235 + k units, the slope at code 16 was 1.833 mV/K in a scratch sweep at tt, against 1.764 to 1.836.
 
-- Cause: delta-VBE of the kit's pnp pair rises 1.9 % faster than ln 8 times kT/q, because the sources force emitter currents and beta differs between the centre unit at 2 uA and the outer units at 0.25 uA.
+- Cause: delta-VBE of the kit's pnp pair rises about 2 % faster than ln 8 times kT/q. A later run of the pair alone with one effect of the kit's model taken out at a time (``doc/mismatch.rst``) puts it on the reverse Early effect (+1.4 %) and high injection (+0.6 %), with the ideality drift adding 0.2 % and the beta difference between the centre unit and the outer units taking 0.3 % off.
 - Fix: R1 is 25.5 units (two parallel strings of 51) and tap k is 234 + k units. Tap 16 is then 250 units, so the slope lands near 1.79 mV/K and one step is exactly 1/250.
 
 Core loop unstable with a small Miller capacitor
@@ -93,3 +93,79 @@ pfet_01v8 of W 0.42 and L 20 stops the ss corner with a negative pclm, and the f
 
 - Cause: the kit's binned parameters at those sizes.
 - Fix: such devices are avoided. The bias start-up uses lvt devices of 0.42/20, which run at every corner.
+
+Core loop slow to leave its own start-up state
+----------------------------------------------
+On a 1 us supply ramp at ss_cold the output was still 0.51 C off 50 us after the supply reached 1.62 V, and on the 100 us ramp the core took 34.1 us of its 50 us (startup bench, schematic).
+
+- Cause: the start-up dragged pgate to vss while it held dp at vdd. After release dp had to slew down through the 15.5 pF Miller capacitor on the pair's sub-microamp current, so the loop overshot to 3.6 times its current and recovered slowly. Released from that state on a steady supply, the core needs 79 us at ss_cold and 49 us at tt (``make startup-forced``, schematic).
+- Fix: the start-up moved into tsm_amp. While a 1/16 copy of the sources is dark it sinks 2.5 bias units from dn, which the load mirrors into dp, so the Miller integrator ramps pgate down with dp and dn near their running levels. A switched boost of ten units on pgate keeps the second stage in control during the ramp. The core now settles 12.9 us after 1.62 V at ss_cold on the 100 us ramp and 24.9 us on the 1 us ramp.
+
+Start-up that injected into the core's inputs
+---------------------------------------------
+A first repair injected current into na and nb. The core then took 54 us to settle at ss_cold on the 1 us ramp.
+
+- Cause: dn starts at vdd, so the pair had to discharge the load's gate area before the mirror worked, and pgate moved the wrong way meanwhile.
+- Fix: the start-up pulls dn toward its running level through a switched sink instead.
+
+Overshoot from a strong clamp
+-----------------------------
+With a larger clamp sink, or with dp lifted directly, the core current peaked at 2 to 4 times its final value and settled 29 to 35 us after 1.62 V at ss_cold.
+
+- Cause: once the ramp asked for more current than the second stage's sink could draw from pgate's 80 pF, dp railed and pgate kept falling after release.
+- Fix: the switched boost on pgate, in a 4 to 1 ratio to the clamp, keeps the second stage out of saturation during the ramp.
+
+Start-up switches on the wrong side
+-----------------------------------
+With the boost switch next to pgate, release stepped pgate up and the start-up fired twice. With the clamp switch below its sink, charge leaking from dn after release left the core 20 ppm high for over 100 us.
+
+- Fix: the clamp's switch sits next to dn and the boost's switch below its sink.
+
+Core op-amp tail out of saturation
+----------------------------------
+The tail sink xmt had 22.7 mV of Vds - Vdsat at ff_hot, and -21 mV at ss, 1.62 V, 125 C with resistors low, where nonlinearity rose to 0.188 C (ptat bench, schematic).
+
+- Cause: the input pair at W/L 24 a side needed about 0.43 V of VGS at 125 C, which left the tail too little of na's 0.69 V.
+- Fix: the pair keeps its 2400 um2 a side at W/L 267 (two halves of 400/3), deeper in weak inversion. The op-amp margin is now 109.6 mV at ff_hot (CI, extracted core) and 64.1 mV at the resistor crossing (``make crossings``, extracted core), and nonlinearity fell by 0.016 to 0.026 C, since the tail had been squeezed at tt too.
+
+DC sweep converged to a false point with the extracted core
+-----------------------------------------------------------
+With the extracted tsm_core, the ptat bench at ss, 1.62 V with typical resistors gave one point 170 mV off at -15 C, and the points after it rang about the true curve (nonlinearity 91 C, ``make crossings``).
+
+- Cause: in that sweep Newton fails at nearly every point, and ngspice falls back to gmin stepping. With the default iteration limits one fallback ended on a point that met the tolerances but not the circuit, with na and nb 0.56 mV apart. The schematic pair of four devices converged there, while the 80 drawn fingers did not. Tighter tolerances alone (reltol down to 1e-7) did not cure it.
+- Fix: every simulation runs with itl1 and itl2 of 500 (``[spice]`` in ``signoff/sietempmonitor.toml``). The same sweep is then smooth, at about 1.7 times the run time. A false point still shows as a large nonlinearity or trim error, never as a pass.
+
+Layout: p implant over the whole pnp field
+------------------------------------------
+Magic reported diff/tap.11 and licon.7 in every pnp unit, although LVS matched.
+
+- Cause: the substrate ring's psdm was drawn as one solid box, which turned the bases' n-tap rings p-type.
+- Fix: psdm is drawn as a ring.
+
+Layout: pair fingers too far from a tap
+---------------------------------------
+Magic's LU.2 flagged the middle of both pair rows with 30 um fingers.
+
+- Cause: the row centres lay about 19 um from the nearest p-tap.
+- Fix: 20 um fingers and a tap strip between the rows, at most 13.6 um from a tap, which an assertion in the script keeps.
+
+Layout: implant and via spacing
+-------------------------------
+KLayout's deck flagged nsdm.1 between each dummy and the pair diffusion (0.15 um against 0.38 um), and via2.2 on 0.195 um gaps.
+
+- Cause: separate nsdm boxes per device, and via2 cut edges rounded to the 5 nm grid one by one.
+- Fix: one nsdm covers each row, and cut arrays are laid out in database units.
+
+Base lift fed from pgate latched
+--------------------------------
+A first base-lift copy (scratch, for the mismatch cuts) fed the common base node from a small copy of the core sources. Its operating point latched with the bases at 1.33 V and the core current at 2 nA.
+
+- Cause: with pgate low, the pgate-driven feed kept raising the bases and emitters until the core sources had no headroom left.
+- Fix: the lift in the scratch copy is fed from one pbias unit, which does not depend on the core loop.
+
+Larger op-amp load against the start-up and the offset
+------------------------------------------------------
+In scratch copies of the design before the start-up repair, a load of twice the area (150/20 a side) left the output 0.94 C off at 50 us at ss_cold. Without a second stage grown to match, the nominal error at ff_hot and 125 C rose to 0.78 C. A stacked load of the same area raised the load's share of the spread from 0.26 to 0.40 K.
+
+- Cause: the doubled gate area on dn is charged by the pair's current at start-up, the load and the second stage no longer had equal current densities, and the stacked load runs at a quarter of the W/L.
+- Fix: the load stays at 75/20 a side. The larger load waits until it can be checked against the new start-up.

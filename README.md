@@ -6,49 +6,61 @@ sietempmonitor is a trimmed die-temperature sensor, a hard macro on SKY130 for a
  vdd ──┬──────────────┬───────────────────────────┬──────────────────────┐
        │              │ pgate, pcas               │ pgate, pcas          │ pbias
    tsm_bias       tsm_ptat: cascoded lvt      tsm_mirror: cascoded     tsm_follower:
-   beta           sources, Rlift pair, R1,    lvt copy, R2 string,     lvt-input two-stage
-   multiplier     core start-up               32-tap tree mux  ──vtap─► buffer, class-A ──► vout ──► ADC input
+   beta           sources, Rlift pair, R1     lvt copy, R2 string,     lvt-input two-stage
+   multiplier                                 32-tap tree mux  ──vtap─► buffer, class-A ──► vout ──► ADC input
    nbias pbias pcas   na │        │ nb         trim4..trim0             output
-       │          tsm_core: Q1 (centre unit), Q8 (eight around it),
+       │          tsm_core (drawn): Q1 (centre unit), Q8 (eight around it),
        │                    16 dummies, op-amp NMOS input pair
-       └────────► tsm_amp: op-amp tail, lvt load, second stage, Miller cap ──► pgate
+       └────────► tsm_amp: op-amp tail, lvt load, second stage, Miller cap,
+                           core loop start-up ──► pgate
 ```
 
 The op-amp holds na equal to nb, so the core current is delta-VBE of the 1:8 pnp pair over R1. The copy source drives the same current into the R2 string, and the selected tap gives vtap = (R_tap / R1) delta-VBE. R1 is 25.5 string units and tap k is 234 + k units, so code k sets a gain of 1 + 0.004 (k - 16) of code 16's.
 
 ## Results
 
-All figures below come from `signoff run signoff/sietempmonitor.toml` (the `make test` step of CI) on the schematic netlists, since no block is drawn yet. The slope, linearity, supply, settling, start-up and stability rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given.
+All figures below come from `signoff run signoff/sietempmonitor.toml` and `signoff run signoff/tsm_core.toml` in `bash .ci/run` on a clean clone of commit c0b0a77. tsm_core is simulated from its extracted layout (capacitance only) in every bench, and the other blocks from their schematics. The slope, linearity, supply, settling, start-up and stability rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given.
 
 | Row | Limit | Value | Corner | View, trim |
 |---|---|---|---|---|
-| ptat_typical | 1.764 to 1.836 mV/K | 1.788 mV/K | tt | schematic, before trim |
-| ptat_corners | 1.70 to 1.92 mV/K | 1.787 to 1.789 mV/K | all three | schematic, before trim |
-| nonlinearity | at most 0.75 C, extracted core | 0.159 C | tt | schematic, before trim (extracted core pending) |
-| nonlinearity_stretch | at most 0.3 C | 0.159 C | tt | schematic, before trim |
-| trim_error | within ±4.0 C, mean ± 3 sigma | +3.06 / -1.89 C | ff_hot | schematic, after trim |
-| trim_error_stretch | within ±2.5 C | +3.06 C, missed | ff_hot | schematic, after trim |
-| span | at least 0.28 V | 0.295 V | ss_cold | schematic, after trim |
-| line_sensitivity | at most 2.5 mV/V | 0.059 mV/V | ff_hot, 27 C | schematic, before trim |
-| supply_current | at most 40 uA | 30.2 uA | tt | schematic |
-| settling | at most 0.3 mV | 0.027 mV | ss_cold | schematic |
-| startup | at most 0.5 C | 0.032 C | ss_cold | schematic |
-| bias_startup | at most 50 us | 3.6 us | ss_cold | schematic |
-| core_startup | at most 50 us | 34.1 us | ss_cold | schematic |
-| core_stability | at least 45 deg | 55.3 deg | ff_hot | schematic |
-| follower_stability | at least 45 deg | 69.6 deg | ff_hot | schematic |
+| ptat_typical | 1.764 to 1.836 mV/K | 1.788 mV/K | tt | extracted core, before trim |
+| ptat_corners | 1.70 to 1.92 mV/K | 1.786 to 1.788 mV/K | all three | extracted core, before trim |
+| nonlinearity | at most 0.75 C, extracted core | 0.147 C | tt | extracted core, before trim |
+| nonlinearity_stretch | at most 0.3 C | 0.147 C | tt | extracted core, before trim |
+| trim_error | within ±4.0 C, mean ± 3 sigma | +3.87 / -3.04 C | ss_cold | extracted core, after trim |
+| trim_error_stretch | within ±2.5 C | +3.87 C, missed | ss_cold | extracted core, after trim |
+| span | at least 0.28 V | 0.292 V | ss_cold | extracted core, after trim |
+| line_sensitivity | at most 2.5 mV/V | 0.091 mV/V | ff_hot, 27 C | extracted core, before trim |
+| supply_current | at most 40 uA | 30.1 uA | tt | extracted core |
+| settling | at most 0.3 mV | 0.026 mV | ss_cold | extracted core |
+| startup | at most 0.5 C | 0.003 C | ss_cold | extracted core |
+| bias_startup | at most 50 us | 2.4 us | ss_cold | extracted core |
+| core_startup | at most 50 us | 13.0 us | ss_cold | extracted core |
+| core_stability | at least 45 deg | 52.1 deg | ff_hot | extracted core |
+| follower_stability | at least 45 deg | 69.6 deg | ff_hot | extracted core |
 | model_match | at most 0.5 mV | not built | tt | model (pending) |
 
-The project adds two rows of its own:
+The project adds rows of its own:
 
 | Row | Limit | Value | Corner | View |
 |---|---|---|---|---|
-| startup_final, output at the end of the start-up transient against the live DC operating point | at most 0.1 C | 0.0001 C | ss_cold | schematic |
-| trim_law, every code's output over code 16's against 1 + 0.004 (code - 16) | at most 0.5 step | 0.004 step | ss_cold | schematic |
+| startup_final, output at the end of the 100 us ramp's transient against the live DC operating point | at most 0.1 C | 0 C | all three | extracted core |
+| startup_fast_error, output error 50 us after 1.62 V on a 1 us ramp | at most 0.5 C | 0.007 C | ss_cold | extracted core |
+| startup_fast_final, the 1 us ramp's end against the live operating point | at most 0.1 C | 0.0002 C | all three | extracted core |
+| core_settle, core current within 1 % after 1.62 V on the 100 us ramp | at most 25 us | 13.0 us | ss_cold | extracted core |
+| opamp_margin, smallest Vds - Vdsat of the core op-amp over -40 to 125 C | at least 50 mV | 109.6 mV | ff_hot | extracted core |
+| trim_law, every code's output over code 16's against 1 + 0.004 (code - 16) | at most 0.5 step | 0.004 step | ss_cold | extracted core |
+| core_dvbe_slope, tsm_core alone, delta-VBE at 2 uA a branch over -40 to 125 C | 175 to 187 uV/K | 182.43 to 182.46 uV/K | all three | extracted layout (signoff/tsm_core.toml) |
 
-The supply current reaches 46 uA at ff_hot, where no row bounds it. The stretch row for the trimmed error is out of reach by analysis, because the pnp pair's XTI mismatch and the trim quantisation alone give 2.3 K at three sigma.
+tsm_core passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction, with SIGNOFF PASS on its own configuration. Its planted fault, one Q8 unit drawn as a dummy, is caught by LVS and by core_dvbe_slope.
 
-The outer codes are recorded outside CI by `make ptat-codes` (schematic, before trim, tt). Code 0 gives 1.674 mV/K and code 31 gives 1.896 mV/K, 0.936 and 1.060 of code 16's slope as the trim law asks, with nonlinearity of 0.158 and 0.159 C against 0.159 C at code 16.
+With the schematic core in place of the extracted one, the ptat bench at tt gives 1.7875 mV/K and 0.143 C (`signoff sim signoff/sietempmonitor.toml ptat --corner tt --schematic`). Before the review findings 11 and 12 were mended, CI gave 0.159 C of nonlinearity, 34.1 us of core start-up at ss_cold and 55.3 degrees of core phase margin, all on the schematic.
+
+The trim error of 3.87 C at ss_cold is a draw of 30 samples. On 200 samples at seed 2 (`make trim-200`, extracted core, after trim) the same circuit gives +3.62 C at ff_hot and +3.55 C at ss_cold. `doc/mismatch.rst` attributes the spread by block and records two cuts that bring it under 3.0 C in a scratch copy, which are not merged yet. The stretch row for the trimmed error stays out of reach, because the pnp pair's XTI mismatch and the trim quantisation alone leave 0.87 K of sigma at 125 C.
+
+The supply current reaches 46.3 uA at ff_hot and 50.7 uA at ss, 1.62 V, 125 C with resistors low, where no row bounds it (`doc/crossings.rst`).
+
+The outer codes are recorded outside CI by `make ptat-codes` (schematic, before trim, tt, before findings 11 and 12 were mended). Code 0 gives 1.674 mV/K and code 31 gives 1.896 mV/K, 0.936 and 1.060 of code 16's slope as the trim law asks, with nonlinearity of 0.158 and 0.159 C against 0.159 C at code 16.
 
 What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
 
@@ -75,11 +87,23 @@ Every test, as CI runs it (builds the generated netlist and the Python environme
 
 CI itself is `bash .ci/run`, which installs what it uses and then calls `make test`.
 
+Runs too long for CI are make targets whose results are recorded in `doc/`:
+
+| Target | Run | Record |
+|---|---|---|
+| `make crossings` | every block's shortest bench at the crossings of the specification's ranges | `doc/crossings.rst` |
+| `make ramp-1ms` | start-up on a 1 ms supply ramp at the three corners | `doc/crossings.rst` |
+| `make startup-forced` | the core loop released from pgate at vss and dp at vdd, at ss_cold and tt | `doc/crossings.rst` |
+| `make trim-200` | 200 mismatch samples of the trim bench at seed 2, ff_hot and ss_cold | `doc/mismatch.rst` |
+| `make ptat-codes` | the ptat bench at codes 0 and 31 | below |
+| `make picture` | redraws `doc/tsm_core_layout.png` from the GDS | |
+
 ## Tools
 
 - `signoff`, the project's sign-off command, must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 and the sky130A kit under `$PDK_ROOT`.
-- Python 3.9 or later with NumPy, and pytest for the tests. `make` creates a virtual environment in `build/venv` with both. The benches run their scripts as modules from the project's root, so they import the package `sietempmonitor` from the tree. `pip install .` installs it elsewhere.
+- Magic and netgen, which signoff runs for DRC, LVS and extraction of tsm_core, and KLayout, whose binary redraws the layout picture.
+- Python 3.9 or later with NumPy, pytest for the tests and the klayout module for the layout script. `make` creates a virtual environment in `build/venv` with all three. The benches run their scripts as modules from the project's root, so they import the package `sietempmonitor` from the tree. `pip install .` installs it elsewhere.
 
 The kit has no transmission-gate cell, so the ADC's sampling switch in `bench/adc_input.spice` is built from nfet_01v8 and pfet_01v8 and driven by kit inverters. That cell is part of the benches, not of the macro.
 
@@ -88,8 +112,9 @@ The kit has no transmission-gate cell, so the ADC's sampling switch in `bench/ad
 | Path | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a block, and the top `sietempmonitor.spice`. `tsm_mirror.spice` is generated by `tsm_mirror.py`. |
+| `layout/` | `tsm_core.py`, which draws tsm_core into `build/gds/tsm_core.gds`, and its note with the base-drop calculation |
 | `bench/` | ngspice decks, their post-processing scripts and the shared fixture |
 | `sietempmonitor/` | product Python: measurement code and the production trim procedure |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the macro's configuration, tsm_core's drawn configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table and the notes on design failures |
+| `doc/` | the design review table, the notes on design failures, crossings and mismatch, and the layout picture `tsm_core_layout.png`, generated by `tsm_core_layout.py` |
