@@ -56,7 +56,7 @@ tsm_core passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extract
 
 With the schematic core in place of the extracted one, the ptat bench at tt gives 1.7875 mV/K and 0.143 C (`signoff sim signoff/sietempmonitor.toml ptat --corner tt --schematic`). Before the review findings 11 and 12 were mended, CI gave 0.159 C of nonlinearity, 34.1 us of core start-up at ss_cold and 55.3 degrees of core phase margin, all on the schematic.
 
-The trim error of 3.87 C at ss_cold is a draw of 30 samples. On 200 samples at seed 2 (`make trim-200`, extracted core, after trim) the same circuit gives +3.62 C at ff_hot and +3.55 C at ss_cold. `doc/mismatch.rst` attributes the spread by block and records two cuts that bring it under 3.0 C in a scratch copy, which are not merged yet. The stretch row for the trimmed error stays out of reach, because the pnp pair's XTI mismatch and the trim quantisation alone leave 0.87 K of sigma at 125 C.
+The same 30 samples with the schematic core (`signoff sim signoff/sietempmonitor.toml trim --schematic`, after trim) give +3.20 / -2.05 C at ff_hot, +3.05 / -2.63 C at ss_cold and +3.14 / -1.62 C at tt, with a span of at least 0.294 V. The extracted netlist draws its mismatch per drawn finger and in another device order, so its 30 samples are another draw of the population, not the same parts. The trim error of 3.87 C at ss_cold is such a draw. On 200 samples at seed 2 (`make trim-200`, extracted core, after trim) the same circuit gives +3.62 C at ff_hot and +3.55 C at ss_cold. `doc/mismatch.rst` attributes the spread by block and records two cuts that bring it under 3.0 C in a scratch copy, which are not merged yet. The stretch row for the trimmed error stays out of reach, because the pnp pair's XTI mismatch and the trim quantisation alone leave 0.87 K of sigma at 125 C.
 
 The supply current reaches 46.3 uA at ff_hot and 50.7 uA at ss, 1.62 V, 125 C with resistors low, where no row bounds it (`doc/crossings.rst`).
 
