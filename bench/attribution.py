@@ -325,8 +325,7 @@ def make_profile_copy(source, destination):
 
 def ideal_error(temps, vout, temp_c):
     from sietempmonitor import measure
-    scale = measure.TARGET_SLOPE_V_PER_K * (27.0 + measure.KELVIN_OFFSET) / measure.value_at(temps, vout, 27.0)
-    return scale * measure.value_at(temps, vout, temp_c) / measure.TARGET_SLOPE_V_PER_K - (temp_c + measure.KELVIN_OFFSET)
+    return measure.error_at_c(temps, vout, temp_c, ideal_trim_c=27.0)
 
 
 def probe():
@@ -378,8 +377,7 @@ def probe():
 
     print(f"code = {code}")
     for name, temp in (("cold", -40.0), ("27", 27.0), ("hot", 125.0)):
-        error = measure.value_at(temps, vout, temp) / measure.TARGET_SLOPE_V_PER_K - temp - measure.KELVIN_OFFSET
-        print(f"error_{name}_c = {error:.4f}")
+        print(f"error_{name}_c = {measure.error_at_c(temps, vout, temp):.4f}")
     print(f"interpolation_27_uv = {(at_27(vout) - vout_27) * 1e6:.3f}")
     for name, temp in (("cold", -40.0), ("hot", 125.0)):
         total = ideal_error(temps, vout, temp)

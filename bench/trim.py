@@ -60,11 +60,6 @@ def run(name, control):
     return float(readings[0]), float(currents[0])
 
 
-def error_at(temps, vout, temp_c, scale=1.0):
-    volts = scale * measure.value_at(temps, vout, temp_c)
-    return volts / measure.TARGET_SLOPE_V_PER_K - (temp_c + measure.KELVIN_OFFSET)
-
-
 def main():
     reading, i_core = run("read", CONTROL_READ.format(temp=READ_TEMP_C))
     code = trim_code(reading, READ_TEMP_C, code=READ_CODE)
@@ -77,22 +72,20 @@ def main():
     error, _ = measure.trim_error_c(temps, vout)
     span = measure.value_at(temps, vout, 125.0) - measure.value_at(temps, vout, -40.0)
 
-    # IDEAL TRIM
-    # The gain is linear in the code, so scaling the sweep to its exact 27 C target removes only
-    # the quantisation. The sweep has no 27 C point, and interpolating between 25 and 30 C errs by
-    # well under 0.001 K.
-    target = measure.TARGET_SLOPE_V_PER_K * (READ_TEMP_C + measure.KELVIN_OFFSET)
-    ideal = target / measure.value_at(temps, vout, READ_TEMP_C)
-
     print(f"reading_v = {reading:.6f}")
     print(f"i_core_ua = {i_core * 1e6:.4f}")
     print(f"code = {code}")
     print(f"error_c = {error:.4f}")
     print(f"span_v = {span:.5f}")
-    print(f"error_cold_c = {error_at(temps, vout, COLD_C):.4f}")
-    print(f"error_hot_c = {error_at(temps, vout, HOT_C):.4f}")
-    print(f"ideal_error_cold_c = {error_at(temps, vout, COLD_C, ideal):.4f}")
-    print(f"ideal_error_hot_c = {error_at(temps, vout, HOT_C, ideal):.4f}")
+    print(f"error_cold_c = {measure.error_at_c(temps, vout, COLD_C):.4f}")
+    print(f"error_hot_c = {measure.error_at_c(temps, vout, HOT_C):.4f}")
+
+    # IDEAL TRIM
+    # The gain is linear in the code, so scaling the sweep to its exact 27 C target removes only
+    # the quantisation. The sweep has no 27 C point, and interpolating between 25 and 30 C errs by
+    # well under 0.001 K.
+    print(f"ideal_error_cold_c = {measure.error_at_c(temps, vout, COLD_C, READ_TEMP_C):.4f}")
+    print(f"ideal_error_hot_c = {measure.error_at_c(temps, vout, HOT_C, READ_TEMP_C):.4f}")
 
 
 if __name__ == "__main__":

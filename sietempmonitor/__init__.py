@@ -1,4 +1,5 @@
 from sietempmonitor.measure import (
+    error_at_c,
     fit_line,
     nonlinearity_c,
     read_table,
@@ -12,6 +13,7 @@ from sietempmonitor.trim import TrimError, trim_code
 
 __all__ = [
     "TrimError",
+    "error_at_c",
     "fit_line",
     "nonlinearity_c",
     "read_table",

@@ -125,6 +125,26 @@ def trim_error_c(temps_c, volts, slope_v_per_k=TARGET_SLOPE_V_PER_K):
     return float(error[worst]), float(temps[worst])
 
 
+def error_at_c(temps_c, volts, temp_c, ideal_trim_c=None, slope_v_per_k=TARGET_SLOPE_V_PER_K):
+    """Signed error in C at temp_c against slope * absolute temperature.
+
+    With ideal_trim_c, the record is first scaled so that its value at that
+    temperature is exact, as a continuous gain trim would leave it.
+    """
+    slope = _number("slope_v_per_k", slope_v_per_k)
+    if slope <= 0:
+        raise ValueError(f"slope_v_per_k must be positive, got {slope}")
+    temp = _number("temp_c", temp_c)
+    scale = 1.0
+    if ideal_trim_c is not None:
+        trim_temp = _number("ideal_trim_c", ideal_trim_c)
+        at_trim = value_at(temps_c, volts, trim_temp)
+        if at_trim <= 0:
+            raise ValueError(f"the record is {at_trim} V at {trim_temp} C, so no gain trims it")
+        scale = slope * (trim_temp + KELVIN_OFFSET) / at_trim
+    return scale * value_at(temps_c, volts, temp) / slope - (temp + KELVIN_OFFSET)
+
+
 def value_at(times, values, t):
     """Value at time t by linear interpolation, inside the record only."""
     times, values = _record(times, values)

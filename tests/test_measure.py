@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from sietempmonitor.measure import (
+    error_at_c,
     fit_line,
     nonlinearity_c,
     read_table,
@@ -196,6 +197,37 @@ def test_trim_error_refuses_bad_input():
         trim_error_c(TEMPS, np.where(TEMPS == 0, np.nan, IDEAL))
     with pytest.raises(ValueError):
         trim_error_c(TEMPS, IDEAL, slope_v_per_k=-1.8e-3)
+
+
+# ERROR_AT_C
+def test_error_at_known_offset_and_gain():
+    # 0.9 mV high reads 0.5 C high at every temperature, a 1 % high gain 1 % of T.
+    assert error_at_c(TEMPS, IDEAL + 0.9e-3, 125.0) == pytest.approx(0.5, rel=1e-9)
+    assert error_at_c(TEMPS, 1.01 * IDEAL, -40.0) == pytest.approx(0.01 * 233.15, rel=1e-9)
+    assert error_at_c(TEMPS, 1.01 * IDEAL, 125.0) == pytest.approx(0.01 * 398.15, rel=1e-9)
+
+
+def test_error_at_ideal_trim_removes_gain_only():
+    assert error_at_c(TEMPS, 1.02 * IDEAL, 125.0, ideal_trim_c=25.0) == pytest.approx(0, abs=1e-9)
+    # An offset survives the gain trim with the sign of (1 - T / T_trim).
+    error = error_at_c(TEMPS, IDEAL + 0.9e-3, 125.0, ideal_trim_c=25.0)
+    gain = 1.8e-3 * 298.15 / (1.8e-3 * 298.15 + 0.9e-3)
+    assert error == pytest.approx(0.5 * gain * (1 - 398.15 / 298.15), rel=1e-9)
+    assert error < 0
+    assert error_at_c(TEMPS, IDEAL + 0.9e-3, -40.0, ideal_trim_c=25.0) > 0
+
+
+def test_error_at_refuses_bad_input():
+    with pytest.raises(ValueError):
+        error_at_c(TEMPS, IDEAL, 130.0)
+    with pytest.raises(ValueError):
+        error_at_c(TEMPS, IDEAL[1:], 27.0)
+    with pytest.raises(ValueError):
+        error_at_c(TEMPS, -IDEAL, 27.0, ideal_trim_c=25.0)
+    with pytest.raises(ValueError):
+        error_at_c(TEMPS, IDEAL, 27.0, slope_v_per_k=0)
+    with pytest.raises(ValueError):
+        error_at_c(TEMPS, IDEAL, None)
 
 
 # VALUE_AT AND SETTLE_ERROR
