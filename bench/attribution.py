@@ -28,10 +28,10 @@ GROUPS = {
     "load": lambda cell, name, device: cell == "tsm_amp" and re.fullmatch(r"xml[12]b?", name),
     "stage2": lambda cell, name, device: cell == "tsm_amp" and name in ("xmt", "xm2", "xm2s"),
     "follower": lambda cell, name, device: cell == "tsm_follower" and "fet" in device,
-    "bias": lambda cell, name, device: cell == "tsm_bias" and "fet" in device,
+    "bias": lambda cell, name, device: (cell == "tsm_bias" or name == "xlift") and "fet" in device,
     "startup": lambda cell, name, device: (
         cell in ("tsm_ptat", "tsm_amp") and "fet" in device
-        and not re.fullmatch(r"xs[ab][123]|xc[ab]|xml[12]b?|xmt|xm2|xm2s", name)
+        and not re.fullmatch(r"xs[ab][123]|xc[ab]|xlift|xml[12]b?|xmt|xm2|xm2s", name)
     ),
     "resistors": lambda cell, name, device: "res_high_po" in device,
     "switches": lambda cell, name, device: cell == "tsm_mirror" and name.startswith("xswitch"),
@@ -296,7 +296,7 @@ def pnp_terms():
 
 
 VECTORS = [
-    "v(vout)", "v(xdut.vtap)", "v(xdut.na)", "v(xdut.nb)", "v(xdut.ea)", "v(xdut.eb)", "v(xdut.xptat.r1t)",
+    "v(vout)", "v(xdut.vtap)", "v(xdut.ea)", "v(xdut.nb)", "v(xdut.ea)", "v(xdut.eb)", "v(xdut.nb)",
     "i(v.xdut.xcore.vemitter1)", "i(v.xdut.xcore.vbase1)", "i(v.xdut.xcore.vemitter8)", "i(v.xdut.xcore.vbase8)",
     "i(v.xdut.xptat.vsource_a)", "i(v.xdut.xptat.vsource_b)", "i(v.xdut.xmirror.vcopy)",
 ]

@@ -2,7 +2,7 @@
 .include ../netlist/sietempmonitor.spice
 .include fixture.spice
 
-.save v(vout) v(xdut.xptat.r1t) v(xdut.eb) i(vunit)
+.save v(vout) v(xdut.nb) v(xdut.eb) i(vunit)
 .save @m.xdut.xmirror.xsource3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xsource3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xdut.xmirror.xcascode.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
@@ -19,8 +19,8 @@ while k < 32
   op
   let readings[k] = v(vout)
   if k = 16
-    * R1 is 25.5 string units
-    let at16[0] = (v(xdut.xptat.r1t) - v(xdut.eb)) * (-i(vunit)) / 25.5
+    * R1 is 22.5 units of the fixture's reference
+    let at16[0] = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 22.5
     * The upper two of the copy's stack sit in triode as parts of one long device, so only
     * its lowest device and the cascode are held to saturation.
     let margins = vector(2)

@@ -3,7 +3,7 @@
 
 * 2 uA into Q1, and 2 uA into the eight Q8 units together, as the core sources run at 27 C.
 * The input pair idles with every terminal at vss.
-xdut ea eb 0 0 0 0 0 0 tsm_core
+xdut ea eb 0 0 0 0 0 0 0 tsm_core
 iq1 0 ea dc 2u
 iq8 0 eb dc 2u
 

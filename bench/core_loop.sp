@@ -6,8 +6,8 @@ vsupply vdd 0 {vdd}
 vhigh high 0 {vdd}
 
 xbias vdd 0 nbias pbias pcas tsm_bias
-xptat vdd 0 pgate pcas na nb ea eb tsm_ptat
-xcore ea eb nb na dp dn tail 0 tsm_core
+xptat vdd 0 pbias pgate pcas ea nb eb base tsm_ptat
+xcore ea eb base nb ea dp dn tail 0 tsm_core
 xamp vdd 0 nbias dp dn tail pgate_driver tsm_amp
 xmirror vdd 0 pgate pcas high 0 0 0 0 vtap tsm_mirror
 

@@ -22,6 +22,6 @@ rtrim0 pin0 trim0 1k
 
 xdut vdd 0 vout trim4 trim3 trim2 trim1 trim0 sietempmonitor
 
-* R1 is 25.5 of this unit, so the unit's current at 1 V gives the core current.
+* R1 is 22.5 of this unit, so the unit's current at 1 V gives the core current.
 vunit unit 0 1
-xunit unit 0 0 sky130_fd_pr__res_high_po w=1.41 l=3.5
+xunit unit 0 0 sky130_fd_pr__res_high_po w=1.41 l=4.065

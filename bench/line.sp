@@ -3,7 +3,7 @@
 .include fixture.spice
 .include opamp_probes.spice
 
-.save v(vout) v(xdut.xptat.r1t) v(xdut.eb) i(vunit)
+.save v(vout) v(xdut.nb) v(xdut.eb) i(vunit)
 
 .control
 set num_threads=1
@@ -13,8 +13,8 @@ dc vsupply 1.62 1.98 0.01
 .include opamp_margin.spice
 
 .control
-* R1 is 25.5 string units
-let i_core = (v(xdut.xptat.r1t) - v(xdut.eb)) * (-i(vunit)) / 25.5
+* R1 is 22.5 units of the fixture's reference
+let i_core = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 22.5
 meas dc vout_low find v(vout) at=1.62
 meas dc vout_high find v(vout) at=1.98
 meas dc i_core_low find i_core at=1.62

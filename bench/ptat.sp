@@ -3,7 +3,7 @@
 .include fixture.spice
 .include opamp_probes.spice
 
-.save v(vout) v(xdut.xptat.r1t) v(xdut.eb) i(vunit) i(vsupply)
+.save v(vout) v(xdut.nb) v(xdut.eb) i(vunit) i(vsupply)
 
 .control
 set num_threads=1
@@ -13,8 +13,8 @@ dc temp -40 125 5
 .include opamp_margin.spice
 
 .control
-* R1 is 25.5 string units
-let i_core = (v(xdut.xptat.r1t) - v(xdut.eb)) * (-i(vunit)) / 25.5
+* R1 is 22.5 units of the fixture's reference
+let i_core = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 22.5
 let idd = -i(vsupply)
 wrdata ptat.dat v(vout) i_core idd opamp_margin
 .endc

@@ -125,11 +125,14 @@ for column in range(5):
             rect(LI, *unit_box(column, row, 0.13))
 
 # bases
-# One met1 plate joins the nine bases, with a hole round each emitter. It reaches vss only
-# through the star below, so no current but the nine base currents ever flows in it.
+# One met1 plate joins the nine bases. It leaves the block only through the star below, so no
+# current but the nine base currents ever flows in it. It has a hole round each of the nine
+# emitters, wired or not, so that a unit left out of Q1 or Q8 can never tie the bases to vss.
 plate = db.Region(db.Box(grid(PITCH), grid(PITCH), grid(4 * PITCH), grid(4 * PITCH)))
+for column in range(1, 4):
+    for row in range(1, 4):
+        plate -= db.Region(db.Box(*[grid(value) for value in unit_box(column, row, 1.525)]))
 for column, row in [Q1] + Q8:
-    plate -= db.Region(db.Box(*[grid(value) for value in unit_box(column, row, 1.525)]))
     x0, y0 = column * PITCH, row * PITCH
     for a, b, c, d in ring_sides(0.945, 0.945, PITCH - 0.945, PITCH - 0.945, 0.36):
         cuts(MCON, x0 + a, y0 + b, x0 + c, y0 + d)
@@ -279,16 +282,22 @@ riser("ea", 2.5 * PITCH - 1.1, [unit_box(*Q1, 1.825)])
 riser("eb", 2.5 * PITCH + 1.1, [unit_box(2, 3, 1.825)])
 
 # vss
-# Three returns meet only at this pad, each landing through vias of its own. The base star's neck
-# is met2, and the straps of the substrate ring and of the pair's guard ring are met1.
-PAD = (10.0, -8.5, 24.0, -5.5)
+# The substrate ring and the pair's guard ring return by met1 straps that meet on a bar below the
+# field, and the vss pad lands on the ring's strap. The base star's neck crosses the bar on met2
+# to a pad of its own, so no return current reaches the bases.
+PAD = (10.0, -8.5, 13.5, -5.5)
 rect(MET2, *PAD)
-rect(MET2, STAR[0], PAD[1], STAR[2], STAR[3])
 rect(MET1, 8.0, PAD[1], 12.0, -RING)
 cuts(VIA1, PAD[0], PAD[1], 12.0, PAD[3])
+rect(MET1, 8.0, PAD[1], BLOCK_X + GUARD, PAD[1] + 1.2)
 rect(MET1, 22.0, PAD[1], BLOCK_X + GUARD, PAD[3])
-cuts(VIA1, 22.0, PAD[1], PAD[2], PAD[3])
 label(MET2, "vss", (PAD[0] + PAD[2]) / 2, (PAD[1] + PAD[3]) / 2)
+
+# base
+BASE_PAD = (STAR[0], -12.5, STAR[2], -9.5)
+rect(MET2, *BASE_PAD)
+rect(MET2, STAR[0], BASE_PAD[1], STAR[2], STAR[3])
+label(MET2, "base", (BASE_PAD[0] + BASE_PAD[2]) / 2, (BASE_PAD[1] + BASE_PAD[3]) / 2)
 
 outline = top.dbbox()
 rect(BOUNDARY, outline.left, outline.bottom, outline.right, outline.top)

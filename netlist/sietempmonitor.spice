@@ -4,8 +4,8 @@
 xbias vdd vss nbias pbias pcas tsm_bias
 
 * PTAT CORE LOOP
-xptat vdd vss pgate pcas na nb ea eb tsm_ptat
-xcore ea eb nb na dp dn tail vss tsm_core
+xptat vdd vss pbias pgate pcas ea nb eb base tsm_ptat
+xcore ea eb base nb ea dp dn tail vss tsm_core
 xamp vdd vss nbias dp dn tail pgate tsm_amp
 
 * COPY, STRING AND TRIM

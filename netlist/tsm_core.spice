@@ -1,17 +1,17 @@
-.subckt tsm_core ea eb inp inn dp dn tail vss
+.subckt tsm_core ea eb base inp inn dp dn tail vss
 
 * PNP ARRAY
 * Q1 is the centre unit of the 3x3 array and Q8 the eight around it, so both share one centroid.
 * W3p40L3p40 units: tnf1/tnf2 far smaller than the 0.68 um unit's, and 0.13x its Is mismatch.
-xq1 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq8a vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq8b vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq8c vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq8d vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq8e vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq8f vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq8g vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq8h vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq1 vss base ea sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8a vss base eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8b vss base eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8c vss base eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8d vss base eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8e vss base eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8f vss base eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8g vss base eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8h vss base eb sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * dummy ring, 16 units shorted
 xqd01 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40

@@ -1,8 +1,8 @@
 # tsm_core layout
 
-`tsm_core.py` draws tsm_core with klayout.db and writes `build/gds/tsm_core.gds`, which is not committed. The kit's KLayout PCells do not load on this machine, so the script draws the MOSFETs from shapes and places the kit's fixed cell `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` for every pnp unit. It needs a Python with the klayout module (`$PYTHON_EXE layout/tsm_core.py`). `signoff/tsm_core.toml` checks the drawing, and `klayout -zz -r doc/tsm_core_layout.py` redraws `doc/tsm_core_layout.png` from it.
+`tsm_core.py` draws tsm_core with klayout.db and writes `build/gds/tsm_core.gds`, which is not committed. The kit's KLayout PCells do not load on this machine, so the script draws the MOSFETs from shapes and places the kit's fixed cell `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` for every pnp unit. It needs a Python with the klayout module (`$PYTHON_EXE layout/tsm_core.py`). `signoff/tsm_core.toml` checks the drawing, and `make plots` draws `doc/tsm_core_layout.png` from it.
 
-The cell is 196.9 x 56.5 um (11,112 um²), with the pnp field on the left and the op-amp's input pair on the right.
+The cell is 196.9 x 57.5 um (11,314 um²), with the pnp field on the left and the op-amp's input pair on the right.
 
 ## Drawing
 
@@ -10,7 +10,7 @@ The cell is 196.9 x 56.5 um (11,112 um²), with the pnp field on the left and th
 - Neighbouring units' collector rings are joined by tap and li1 into one grid, and a substrate-tap ring surrounds the field.
 - The input pair is a cross-coupled quad in two rows, 3 um from the substrate ring. Row A holds M1a then M2a and row B holds M2b then M1b. Each half is twenty fingers of 20/3, so that every point of the rows lies within 15 um of a p-tap, and each row ends in a dummy gate at both ends.
 - The pair has a guard ring of its own, with a tap strip between the two rows.
-- Nine base rings meet on one met1 plate over the inner 3 x 3 units, with a hole round each emitter. The plate meets anything else only at the star, an array of 51 vias at its lower edge.
+- Nine base rings meet on one met1 plate over the inner 3 x 3 units, with a hole round each of the nine emitters whether the unit is wired or not. The plate meets anything else only at the star, an array of 51 vias at its lower edge, from which a met2 neck runs down to the base pad.
 - Q8's eight emitters meet on a met2 ring through the unit centres. ea and eb leave side by side on met3 of 1.2 um.
 
 The pair's W, L and finger count are the constants at the top of the script. An assertion there stops a finger too wide for the taps.
@@ -19,23 +19,23 @@ The pair's W, L and finger count are the constants at the top of the script. An 
 |---|---|---|
 | ea, eb | met3 | top edge, above the pnp field |
 | inp, dp, tail, dn, inn | met3 | top edge, above the pair |
-| vss | met2 | pad below the pnp field |
+| base | met2 | pad below the pnp field, at the foot of the star's neck |
+| vss | met2 | pad below the pnp field, left of the base pad |
 
 ## Returns to vss
 
-Three returns meet only at the vss pad, each landing on it through its own vias.
+Two returns meet on a met1 bar below the pnp field, and the vss pad lands on it.
 
-- The base plate, by a met2 neck of 5.5 um from the star.
 - The pnp field's substrate ring, by a met1 strap, carrying the collector current of 4 to 6 uA.
 - The pair's guard ring, with the tap strip between its rows, by a met1 strap along the bottom edge.
 
-In a scratch copy of the GDS we removed the vias of one landing at a time and traced li1 to met3 with KLayout's connectivity. Each time the return concerned came apart from the pad, so no other metal path joins them.
+The base plate is no return. Its neck crosses the bar on met2 with no via and ends on the base pad, where the lift outside the cell takes the base currents and one pbias unit's current to vss.
 
 ## Base drop
 
 A difference between Q1's base and Q8's bases adds straight to delta-VBE. At the output 100 uV is worth 0.54 K, so we hold it under 10 uV.
 
-The star point carries only the nine base currents. It carries none of the collector current, which leaves by the substrate ring, nor anything of the pair, nor the rest of the macro's return current. The macro draws 46 uA at ff_hot and 125 C. That current reaches the core only at the vss pad, and the plate hangs from the pad by its neck alone (0.31 ohm, and 0.09 ohm of star vias). Whatever the pad carries therefore lifts all nine bases together and leaves their difference alone.
+The star point carries only the nine base currents. It carries none of the collector current, which leaves by the substrate ring, nor anything of the pair, nor the lift's pbias current, which joins at the base pad below the neck, nor the macro's return current, which never reaches the base pad. Whatever the neck and the pad carry (0.31 ohm of neck, and 0.09 ohm of star vias) therefore lifts all nine bases together and leaves their difference alone.
 
 We therefore bound the current in the plate, not the macro's. A base current cannot exceed its emitter current, and the core current is 2.89 uA a branch at its largest, at the 125 C end of the ptat bench at ff_hot. So we take 2.9 uA out of Q1's base, 2.9 uA out of the eight Q8 bases together, and 5.8 uA through every piece of plate on the way to the star.
 
