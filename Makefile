@@ -3,9 +3,10 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/sietempmonitor.toml
 
-.PHONY: all venv netlist gds picture pytest signoff test ptat ptat-codes crossings ramp-1ms startup-forced trim-200 pending clean
+.PHONY: all venv netlist model gds pytest signoff test ptat ptat-codes crossings ramp-1ms startup-forced trim-200 \
+	trim-yield datasheet-runs plots pending clean
 
-all: netlist gds
+all: netlist gds model
 
 # PYTHON ENVIRONMENT
 # The benches run their scripts as modules from the project's root, so the package is
@@ -13,7 +14,7 @@ all: netlist gds
 # layout script, which the planted layout fault reruns with the venv first on the PATH.
 $(VENV)/bin/activate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy pytest klayout
+	$(VENV)/bin/pip install --quiet numpy matplotlib pytest klayout
 	touch $@
 
 venv: $(VENV)/bin/activate
@@ -25,20 +26,24 @@ build/netlist/tsm_mirror.spice: netlist/tsm_mirror.py
 
 netlist: build/netlist/tsm_mirror.spice
 
+# VERILOG-A MODEL
+build/veriloga/sietempmonitor.osdi: veriloga/sietempmonitor.va
+	mkdir -p build/veriloga
+	openvaf $< -o $@
+
+model: build/veriloga/sietempmonitor.osdi
+
 # LAYOUT
 build/gds/tsm_core.gds: layout/tsm_core.py $(VENV)/bin/activate
 	$(VENV)/bin/python layout/tsm_core.py
 
 gds: build/gds/tsm_core.gds
 
-picture: gds
-	klayout -zz -r doc/tsm_core_layout.py
-
 # CHECKS
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv netlist gds
+signoff: venv netlist gds model
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
 	done; exit $$status
@@ -50,18 +55,18 @@ pending:
 test: pytest signoff pending
 
 # MAIN JOB
-ptat: venv netlist gds
+ptat: venv netlist gds model
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN_CONFIG) ptat --corner tt
 
 # outer trim codes, recorded outside CI
-ptat-codes: venv netlist gds
-	for code in 0 31; do \
-		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN_CONFIG) ptat --corner tt --at code=$$code --out build/ptat_code$$code || exit 1; \
-	done
+# Codes 0 and 31 miss the slope rows by design, so signoff's verdict is ignored. The slope and
+# nonlinearity it prints for each code are the record.
+ptat-codes: venv netlist gds model
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN_CONFIG) ptat --corner tt --at code=0,31 --out build/ptat_codes
 
 # crossings of the specification's ranges, recorded outside CI
 CROSSING_BENCHES := ptat codes core_loop settle follower_loop startup
-crossings: venv netlist gds
+crossings: venv netlist gds model
 	@status=0; \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml $(CROSSING_BENCHES) \
 		--corner ss_hot_low_supply,ff_hot_low_supply,ff_cold_high_supply,tt_res_high,tt_res_low \
@@ -71,20 +76,56 @@ crossings: venv netlist gds
 	exit $$status
 
 # start-up on the 1 ms ramp, and from the forced state, recorded outside CI
-ramp-1ms: venv netlist gds
+ramp-1ms: venv netlist gds model
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN_CONFIG) startup --corner tt,ss_cold,ff_hot \
 		--at ramp=1m --out build/ramp_1ms
 
-startup-forced: venv netlist gds
+startup-forced: venv netlist gds model
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/startup_forced.toml startup_forced \
 		--corner ss_cold,tt --out build/startup_forced
 
 # 200 mismatch samples at a seed other than CI's, recorded outside CI
 TRIM_SEED ?= 2
 TRIM_JOBS ?= 8
-trim-200: venv netlist gds
+trim-200: venv netlist gds model
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN_CONFIG) trim --corner ff_hot,ss_cold \
 		--samples 200 --seed $(TRIM_SEED) -j $(TRIM_JOBS) --out build/trim_200
+
+# trim yield predicted by the model from its block runs, recorded outside CI
+# signoff sim exits 1 on these runs, because model_match gets no figure without the comparison.
+# Its status is therefore ignored, and the script fails unless every sample printed its parameters.
+TRIM_YIELD_SAMPLES ?= 40
+TRIM_YIELD_SEED ?= 3
+TRIM_YIELD_JOBS ?= 3
+trim-yield: venv netlist gds model
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN_CONFIG) model --corner tt,ss_cold,ff_hot \
+		--at compare=0 --samples $(TRIM_YIELD_SAMPLES) --seed $(TRIM_YIELD_SEED) -j $(TRIM_YIELD_JOBS) \
+		--out build/trim_yield
+	$(VENV)/bin/python -m bench.trim_yield build/trim_yield --samples $(TRIM_YIELD_SAMPLES)
+
+# datasheet benches at the three corners, and every CI bench but trim at its rows' own corners,
+# recorded outside CI
+DATASHEET_JOBS ?= 2
+datasheet-runs: venv netlist gds model
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/datasheet.toml psrr noise supply \
+		--corner tt,ss_cold,ff_hot -j $(DATASHEET_JOBS) --out build/datasheet/own
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/datasheet.toml \
+		ptat line codes settle startup core_loop follower_loop -j $(DATASHEET_JOBS) --out build/datasheet/main
+
+# datasheet plots from their own runs, with CI's default seed for the trim samples
+# Codes 0 and 31 miss the slope rows by design, so signoff's verdict on the ptat runs is ignored.
+# The script still fails on any record that a run did not write.
+PLOT_JOBS ?= 2
+plots: venv netlist gds model
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN_CONFIG) ptat --corner tt --at code=0,16,31 \
+		-j $(PLOT_JOBS) --out build/plots/ptat
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN_CONFIG) trim --corner tt --samples 30 \
+		-j $(PLOT_JOBS) --out build/plots/trim
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN_CONFIG) trim --corner tt --samples 0 \
+		-j $(PLOT_JOBS) --out build/plots/trim_nominal
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN_CONFIG) startup settle --corner tt \
+		-j $(PLOT_JOBS) --out build/plots/transient
+	$(VENV)/bin/python -m doc.plots build/plots
 
 clean:
 	rm -rf build
