@@ -18,6 +18,7 @@ set num_threads=1
 save v(vout) v(held) v(sample) v(vdd) i(vsupply)
 tran 1n 11.5u 9u 5n
 linearize v(vout) v(held) v(sample) v(vdd) i(vsupply)
+wrdata settle.dat v(vout) v(held) v(sample)
 
 * connection time from the sample pin's own edge
 let threshold = 0.5 * mean(v(vdd))

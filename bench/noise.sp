@@ -1,0 +1,63 @@
+* sietempmonitor output noise on the closed 2 pF sampling capacitor, code 16
+.include ../netlist/sietempmonitor.spice
+.include fixture.spice
+.include adc_input.spice
+
+* ADC SAMPLING INPUT
+vadc adc_vdd 0 {vdd}
+vsample sample_drive 0 dc {vdd}
+rsample sample_drive sample 100
+vdischarge discharge_drive 0 dc 0
+rdischarge discharge_drive discharge 100
+xadc adc_vdd 0 vout sample discharge held adc_input
+
+.control
+set num_threads=1
+* ngspice runs no .noise under KLU, its default solver, so the sparse solver is selected.
+option sparse
+
+op
+* R1 is 22.5 units of the fixture's reference
+let i_core_ua = 1e6 * (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 22.5
+let switch_on = v(sample) gt 0.5 * v(vdd)
+echo "i_core_ua = $&i_core_ua"
+
+if switch_on
+  * NOISE ON THE SAMPLED VOLTAGE
+  * The band runs from 1 Hz, below which the output's wander shows as drift between readings a
+  * second apart, to 1 GHz, fifty times the pole of the switch and 2 pF near 20 MHz, so the
+  * integral closes on the sampling network's own roll-off.
+  alter vsupply acmag = 1
+  noise v(held) vsupply dec 20 1 1g 1
+  setplot noise2
+  print all > noise_summary.txt
+
+  * POLY RESISTORS
+  * One res_high_po of each drawn size must show thermal noise, or the total is understated.
+  let poly = vector(7)
+  let poly[0] = onoise_total_r.xdut.xbias.xr1.rbody_thermal
+  let poly[1] = onoise_total_r.xdut.xptat.xrl1.rbody_thermal
+  let poly[2] = onoise_total_r.xdut.xptat.xr1a01.rbody_thermal
+  let poly[3] = onoise_total_r.xdut.xptat.xr1a01.rhead_thermal
+  let poly[4] = onoise_total_r.xdut.xamp.xrz.rbody_thermal
+  let poly[5] = onoise_total_r.xdut.xmirror.xunit1.rbody_thermal
+  let poly[6] = onoise_total_r.xdut.xfollower.xr1.rbody_thermal
+
+  let noise_uv_rms = 1e6 * onoise_total
+  let noise_mk_rms = noise_uv_rms / 1.8
+  let switch_uv_rms = 1e6 * sqrt(onoise_total.m.xadc.xmn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xadc.xmp.msky130_fd_pr__pfet_01v8^2)
+  if vecmin(poly) gt 0
+    echo "noise_uv_rms = $&noise_uv_rms"
+    echo "noise_mk_rms = $&noise_mk_rms"
+    echo "switch_uv_rms = $&switch_uv_rms"
+  else
+    echo "noise: a poly resistor shows no thermal noise"
+  end
+
+  setplot noise1
+  wrdata noise_spectrum.dat onoise_spectrum
+else
+  echo "noise: the sampling switch is open"
+end
+.endc
+.end

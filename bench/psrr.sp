@@ -1,0 +1,39 @@
+* sietempmonitor supply rejection at vout with the sampling switch closed, code 16
+.include ../netlist/sietempmonitor.spice
+.include fixture.spice
+.include adc_input.spice
+
+* ADC SAMPLING INPUT
+* The ADC keeps its own quiet supply, so the ripple reaches vout only through the macro.
+vadc adc_vdd 0 {vdd}
+vsample sample_drive 0 dc {vdd}
+rsample sample_drive sample 100
+vdischarge discharge_drive 0 dc 0
+rdischarge discharge_drive discharge 100
+xadc adc_vdd 0 vout sample discharge held adc_input
+
+.control
+set num_threads=1
+save v(vdd) v(vout) v(sample) v(xdut.nb) v(xdut.eb) i(vunit)
+
+op
+* R1 is 22.5 units of the fixture's reference
+let i_core_ua = 1e6 * (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 22.5
+let switch_on = v(sample) gt 0.5 * v(vdd)
+echo "i_core_ua = $&i_core_ua"
+
+if switch_on
+  * Ripple goes in behind the fixture's 10 Ohm, and rejection is taken against the ripple
+  * that reaches the macro's vdd pin.
+  alter vsupply acmag = 1
+  ac dec 20 100 10meg
+  let rejection_db = db(v(vdd)) - db(v(vout))
+  meas ac psrr_1khz_db find rejection_db at=1k
+  meas ac psrr_100khz_db find rejection_db at=100k
+  meas ac psrr_1mhz_db find rejection_db at=1meg
+  meas ac psrr_least_db min rejection_db
+else
+  echo "psrr: the sampling switch is open"
+end
+.endc
+.end
