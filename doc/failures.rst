@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note is a failure met while the first whole circuit was brought up at tt and checked at ss_cold and ff_hot, or later while its review findings were mended and tsm_core was drawn, with its cause and the fix that is now in the netlists or the layout script. Every figure here comes from the schematic, unless a note names the extracted core, either from ``signoff sim`` on one bench at one corner or from a scratch ngspice deck of one block. Figures are before trim, except the trim error, which is after the one-point trim over 30 mismatch samples.
+Each note is a failure met while the first whole circuit was brought up at tt and checked at ss_cold and ff_hot, or later while its review findings were mended, tsm_core was drawn and the model was built, with its cause and the fix that is now in the netlists or the layout script. Every figure here comes from the schematic, unless a note names the extracted core, either from ``signoff sim`` on one bench at one corner or from a scratch ngspice deck of one block. Figures are before trim, except the trim error, which is after the one-point trim over 30 mismatch samples.
 
 Slope at code 16 on the edge of its row
 ---------------------------------------
@@ -129,7 +129,8 @@ The tail sink xmt had 22.7 mV of Vds - Vdsat at ff_hot, and -21 mV at ss, 1.62 V
 - Fix: the pair keeps its 2400 um2 a side at W/L 267 (two halves of 400/3), deeper in weak inversion. The op-amp margin is now 109.6 mV at ff_hot (CI, extracted core) and 64.1 mV at the resistor crossing (``make crossings``, extracted core), and nonlinearity fell by 0.016 to 0.026 C, since the tail had been squeezed at tt too.
 
 DC sweep converged to a false point with the extracted core
------------------------------------------------------------
+False operating point in a sweep with the extracted core
+--------------------------------------------------------
 With the extracted tsm_core, the ptat bench at ss, 1.62 V with typical resistors gave one point 170 mV off at -15 C, and the points after it rang about the true curve (nonlinearity 91 C, ``make crossings``).
 
 - Cause: in that sweep Newton fails at nearly every point, and ngspice falls back to gmin stepping. With the default iteration limits one fallback ended on a point that met the tolerances but not the circuit, with na and nb 0.56 mV apart. The schematic pair of four devices converged there, while the 80 drawn fingers did not. Tighter tolerances alone (reltol down to 1e-7) did not cure it.
@@ -169,3 +170,17 @@ In scratch copies of the design before the start-up repair, a load of twice the 
 
 - Cause: the doubled gate area on dn is charged by the pair's current at start-up, the load and the second stage no longer had equal current densities, and the stacked load runs at a quarter of the W/L.
 - Fix: the load stays at 75/20 a side. The larger load waits until it can be checked against the new start-up.
+
+Trim error over its limit at another seed
+-----------------------------------------
+On commit fd15ea0, 40 mismatch samples of the trim bench at seed 3 gave mean + 3 sigma of +4.35, +4.45 and +4.32 C at tt, ss_cold and ff_hot (extracted core, after trim) against 4.0 C, while CI's 30 samples gave 3.87 C.
+
+- Cause: a nominal part kept +0.67 to +0.83 C after trim, from delta-VBE growing faster than PTAT, and that mean sat under a sigma of 1.15 to 1.20 C, of which the core sources' mismatch dropping across the branch lift resistors was 0.4 to 0.6 K.
+- Fix: R1's temperature coefficient against the string and the common base lift (``doc/mismatch.rst``). The same 30 samples as CI then give 2.67 C at the worst corner.
+
+Base plate tied to vss through an unwired unit
+----------------------------------------------
+Once the pnp bases had a port of their own, the planted fault that draws one Q8 unit as a dummy stopped extraction, with the ports base and vss shorted.
+
+- Cause: the base plate had holes only round the emitters of Q1 and Q8. Over a unit left out of Q8 it lay on the kit's emitter plate, which the dummy's li1 ties to the substrate.
+- Fix: the plate has a hole round each of the nine emitters of the 3 x 3 block, wired or not.

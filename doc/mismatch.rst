@@ -268,6 +268,81 @@ So the nominal error is not an output offset. It is delta-VBE growing faster tha
 
 The reverse Early term is VT ln((1 - VBE8/VAR)/(1 - VBE1/VAR)), about VT times delta-VBE over (VAR - VBE). It grows roughly as T squared, and the falling ikf at 125 C makes the high-injection term grow as well. The beta part works the other way. The same terms set delta-VBE's slope 2.0 % above ln 8 times k/q, through the reverse Early effect (1.4 %) and high injection (0.6 %), while beta takes 0.3 % off. ss_cold and ff_hot give the same shares within 0.05 K.
 
+The nominal part in the model's terms
+-------------------------------------
+
+The model writes the output at code 16 as V0 + S (T - T0) + C (T - T0)^2 + Vf, with T0 = 300.15 K. After an ideal gain trim at T0 its error in kelvin is
+
+    e(T) = (-(V0 - S T0 + Vf) (T - T0) + T0 C (T - T0)^2) / (V0 + Vf)
+
+so a part is exact only if its line runs through 0 V at 0 K and it has no curvature. We fitted V0, S and C to vtap over the sweep, as the model bench does, and took Vf as the mean of vout - vtap. The runs are the deck of the attribution's probes on the schematic at tt, no mismatch, on commit fd15ea0 and on the netlists after the two cuts below were merged (commit e718ad3).
+
+.. list-table:: The model's terms of the nominal error after an ideal trim, in C, schematic, tt
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Term
+     - fd15ea0, -40 C
+     - fd15ea0, 125 C
+     - e718ad3, -40 C
+     - e718ad3, 125 C
+   * - offset Vf (+0.049 and +0.048 mV)
+     - +0.006
+     - -0.009
+     - +0.006
+     - -0.009
+   * - V0 against S T0 (-2.206 and -0.407 mV at 0 K)
+     - -0.277
+     - +0.405
+     - -0.051
+     - +0.074
+   * - curvature C (43.8 and 11.4 nV/K^2)
+     - +0.111
+     - +0.237
+     - +0.028
+     - +0.061
+   * - sum of the three
+     - -0.160
+     - +0.633
+     - -0.016
+     - +0.126
+   * - error after the ideal trim
+     - -0.101
+     - +0.548
+     - +0.046
+     - +0.041
+
+The largest term was V0 against S T0, the line's miss of 0 V at 0 K, and the curvature came next. The follower's offset is worth 0.01 K. What the quadratic leaves is the roll-off of the last 15 K, where the output at 125 C falls 0.09 K below the fit at both commits.
+
+Beneath the fit, the same runs split delta-VBE from VT ln 8 into its beta part, VT ln(alpha1/alpha8) from the collector currents of Q1 and a Q8 unit, and the rest (reverse Early effect, high injection, ideality drift). Each is the error that term alone would leave after the ideal trim.
+
+.. list-table:: The terms of delta-VBE and of the gain, in C, schematic, tt
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Term
+     - fd15ea0, -40 C
+     - fd15ea0, 125 C
+     - e718ad3, -40 C
+     - e718ad3, 125 C
+   * - beta part of delta-VBE
+     - +0.351
+     - -0.387
+     - +0.349
+     - -0.463
+   * - rest of delta-VBE
+     - -0.584
+     - +1.345
+     - -0.585
+     - +1.424
+   * - gain from delta-VBE to vtap
+     - +0.119
+     - -0.393
+     - +0.269
+     - -0.904
+
+Both terms of the fit come from delta-VBE growing faster than PTAT, which the beta part tempers, so the fix must act on the gain. R1 now rises about 15 ppm/K faster than the string (below), and the gain's term at 125 C went from -0.39 to -0.90 K. The line now misses 0 V at 0 K by 0.41 mV in place of 2.21 mV, and the curvature fell to a quarter. With the real trim, ``signoff sim signoff/sietempmonitor.toml trim --samples 0`` on the netlists of e718ad3 (extracted core) trims every corner to code 16 and leaves +0.17, +0.30 and +0.18 C at tt, ss_cold and ff_hot, against +0.73 C at tt before. Of those, 0.05 to 0.23 C is the quantisation of the nominal part at 27 C.
+
 Cuts
 ----
 

@@ -4,18 +4,19 @@ sietempmonitor is a trimmed die-temperature sensor, a hard macro on SKY130 for a
 
 ```
  vdd ──┬──────────────┬───────────────────────────┬──────────────────────┐
-       │              │ pgate, pcas               │ pgate, pcas          │ pbias
+       │              │ pgate, pcas, pbias        │ pgate, pcas          │ pbias
    tsm_bias       tsm_ptat: cascoded lvt      tsm_mirror: cascoded     tsm_follower:
-   beta           sources, Rlift pair, R1     lvt copy, R2 string,     lvt-input two-stage
+   beta           sources, base lift, R1      lvt copy, R2 string,     lvt-input two-stage
    multiplier                                 32-tap tree mux  ──vtap─► buffer, class-A ──► vout ──► ADC input
-   nbias pbias pcas   na │        │ nb         trim4..trim0             output
+   nbias pbias pcas   ea │   base │   │ nb    trim4..trim0             output
        │          tsm_core (drawn): Q1 (centre unit), Q8 (eight around it),
        │                    16 dummies, op-amp NMOS input pair
        └────────► tsm_amp: op-amp tail, lvt load, second stage, Miller cap,
                            core loop start-up ──► pgate
 ```
+The op-amp holds Q1's emitter (ea) equal to the top of R1 (nb), so the core current is delta-VBE of the 1:8 pnp pair over R1. The pnp bases share one node, lifted by one pbias unit and the base currents through about 130 kOhm, which sets the op-amp's input near 0.7 V at 125 C without putting a resistor in either branch. The copy source drives the same current into the R2 string, and the selected tap gives vtap = (R_tap / R1) delta-VBE. Tap k is 234 + k string units, so code k sets a gain of 1 + 0.004 (k - 16) of code 16's. R1 is built from longer units than the string, so it rises about 15 ppm/K faster and cancels most of delta-VBE's growth beyond PTAT (`doc/mismatch.rst`).
 
-The op-amp holds na equal to nb, so the core current is delta-VBE of the 1:8 pnp pair over R1. The copy source drives the same current into the R2 string, and the selected tap gives vtap = (R_tap / R1) delta-VBE. R1 is 25.5 string units and tap k is 234 + k units, so code k sets a gain of 1 + 0.004 (k - 16) of code 16's.
+The macro needs no logic in this release. There is therefore no RTL, no OpenROAD flow and no logic fault. The trim code is held on five pins by the microcontroller.
 
 ## Results
 
@@ -96,14 +97,17 @@ Runs too long for CI are make targets whose results are recorded in `doc/`:
 | `make startup-forced` | the core loop released from pgate at vss and dp at vdd, at ss_cold and tt | `doc/crossings.rst` |
 | `make trim-200` | 200 mismatch samples of the trim bench at seed 2, ff_hot and ss_cold | `doc/mismatch.rst` |
 | `make ptat-codes` | the ptat bench at codes 0 and 31 | below |
-| `make picture` | redraws `doc/tsm_core_layout.png` from the GDS | |
+| `make trim-yield` | the model's block runs over 40 mismatch samples at seed 3, then 10 000 parts through the model and the production trim at the three corners | `doc/model.rst` |
+| `make datasheet-runs` | the supply rejection, noise and supply current benches, and every CI bench but trim, at the three corners | `doc/datasheet.md` |
+| `make plots` | the runs behind the datasheet's plots, then `doc/plots.py`, which redraws the five PNGs in `doc/` | `doc/datasheet.md` |
 
 ## Tools
 
 - `signoff`, the project's sign-off command, must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 and the sky130A kit under `$PDK_ROOT`.
-- Magic and netgen, which signoff runs for DRC, LVS and extraction of tsm_core, and KLayout, whose binary redraws the layout picture.
-- Python 3.9 or later with NumPy, pytest for the tests and the klayout module for the layout script. `make` creates a virtual environment in `build/venv` with all three. The benches run their scripts as modules from the project's root, so they import the package `sietempmonitor` from the tree. `pip install .` installs it elsewhere.
+- OpenVAF, which compiles `veriloga/sietempmonitor.va` into `build/veriloga/sietempmonitor.osdi`. Every simulation of the main configuration loads it.
+- Magic and netgen, which signoff runs for DRC, LVS and extraction of tsm_core.
+- Python 3.9 or later with NumPy, Matplotlib for the plots, pytest for the tests and the klayout module for the layout script and the layout picture. `make` creates a virtual environment in `build/venv` with all four. The benches run their scripts as modules from the project's root, so they import the package `sietempmonitor` from the tree. `pip install .` installs it elsewhere.
 
 The kit has no transmission-gate cell, so the ADC's sampling switch in `bench/adc_input.spice` is built from nfet_01v8 and pfet_01v8 and driven by kit inverters. That cell is part of the benches, not of the macro.
 
@@ -114,7 +118,8 @@ The kit has no transmission-gate cell, so the ADC's sampling switch in `bench/ad
 | `netlist/` | one hand-written subcircuit a block, and the top `sietempmonitor.spice`. `tsm_mirror.spice` is generated by `tsm_mirror.py`. |
 | `layout/` | `tsm_core.py`, which draws tsm_core into `build/gds/tsm_core.gds`, and its note with the base-drop calculation |
 | `bench/` | ngspice decks, their post-processing scripts and the shared fixture |
-| `sietempmonitor/` | product Python: measurement code and the production trim procedure |
+| `veriloga/` | the macro's Verilog-A model |
+| `sietempmonitor/` | product Python: measurement code, the production trim procedure, the model's equation and the trim-yield prediction |
 | `signoff/` | the macro's configuration, tsm_core's drawn configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table, the notes on design failures, crossings and mismatch, and the layout picture `tsm_core_layout.png`, generated by `tsm_core_layout.py` |
+| `doc/` | the datasheet, the design review table, the notes on design failures, crossings, mismatch and the model, and the datasheet's PNGs, generated by `plots.py` |
