@@ -1,7 +1,7 @@
 Crossings and supply ramps
 ==========================
 
-The lock's three corners pair slow devices with cold, low supply and high resistors, and fast devices with hot, high supply and low resistors. We also ran every block's shortest bench once where the specification's ranges cross. Every figure here is from the schematic netlists with the extracted tsm_core, before trim at code 16, with no mismatch.
+The lock's three corners pair slow devices with cold, low supply and high resistors, and fast devices with hot, high supply and low resistors. We also ran every block's shortest bench once where the specification's ranges cross. Every figure here is from the schematic netlists with the extracted tsm_core, before trim at code 16, with no mismatch. The runs were made on commit 312dda4, with the common base lift and R1's coefficient.
 
 Crossings
 ---------
@@ -69,76 +69,76 @@ The ptat bench sweeps -40 to 125 C at each crossing whatever its nominal tempera
      - Settling error (mV)
      - Trim law (steps)
    * - ss_hot_low_supply
-     - 1.7882
-     - 0.153
-     - 109.4
-     - 39.2
-     - 60.0
+     - 1.8023
+     - 0.076
+     - 133.0
+     - 40.6
+     - 75.3
      - 76.3
-     - 0.016
+     - 0.023
      - 0.002
    * - ff_hot_low_supply
-     - 1.7860
-     - 0.122
-     - 144.3
-     - 35.8
-     - 60.3
+     - 1.8001
+     - 0.129
+     - 144.2
+     - 37.1
+     - 73.3
      - 76.1
-     - 0.029
+     - 0.027
      - 0.005
    * - ff_cold_high_supply
-     - 1.7862
-     - 0.124
-     - 145.2
-     - 36.2
-     - 61.7
+     - 1.8003
+     - 0.121
+     - 145.1
+     - 37.5
+     - 74.1
      - 79.3
-     - 0.008
+     - 0.007
      - 0.005
    * - tt_res_high
-     - 1.7858
-     - 0.141
-     - 160.4
-     - 31.1
-     - 67.5
+     - 1.7995
+     - 0.073
+     - 173.8
+     - 32.2
+     - 80.1
      - 80.6
      - 0.067
      - 0.004
    * - tt_res_low
-     - 1.7899
-     - 0.158
-     - 87.2
-     - 48.4
-     - 52.1
+     - 1.8049
+     - 0.079
+     - 128.4
+     - 50.2
+     - 67.4
      - 72.4
-     - 0.002
+     - 0.001
      - 0.003
    * - ss_res_low
-     - 1.7907
-     - 0.165
-     - 64.1
-     - 50.7
-     - 51.6
+     - 1.8056
+     - 0.085
+     - 106.4
+     - 52.5
+     - 67.9
      - 72.8
-     - 0.011
-     - 0.004
+     - 0.015
+     - 0.018
    * - ff_res_high
-     - 1.7844
-     - 0.117
+     - 1.7981
+     - 0.152
      - 138.2
-     - 30.0
-     - 66.9
+     - 31.1
+     - 79.0
      - 76.9
-     - 0.130
-     - 0.006
+     - 0.129
+     - 0.005
 
-At ss_res_low and ff_res_high the margins and errors are the worse of -40 and 125 C. The start-up settles everywhere. On the 100 us ramp the output is at most 0.002 C off 50 us after the supply reaches 1.62 V and the core settles within 9.8 us of it. On the 1 us ramp the error is at most 0.006 C and the core settles within 23.3 us (ff_res_high at 125 C).
+At ss_res_low and ff_res_high the margins and errors are the worse of -40 and 125 C. The start-up settles everywhere. On the 100 us ramp the output is at most 0.003 C off 50 us after the supply reaches 1.62 V and the core settles within 12.2 us of it. On the 1 us ramp the error is at most 0.025 C and the core settles within 26.0 us (ff_res_high at 125 C).
 
-Every row of the specification holds at the crossings except the supply current, which reaches 50.7 uA at ss_res_low and 125 C and 48.4 uA at tt_res_low and 125 C. The specification bounds the supply current at the typical corner only, so this is recorded and not mended (design review, finding 16).
+Every row of the specification holds at the crossings except the supply current, which reaches 52.5 uA at ss_res_low and 125 C, 50.2 uA at tt_res_low and 125 C and 40.6 uA at ss_hot_low_supply. The specification bounds the supply current at the typical corner only, so this is recorded and not mended (design review, finding 16).
 
 Two crossings failed on the way and were mended.
 
-- At ss_res_low the op-amp's tail sink had -20.9 mV of margin before the input pair was reshaped (doc/failures.rst). It now has 64.1 mV.
+- At ss_res_low the op-amp's tail sink had -20.9 mV of margin before the input pair was reshaped (doc/failures.rst). It had 64.1 mV after, and with the base lift it has 106.4 mV.
 - At ss_hot_low_supply one point of the temperature sweep converged to a false operating point with the extracted core, which gave 91 C of nonlinearity. The simulations now run with larger iteration limits (doc/failures.rst).
 
 Both cases now run in the project rows opamp_margin and nonlinearity only at the lock's corners, so ``make crossings`` stays the record for them.
@@ -157,18 +157,18 @@ Supply ramps
      - Core settled after 1.62 V (us)
      - Reference settled after 1.62 V (us)
    * - tt
-     - 0.056
+     - 0.060
      - 0
      - 0
    * - ss_cold
-     - 0
+     - 0.000
      - 0
      - 0
    * - ff_hot
-     - 0.025
+     - 0.030
      - 0
      - 0
 
 The core and the reference settle before the supply reaches 1.62 V. The error on this ramp is taken while the supply is still rising, 90 mV short of its final value at tt, so the output is still following it. At ss_cold the final supply is 1.62 V itself.
 
-``make startup-forced`` releases the core loop from pgate at vss and dp at vdd on a steady supply, a state that the start-up no longer creates. The core current then settles within 1 % after 79.4 us at ss_cold and 48.8 us at tt, and the output within 0.5 C after 85.8 us and 53.3 us, with the core current peaking at 5.1 and 5.3 times its final value. Recovery from that state is set by the first stage's slew through the Miller capacitor, and it is recorded here, not bounded by a row.
+``make startup-forced`` releases the core loop from pgate at vss and dp at vdd on a steady supply, a state that the start-up no longer creates. The core current then settles within 1 % after 51.3 us at ss_cold and 37.9 us at tt, and the output within 0.5 C after 57.7 us and 42.9 us, with the core current peaking at 6.7 and 7.8 times its final value. Before the base lift it took 79.4 us and 48.8 us. Recovery from that state is set by the first stage's slew through the Miller capacitor, and it is recorded here, not bounded by a row.

@@ -25,18 +25,18 @@ The plan was reviewed before any circuit existed. The table keeps each finding t
    * - 3
      - Mismatch of the core sources acts as an offset multiplied by 1/ln 8 + Rlift/R1, so it does not trim out.
      - serious
-     - Sources of 4800 um2 each at Vov near 0.3 V. Rlift is no larger than the 0.7 V common mode at 125 C needs (66 kOhm, so the multiplier is 2.9).
+     - Sources of 4800 um2 each at Vov near 0.3 V. The lift first sat in both branches at 66 kOhm (multiplier 2.9). It now sits under the common pnp base, fed by one pbias unit, so the multiplier is 1/ln 8 alone (finding 13).
      - trim, 30 samples at every corner. core_loop and startup at every corner for the pgate load that the sources add.
    * - 4
      - The kit applies the pnp Is mismatch to XTI as well, so part of it survives the 27 C trim.
      - serious
      - Kept in the budget. Q1 stays one centre unit, so the 2.5 C stretch row is out of reach by analysis.
-     - trim at every corner. The model's yield prediction is listed in ``signoff/pending``.
+     - trim at every corner. ``make trim-yield``, the model's prediction over 10 000 parts, recorded in ``doc/model.rst``.
    * - 5
      - Short trim segments are mostly head resistance, which has no temperature coefficient, so the tap ratio drifts with code.
      - minor
-     - One res_high_po unit (1.41/3.5) throughout. R1 is 25.5 units as two parallel strings of 51, and tap k is 234 + k units.
-     - codes at every corner holds all 32 codes to the trim law. ptat at codes 0 and 31 is a recorded run outside CI (``make ptat-codes``).
+     - One res_high_po unit (1.41/3.5) throughout the R2 string, and tap k is 234 + k units, so the tap ratio has no temperature coefficient. R1 was 25.5 such units at first. It is now built from longer units on purpose, to give the gain a coefficient against delta-VBE's growth (findings 14 and 17).
+     - codes at every corner holds all 32 codes to the trim law. ptat at codes 0 and 31 is a recorded run outside CI (``make ptat-codes``, and ``make plots`` in the README).
    * - 6
      - The follower slews at I_tail/Cc, so settling at ss_cold nearly uses the whole microsecond.
      - minor
@@ -87,20 +87,44 @@ The first whole circuit was reviewed again once it met every binding row on the 
    * - 13
      - The 30-sample trim figure in CI understated the spread. 60 samples at another seed gave 3.81 C at ff_hot and 3.85 C at ss_cold (mean + 3 sigma), 0.15 C inside the 4.0 C row.
      - serious
-     - The spread is attributed block by block in ``doc/mismatch.rst``. The pnp pair and the trim quantisation alone leave 0.87 K of sigma at 125 C, the core sources 0.44 to 0.56 K, the op-amp load 0.26 K. Cuts were measured in scratch copies. None is merged yet, so the 3.0 C goal is not met: 200 samples at seed 2 give 3.62 C at ff_hot and 3.55 C at ss_cold on the present circuit.
+     - The spread is attributed block by block in ``doc/mismatch.rst``. The pnp pair and the trim quantisation alone leave 0.87 K of sigma at 125 C, the core sources 0.44 to 0.56 K, the op-amp load 0.26 K. The common base lift takes the sources' share down, and with R1's coefficient (finding 14) 200 samples at seed 2 give +3.05 C at ff_hot and +2.96 C at ss_cold, so the 3.0 C goal is missed by 0.05 C at ff_hot and stays in ``signoff/pending``.
      - trim at every corner, 30 samples in CI. ``make trim-200`` (200 samples at seed 2, ff_hot and ss_cold) and ``python3 -m bench.attribution``, outside CI, recorded in ``doc/mismatch.rst``.
    * - 14
      - A nominal part kept 0.73 C of error at 125 C after trim at tt.
      - serious
-     - Not mended yet. The profile in ``doc/mismatch.rst`` shows that it is not an output offset but delta-VBE growing faster than PTAT, mostly through the pnp model's reverse Early effect and high injection, with the beta part working the other way. A small temperature coefficient between R1 and the string cancels it in a scratch copy.
-     - trim at ``--samples 0`` at every corner, recorded in ``doc/mismatch.rst``.
+     - The profile and the model's terms in ``doc/mismatch.rst`` show that it is not an output offset but delta-VBE growing faster than PTAT, which puts the line 2.2 mV below 0 V at 0 K and bends it upwards. R1 is built from longer units than the string, so it rises faster with temperature and the gain falls. A nominal part now keeps +0.17, +0.30 and +0.18 C at tt, ss_cold and ff_hot after trim, most of it the quantisation at 27 C.
+     - trim at ``--samples 0`` at every corner and the model bench's V0, S and C at every corner, recorded in ``doc/mismatch.rst``. Project row ``model_slope`` with planted fault ``r1_unit_short``.
    * - 15
      - The pnp collectors inject into the substrate under the input pair, a base-to-base drop of 100 uV moves the output by 0.54 K, and the netlisted pair had dummies on one axis only.
      - serious
      - tsm_core is drawn with a substrate-tap ring round the pnp field on its own return, the pair in its own guard ring with a tap strip between its rows and dummies at both ends of both rows, and the bases on one star point that carries only base current.
      - ``signoff/tsm_core.toml``: DRC, LVS, extraction, row ``core_dvbe_slope`` at every corner and planted fault ``q8_unit_dropped``. The base drop is bounded at 4.6 uV by hand from the drawn straps in ``layout/README.md``. Every bench of the main configuration runs on the extracted core.
    * - 16
-     - The supply current exceeds 40 uA away from tt (46 uA at ff_hot, 50 uA at ss, 1.62 V, 125 C with resistors low).
+     - The supply current exceeds 40 uA away from tt (46 uA at ff_hot, 50 uA at ss, 1.62 V, 125 C with resistors low, and 48 and 52.5 uA since the base lift).
      - minor
      - None in this round, since the specification bounds it at tt only.
-     - ptat prints ``idd_max_ua`` at every corner. ``make crossings`` records 50.7 uA at ss with resistors low, in ``doc/crossings.rst``. The datasheet, not yet written, must state it.
+     - ptat prints ``idd_max_ua`` at every corner. ``make crossings`` records 52.5 uA at ss with resistors low, in ``doc/crossings.rst``. ``make datasheet-runs`` gives the supply current over temperature at every corner, in ``doc/datasheet.md``.
+
+The changed architecture was reviewed in turn by a reviewer with no part in it, who got the specification, the plan and a scratch copy of the changed tree. The changes were the core loop's start-up in tsm_amp, the lift moved under a common pnp base fed by one pbias unit, and R1 built from longer units than the string. The reviewer ran short decks on that copy at one corner at a time, at the three corners, at the crossings and at three more crossings at -40 C (ss at 1.62 V with resistors low, ff at 1.62 V with resistors high, ss at 1.98 V with resistors high).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - R1's coefficient against the string rests on the res_high_po head having no temperature coefficient, as in the ngspice models that every bench uses. The kit's generic model of the same device gives the head tc1 = -4.3e-4 and tc2 = 12e-6. With that head in a scratch model the nonlinearity rose from 0.072 to 0.357 C at tt (schematic, before trim), and the error after an ideal trim to +0.51 / +0.59 C at -40 / 125 C at tt, +0.66 C at worst at ff_hot.
+     - minor
+     - None in this round. The binding rows hold under either model (nonlinearity 0.36 C against 0.75 C), and the stretch nonlinearity and the nominal error depend on which model the silicon follows. The datasheet states the spread. Identical units with a correction that both models agree on would remove it.
+     - The reviewer's ptat and trim ``--samples 0`` runs with the generic head model, at tt, ss_cold and ff_hot, outside CI. Not yet a make target.
+   * - 18
+     - A DC sweep of vdd from 0 to 1.98 V and back to 1.62 V at ss_cold lands on a point with 5.4 times the core current (ea and nb at 1.29 V) that violates the pnp's own equations. A transient from those node voltages returns to the true point within 20 us, so it is not a latch of the circuit.
+     - minor
+     - None. No bench sweeps the supply down. A false point in a bench shows as a failed row, never as a pass.
+     - Row ``startup_final`` holds each corner's DC operating point at code 16 to the end of the start-up transient, at every corner, on the 100 us and 1 us ramps.
+
+Checked and found sound by the same review: start-up on ramps from 10 ns to 1 ms at 13 corners (worst error 50 us after 1.62 V 0.018 C, core settled within 17.4 us on the 100 us ramp); release from nine forced states at 15 corners, among them bases high, bias absent and pgate at vss with dp at vdd (slowest 66.6 us); the start-up's release margin (2.0 or more over 30 samples at ff_hot); the headroom of the cascodes, sources, op-amp, copy and lift device over the sweep; the base node at 0.14 to 0.23 V and the op-amp's input at 0.71 to 0.97 V; beta mismatch of Q1 at 0.10 to 0.15 K sigma at 125 C after trim; the trim law and span; the core loop's phase margin of at least 67.3 degrees at 12 corners; line sensitivity of at most 0.096 mV/V.

@@ -341,7 +341,7 @@ Beneath the fit, the same runs split delta-VBE from VT ln 8 into its beta part, 
      - +0.269
      - -0.904
 
-Both terms of the fit come from delta-VBE growing faster than PTAT, which the beta part tempers, so the fix must act on the gain. R1 now rises about 15 ppm/K faster than the string (below), and the gain's term at 125 C went from -0.39 to -0.90 K. The line now misses 0 V at 0 K by 0.41 mV in place of 2.21 mV, and the curvature fell to a quarter. With the real trim, ``signoff sim signoff/sietempmonitor.toml trim --samples 0`` on the netlists of e718ad3 (extracted core) trims every corner to code 16 and leaves +0.17, +0.30 and +0.18 C at tt, ss_cold and ff_hot, against +0.73 C at tt before. Of those, 0.05 to 0.23 C is the quantisation of the nominal part at 27 C.
+Both terms of the fit come from delta-VBE growing faster than PTAT, which the beta part tempers, so the fix must act on the gain. R1 now rises faster than the string, by 11 ppm/K at 27 C and about 15 ppm/K on average from -40 to 125 C, and the gain's term at 125 C went from -0.39 to -0.90 K. The line now misses 0 V at 0 K by 0.41 mV in place of 2.21 mV, and the curvature fell to a quarter. With the real trim, ``signoff sim signoff/sietempmonitor.toml trim --samples 0`` on the netlists of e718ad3 (extracted core) trims every corner to code 16 and leaves +0.17, +0.30 and +0.18 C at tt, ss_cold and ff_hot, against +0.73 C at tt before. Of those, 0.05 to 0.23 C is the quantisation of the nominal part at 27 C.
 
 Cuts
 ----
@@ -485,18 +485,41 @@ The base lift and R1 together, measured
 
 Both corners meet the 3.0 C goal on the schematic, with 0.1 to 0.2 C to spare. The prediction from the 40 common samples was 0.08 C low at ff_hot and 0.24 C low at ss_cold, so a prediction of this kind needs that much margin. At 125 C the sigma is 0.73 to 0.74 C after the ideal trim and 0.83 to 0.88 C after the real one. Most of it is the pnp pair and the quantisation, which stay while Q1 is one unit and the trim law is kept. The load of twice the area would take off about 0.1 C more, and the other blocks less.
 
-What is left
-------------
+The cuts merged
+---------------
 
-- The base lift changes the ports of tsm_core (a base node in place of vss at the pnp bases) and of tsm_ptat, so it must be merged with the core's layout and with the start-up repair.
-- The load cut waits for the start-up repair.
-- The op-amp of commit c0b0a77, with its new tail and input pair, moves the op-amp's term at 125 C from -0.13 to -0.24 C at tt and from -0.19 to -0.33 C at ff_hot (``profile`` on that commit). Its nominal error at 125 C after the ideal trim is then +0.55, +0.38 and +0.62 C at tt, ss_cold and ff_hot, so R1's drift is best chosen again from ``profile`` once the cuts are merged. Strings of 45 units would suit these figures better than 44.
-- Neither cut is in the netlists yet, so the 3.0 C goal is met only in the scratch copy.
+Commit e718ad3 merged the base lift and R1's coefficient into the netlists, on top of the start-up repair and the reshaped input pair. R1 is two strings of 45 units of 1.41/4.065, chosen from ``trim --samples 0`` at the three corners over unit lengths of 3.95 to 4.1 um so that the worst nominal error after an ideal trim is smallest and a nominal part trims to code 16. tsm_core gained its base port, and the layout gives the base star a pad of its own (``layout/README.md``).
 
-The present circuit
--------------------
+The stretch row of 2.5 C was the aim. Each attempt below was measured with CI's 30 samples at its seed, on the extracted core, after trim, with ``signoff sim signoff/sietempmonitor.toml trim --corner tt,ss_cold,ff_hot --samples 30`` on a scratch copy.
 
-``make trim-200`` runs the same 200 samples at seed 2 on the netlists of commit c0b0a77, with the extracted tsm_core, the new start-up, the reshaped input pair and neither cut. It took 69 min on five cores.
+.. list-table:: Attempts at the 2.5 C stretch row, mean +/- 3 sigma at the worst corner
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Copy
+     - tt
+     - ss_cold
+     - ff_hot
+   * - commit fd15ea0, as CI ran it
+     - not recorded
+     - +3.87 / -3.04 C
+     - not recorded
+   * - 1. R1's coefficient alone
+     - +2.71 / -2.88 C
+     - +3.01 / -3.04 C
+     - +2.96 / -2.67 C
+   * - 2. R1's coefficient and the base lift (merged)
+     - +2.12 / -2.66 C
+     - +2.09 / -2.67 C
+     - +2.60 / -2.59 C
+   * - 3. as 2, with the op-amp load at 150/20 a side and the second stage at 120/2
+     - +2.31 / -2.43 C
+     - +2.55 / -2.49 C
+     - +2.54 / -2.51 C
+
+CI's record of fd15ea0 keeps only its worst corner. Attempt 3 misses by 0.05 C, and the load of twice the area costs start-up time: the core settles 20.2 us after 1.62 V at ss_cold against 15.4 us, with 25 us allowed by ``core_settle``. It was not merged. By the attribution above the pnp pair and the quantisation leave about 0.87 K of sigma at 125 C, 2.6 C at three sigma, so a 30-sample draw can fall under 2.5 C but the population does not.
+
+``make trim-200`` on commit 3b28950 (200 samples at seed 2, extracted core, after trim) took 68 min on four cores.
 
 .. list-table::
    :header-rows: 1
@@ -508,14 +531,16 @@ The present circuit
      - Mean + 3 sigma
      - Mean - 3 sigma
    * - ff_hot
-     - +0.703 C
-     - 0.971 C
-     - +3.616 C
-     - -2.210 C
+     - +0.176 C
+     - 0.960 C
+     - +3.054 C
+     - -2.703 C
    * - ss_cold
-     - +0.382 C
-     - 1.056 C
-     - +3.552 C
-     - -2.787 C
+     - +0.023 C
+     - 0.979 C
+     - +2.959 C
+     - -2.913 C
 
-Both stay inside the 4.0 C row and miss the 3.0 C goal by 0.55 to 0.62 C. The mean is the nominal part's error, as before, and the sigma is within 0.08 C of the head of the design's. The merge of the base lift and R1's coefficient is the next step, with R1 chosen again from ``profile``.
+The mean fell from +0.70 and +0.38 C to +0.18 and +0.02 C, and sigma from 0.97 and 1.06 C to 0.96 and 0.98 C. The 3.0 C goal is met at ss_cold and missed by 0.05 C at ff_hot, so it stays in ``signoff/pending``. One sample of 400 lies beyond 2.5 C. The load of twice the area is the next cut, once its start-up cost is paid for.
+
+R1's coefficient rests on the ngspice model of res_high_po, whose head has no temperature coefficient. Finding 17 of ``doc/design_review.rst`` records what the kit's generic model, which gives the head one, would do to the nominal error.

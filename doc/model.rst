@@ -42,7 +42,40 @@ Parameters from block runs
 
 The bench then simulates the compiled model with these parameters, and the whole macro on transistors with the extracted core, over the same sweep at code 16, and prints ``max_error_mv``.
 
-RESULTS_TABLE
+.. list-table:: The model bench in CI, ``bash .ci/run`` on a clean clone of commit 312dda4, before trim, code 16
+   :header-rows: 1
+   :widths: 22 14 16 18 14 14 14
+
+   * - Corner
+     - V0
+     - S
+     - C
+     - s
+     - Vf
+     - max_error_mv
+   * - tt
+     - 540.284 mV
+     - 1.80147 mV/K
+     - 14.88 nV/K^2
+     - 0.4000 %
+     - +0.048 mV
+     - 0.172 mV
+   * - ss_cold
+     - 540.597 mV
+     - 1.79974 mV/K
+     - 13.20 nV/K^2
+     - 0.4000 %
+     - +0.050 mV
+     - 0.186 mV
+   * - ff_hot
+     - 540.202 mV
+     - 1.80342 mV/K
+     - 6.35 nV/K^2
+     - 0.4001 %
+     - +0.046 mV
+     - 0.201 mV
+
+The locked row ``model_match`` holds the model within 0.5 mV of the transistors at tt, and it is met with 0.172 mV. The bench runs at every corner, since ``model_slope`` judges its S there, and the other two corners stay within 0.21 mV.
 
 The residual is the quadratic's. In a check at tt before the cuts, the block runs added up to the whole macro within 0.03 uV. At tt the model lies within 0.08 mV of the transistors from -40 to 110 C, and above 110 C the transistors fall below the quadratic, by 0.17 mV at 125 C, where the largest error sits.
 
@@ -111,12 +144,12 @@ The transistor runs are the trim bench with the extracted core, after trim, on t
      - +2.96 / -2.91 C
      - +3.05 / -2.70 C
    * - transistors, CI's 30 samples
-     - CI_TT
-     - CI_SS
-     - CI_FF
+     - +2.12 / -2.66 C
+     - +2.09 / -2.67 C
+     - +2.60 / -2.59 C
 
 - Against the 200 samples the prediction is within 0.13 C on both sides. Its sigma of 0.95 to 0.98 C matches the transistors' 0.96 to 0.98 C, and its mean is 0.05 to 0.10 C higher (+0.13 and +0.23 C against +0.02 and +0.18 C). The yield within 2.5 C agrees too. The model gives 99.3 % at ff_hot, where one of the 200 transistor samples lies beyond 2.5 C (99.5 %).
-- CI's 30 samples give a smaller mean + 3 sigma than both, by 0.4 to 0.9 C. Thirty samples put about 13 % of uncertainty on sigma, 0.35 C on three sigma, so CI's figure is a draw on the low side, not a better circuit.
+- CI's 30 samples agree with the prediction on the negative side, within 0.13 C, but give a smaller mean + 3 sigma, by 0.5 to 1.0 C, because their mean is lower (-0.29 to +0.01 C against +0.13 to +0.23 C). Thirty samples put about 0.15 C of uncertainty on the mean and 13 % on sigma, which covers most of that difference at ff_hot but not the 0.4 to 0.5 C of the means at tt and ss_cold. We have not found the rest of the cause. This prediction misses the 30 transistor samples and stays listed here.
 - The model's mean sits high for a known reason. The quadratic misses the transistors' roll-off above 110 C by up to 0.17 mV at code 16, and the trimmed error at 125 C inherits it.
 - A same-seed check on commit fd15ea0, before the cuts, ran the trim bench on the very parts of the block runs (40 samples at seed 3, extracted core). With each sample's follower offset taken from the transistors, the model was 0.06 to 0.10 C high on average with the same sigma within 0.01 C. That commit missed 4.0 C at seed 3 on the transistors (+4.32 to +4.45 C) and the model predicted it (+4.25 to +4.48 C).
 

@@ -30,9 +30,9 @@ xrl8 lift7 vss vss sky130_fd_pr__res_high_po w=1.41 l=71
 * R1
 * Two parallel strings of 45 units of 1.41/4.065, about 1.19 kOhm each, put the slope at code 16 on
 * 1.80 mV/K. The units are longer than the string's 1.41/3.5 on purpose. Their head, whose temperature
-* coefficient differs from the body's, is a smaller share, so R1 rises about 15 ppm/K faster than the
-* string and the gain falls with temperature. This cancels most of delta-VBE's growth beyond PTAT (the
-* pnp's nf drift and high injection), which left a nominal part 0.55 C high at 125 C after trim.
+* coefficient differs from the body's, is a smaller share, so R1 rises faster than the string (11 ppm/K
+* at 27 C, about 15 ppm/K on average over the range) and the gain falls with temperature. This cancels
+* most of delta-VBE's growth beyond PTAT, which left a nominal part 0.55 C high at 125 C after trim.
 xr1a01 nb r1a01 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
 xr1a02 r1a01 r1a02 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
 xr1a03 r1a02 r1a03 vss sky130_fd_pr__res_high_po w=1.41 l=4.065

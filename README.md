@@ -14,54 +14,61 @@ sietempmonitor is a trimmed die-temperature sensor, a hard macro on SKY130 for a
        └────────► tsm_amp: op-amp tail, lvt load, second stage, Miller cap,
                            core loop start-up ──► pgate
 ```
-The op-amp holds Q1's emitter (ea) equal to the top of R1 (nb), so the core current is delta-VBE of the 1:8 pnp pair over R1. The pnp bases share one node, lifted by one pbias unit and the base currents through about 130 kOhm, which sets the op-amp's input near 0.7 V at 125 C without putting a resistor in either branch. The copy source drives the same current into the R2 string, and the selected tap gives vtap = (R_tap / R1) delta-VBE. Tap k is 234 + k string units, so code k sets a gain of 1 + 0.004 (k - 16) of code 16's. R1 is built from longer units than the string, so it rises about 15 ppm/K faster and cancels most of delta-VBE's growth beyond PTAT (`doc/mismatch.rst`).
+The op-amp holds Q1's emitter (ea) equal to the top of R1 (nb), so the core current is delta-VBE of the 1:8 pnp pair over R1. The pnp bases share one node, lifted by one pbias unit and the base currents through about 130 kOhm, which sets the op-amp's input near 0.7 V at 125 C without putting a resistor in either branch. The copy source drives the same current into the R2 string, and the selected tap gives vtap = (R_tap / R1) delta-VBE. Tap k is 234 + k string units, so code k sets a gain of 1 + 0.004 (k - 16) of code 16's. R1 is built from longer units than the string, so it rises faster (11 ppm/K at 27 C, about 15 ppm/K on average over the range) and cancels most of delta-VBE's growth beyond PTAT (`doc/mismatch.rst`).
 
 The macro needs no logic in this release. There is therefore no RTL, no OpenROAD flow and no logic fault. The trim code is held on five pins by the microcontroller.
 
 ## Results
 
-All figures below come from `signoff run signoff/sietempmonitor.toml` and `signoff run signoff/tsm_core.toml` in `bash .ci/run` on a clean clone of commit c0b0a77. tsm_core is simulated from its extracted layout (capacitance only) in every bench, and the other blocks from their schematics. The slope, linearity, supply, settling, start-up and stability rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given.
+All figures below come from `signoff run signoff/sietempmonitor.toml` and `signoff run signoff/tsm_core.toml` in `bash .ci/run` on a clean clone of commit 312dda4, which ended SIGNOFF PASS on both. tsm_core is simulated from its extracted layout (capacitance only) in every bench, and the other blocks from their schematics. The slope, linearity, supply, settling, start-up and stability rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
 
 | Row | Limit | Value | Corner | View, trim |
 |---|---|---|---|---|
-| ptat_typical | 1.764 to 1.836 mV/K | 1.788 mV/K | tt | extracted core, before trim |
-| ptat_corners | 1.70 to 1.92 mV/K | 1.786 to 1.788 mV/K | all three | extracted core, before trim |
-| nonlinearity | at most 0.75 C, extracted core | 0.147 C | tt | extracted core, before trim |
-| nonlinearity_stretch | at most 0.3 C | 0.147 C | tt | extracted core, before trim |
-| trim_error | within ±4.0 C, mean ± 3 sigma | +3.87 / -3.04 C | ss_cold | extracted core, after trim |
-| trim_error_stretch | within ±2.5 C | +3.87 C, missed | ss_cold | extracted core, after trim |
-| span | at least 0.28 V | 0.292 V | ss_cold | extracted core, after trim |
-| line_sensitivity | at most 2.5 mV/V | 0.091 mV/V | ff_hot, 27 C | extracted core, before trim |
-| supply_current | at most 40 uA | 30.1 uA | tt | extracted core |
-| settling | at most 0.3 mV | 0.026 mV | ss_cold | extracted core |
-| startup | at most 0.5 C | 0.003 C | ss_cold | extracted core |
-| bias_startup | at most 50 us | 2.4 us | ss_cold | extracted core |
-| core_startup | at most 50 us | 13.0 us | ss_cold | extracted core |
-| core_stability | at least 45 deg | 52.1 deg | ff_hot | extracted core |
+| ptat_typical | 1.764 to 1.836 mV/K | 1.802 mV/K | tt | extracted core, before trim |
+| ptat_corners | 1.70 to 1.92 mV/K | 1.800 to 1.803 mV/K | all three | extracted core, before trim |
+| nonlinearity | at most 0.75 C, extracted core | 0.086 C | ff_hot | extracted core, before trim |
+| nonlinearity_stretch | at most 0.3 C | 0.086 C | ff_hot | extracted core, before trim |
+| trim_error | within ±4.0 C, mean ± 3 sigma | -2.67 / +2.09 C | ss_cold | extracted core, after trim |
+| trim_error_stretch | within ±2.5 C | -2.67 C, missed | ss_cold | extracted core, after trim |
+| span | at least 0.28 V | 0.293 V | ss_cold | extracted core, after trim |
+| line_sensitivity | at most 2.5 mV/V | 0.090 mV/V | ff_hot, 27 C | extracted core, before trim |
+| supply_current | at most 40 uA | 31.2 uA | tt | extracted core |
+| settling | at most 0.3 mV | 0.025 mV | ss_cold | extracted core |
+| startup | at most 0.5 C | 0.004 C | ss_cold | extracted core |
+| bias_startup | at most 50 us | 2.9 us | ss_cold | extracted core |
+| core_startup | at most 50 us | 15.4 us | ss_cold | extracted core |
+| core_stability | at least 45 deg | 66.6 deg | ff_hot | extracted core |
 | follower_stability | at least 45 deg | 69.6 deg | ff_hot | extracted core |
-| model_match | at most 0.5 mV | not built | tt | model (pending) |
+| model_match | at most 0.5 mV | 0.172 mV | tt | model against the extracted core, before trim |
 
 The project adds rows of its own:
 
 | Row | Limit | Value | Corner | View |
 |---|---|---|---|---|
 | startup_final, output at the end of the 100 us ramp's transient against the live DC operating point | at most 0.1 C | 0 C | all three | extracted core |
-| startup_fast_error, output error 50 us after 1.62 V on a 1 us ramp | at most 0.5 C | 0.007 C | ss_cold | extracted core |
-| startup_fast_final, the 1 us ramp's end against the live operating point | at most 0.1 C | 0.0002 C | all three | extracted core |
-| core_settle, core current within 1 % after 1.62 V on the 100 us ramp | at most 25 us | 13.0 us | ss_cold | extracted core |
-| opamp_margin, smallest Vds - Vdsat of the core op-amp over -40 to 125 C | at least 50 mV | 109.6 mV | ff_hot | extracted core |
+| startup_fast_error, output error 50 us after 1.62 V on a 1 us ramp | at most 0.5 C | 0.014 C | ss_cold | extracted core |
+| startup_fast_final, the 1 us ramp's end against the live operating point | at most 0.1 C | 0.0009 C | ff_hot | extracted core |
+| core_settle, core current within 1 % after 1.62 V on the 100 us ramp | at most 25 us | 15.4 us | ss_cold | extracted core |
+| opamp_margin, smallest Vds - Vdsat of the core op-amp over -40 to 125 C | at least 50 mV | 150.3 mV | ff_hot | extracted core |
 | trim_law, every code's output over code 16's against 1 + 0.004 (code - 16) | at most 0.5 step | 0.004 step | ss_cold | extracted core |
+| model_slope, the model's S at vtap from its block runs | 1.791 to 1.809 mV/K | 1.7997 to 1.8034 mV/K | all three | extracted core, before trim |
 | core_dvbe_slope, tsm_core alone, delta-VBE at 2 uA a branch over -40 to 125 C | 175 to 187 uV/K | 182.43 to 182.46 uV/K | all three | extracted layout (signoff/tsm_core.toml) |
 
-tsm_core passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction, with SIGNOFF PASS on its own configuration. Its planted fault, one Q8 unit drawn as a dummy, is caught by LVS and by core_dvbe_slope.
+tsm_core passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction, with SIGNOFF PASS on its own configuration. Its planted fault, one Q8 unit drawn as a dummy, is caught by LVS and by core_dvbe_slope. The main configuration's planted faults are core_startup_removed (caught by core_startup), trim_pair_swapped (caught by trim_law) and r1_unit_short, one unit of R1 short, which no row of the specification notices and model_slope catches (1.822 mV/K at tt).
 
-With the schematic core in place of the extracted one, the ptat bench at tt gives 1.7875 mV/K and 0.143 C (`signoff sim signoff/sietempmonitor.toml ptat --corner tt --schematic`). Before the review findings 11 and 12 were mended, CI gave 0.159 C of nonlinearity, 34.1 us of core start-up at ss_cold and 55.3 degrees of core phase margin, all on the schematic.
+The error after trim on more samples, all on the extracted core after trim:
 
-The same 30 samples with the schematic core (`signoff sim signoff/sietempmonitor.toml trim --schematic`, after trim) give +3.20 / -2.05 C at ff_hot, +3.05 / -2.63 C at ss_cold and +3.14 / -1.62 C at tt, with a span of at least 0.294 V. The extracted netlist draws its mismatch per drawn finger and in another device order, so its 30 samples are another draw of the population, not the same parts. The trim error of 3.87 C at ss_cold is such a draw. On 200 samples at seed 2 (`make trim-200`, extracted core, after trim) the same circuit gives +3.62 C at ff_hot and +3.55 C at ss_cold. `doc/mismatch.rst` attributes the spread by block and records two cuts that bring it under 3.0 C in a scratch copy, which are not merged yet. The stretch row for the trimmed error stays out of reach, because the pnp pair's XTI mismatch and the trim quantisation alone leave 0.87 K of sigma at 125 C.
+| Run | ff_hot | ss_cold | tt |
+|---|---|---|---|
+| CI, 30 samples | +2.60 / -2.59 C | +2.09 / -2.67 C | +2.12 / -2.66 C |
+| `make trim-200`, 200 samples at seed 2 | +3.05 / -2.70 C | +2.96 / -2.91 C | not run |
+| `make trim-yield`, the model's prediction over 10 000 parts | +3.18 / -2.72 C | +2.97 / -2.72 C | +3.10 / -2.64 C |
 
-The supply current reaches 46.3 uA at ff_hot and 50.7 uA at ss, 1.62 V, 125 C with resistors low, where no row bounds it (`doc/crossings.rst`).
+A nominal part trims to code 16 at every corner and keeps +0.17, +0.30 and +0.18 C at tt, ss_cold and ff_hot (trim bench at `--samples 0`), against +0.73 C at tt before R1 got its coefficient. `doc/mismatch.rst` takes the spread and the nominal error apart and records three attempts at the 2.5 C stretch row, which stays out of reach because the pnp pair's XTI mismatch and the trim quantisation alone leave 0.87 K of sigma at 125 C. `doc/model.rst` compares the model's prediction with the transistors.
 
-The outer codes are recorded outside CI by `make ptat-codes` (schematic, before trim, tt, before findings 11 and 12 were mended). Code 0 gives 1.674 mV/K and code 31 gives 1.896 mV/K, 0.936 and 1.060 of code 16's slope as the trim law asks, with nonlinearity of 0.158 and 0.159 C against 0.159 C at code 16.
+The supply current reaches 48.0 uA at ff_hot, where no row bounds it (`doc/datasheet.md`).
+
+The outer codes at tt (`make plots`, the ptat bench at codes 0, 16 and 31, extracted core, before trim) give 1.6864, 1.8017 and 1.9099 mV/K, 0.936 and 1.060 of code 16's slope as the trim law asks, with nonlinearity of 0.070 to 0.071 C. `make ptat-codes` runs the same two outer codes alone.
 
 What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
 
@@ -96,7 +103,7 @@ Runs too long for CI are make targets whose results are recorded in `doc/`:
 | `make ramp-1ms` | start-up on a 1 ms supply ramp at the three corners | `doc/crossings.rst` |
 | `make startup-forced` | the core loop released from pgate at vss and dp at vdd, at ss_cold and tt | `doc/crossings.rst` |
 | `make trim-200` | 200 mismatch samples of the trim bench at seed 2, ff_hot and ss_cold | `doc/mismatch.rst` |
-| `make ptat-codes` | the ptat bench at codes 0 and 31 | below |
+| `make ptat-codes` | the ptat bench at codes 0 and 31 | above |
 | `make trim-yield` | the model's block runs over 40 mismatch samples at seed 3, then 10 000 parts through the model and the production trim at the three corners | `doc/model.rst` |
 | `make datasheet-runs` | the supply rejection, noise and supply current benches, and every CI bench but trim, at the three corners | `doc/datasheet.md` |
 | `make plots` | the runs behind the datasheet's plots, then `doc/plots.py`, which redraws the five PNGs in `doc/` | `doc/datasheet.md` |

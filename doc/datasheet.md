@@ -52,21 +52,21 @@ The three corners are those of the specification:
 
 Benches that sweep temperature cover -40 to 125 C at every corner. Min and max are over the three corners and Typ is tt, at code 16 unless the row says otherwise. The runs are:
 
-- **ci**, `bash .ci/run` on a clean clone of commit CI_COMMIT, the rows of `signoff/sietempmonitor.toml` at their corners.
+- **ci**, `bash .ci/run` on a clean clone of commit 312dda4, the rows of `signoff/sietempmonitor.toml` at their corners.
 - **own**, `make datasheet-runs`, the psrr, noise and supply benches of `bench/datasheet.toml` at the three corners.
 - **main**, `make datasheet-runs`, the main configuration's benches other than trim, at their rows' corners.
 - **plots**, `make plots`, the runs behind the plots, at tt.
 
-The datasheet runs were made on commit 3b28950, whose netlists and benches CI_COMMIT keeps. Every figure below is from the extracted tsm_core with the other blocks on their schematics.
+The datasheet runs were made on commit 3b28950, whose netlists and benches 312dda4 keeps unchanged. Every figure below is from the extracted tsm_core with the other blocks on their schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Trim state | Run |
 |---|---|---|---|---|---|---|---|
 | Output slope | best fit over -40 to 125 C | 1.8000 | 1.8017 | 1.8034 | mV/K | before trim | main, ptat |
 | Output at 27 C | | 540.2 | 540.3 | 540.6 | mV | before trim | main, ptat |
 | Nonlinearity | largest deviation from the best-fit line | 0.0707 | 0.0707 | 0.0858 | C | before trim | main, ptat |
-| Error after trim | mean ± 3 sigma of 30 mismatch samples, -40 to 125 C | CI_TRIM_MIN | CI_TRIM_TYP | CI_TRIM_MAX | C | after trim | ci, trim |
-| Error after trim, nominal part | no mismatch, worst over -40 to 125 C | | PLOT_NOMINAL | | C | after trim | plots |
-| Span, -40 to 125 C | smallest of 30 samples | CI_SPAN_MIN | CI_SPAN_TYP | | V | after trim | ci, trim |
+| Error after trim | mean ± 3 sigma of 30 mismatch samples, -40 to 125 C | -2.67 | -2.66 / +2.12 | +2.60 | C | after trim | ci, trim |
+| Error after trim, nominal part | no mismatch, worst over -40 to 125 C | | +0.17 | | C | after trim | plots |
+| Span, -40 to 125 C | smallest of 30 samples | 0.2932 | 0.2936 | | V | after trim | ci, trim |
 | Trim law error | each code's output over code 16's against the law | 0.0026 | 0.0034 | 0.0042 | steps | all 32 codes | main, codes |
 | Line sensitivity | 1.62 to 1.98 V at 27 C | 0.0006 | 0.053 | 0.090 | mV/V | before trim | main, line |
 | Supply current | 27 C | 26.8 | 31.2 | 38.2 | uA | | own, supply |
@@ -82,9 +82,9 @@ The datasheet runs were made on commit 3b28950, whose netlists and benches CI_CO
 | Supply rejection | 1 MHz | 3.2 | 4.2 | 4.9 | dB | before trim | own, psrr |
 | Output noise | on the sampling capacitor, 1 Hz to 1 GHz, estimate from .noise | 381 | 411 | 479 | uV rms | before trim | own, noise |
 | Output noise | the same, at 1.8 mV/K | 212 | 228 | 266 | mK rms | before trim | own, noise |
-| Model against transistors | largest difference over -40 to 125 C at code 16 | CI_MODEL_MIN | CI_MODEL_TYP | CI_MODEL_MAX | mV | before trim | ci, model |
+| Model against transistors | largest difference over -40 to 125 C at code 16 | 0.172 | 0.172 | 0.201 | mV | before trim | ci, model |
 
-The specification bounds the supply current at tt only, at 40 uA. The macro draws more than that at ff_hot, 48.0 uA at 125 C (own, supply).
+The specification bounds the supply current at tt only, at 40 uA. The macro draws more than that at ff_hot, 48.0 uA at 125 C (own, supply), and 52.5 uA at the crossing of slow devices, 1.62 V and 125 C with low resistors (`make crossings`, `doc/crossings.rst`).
 
 ## Transfer function and trim
 
@@ -110,9 +110,13 @@ A trim step is 0.4 % of the output, about 1.2 C at 300 K, so the quantisation al
 
 | Corner | Mean - 3 sigma | Mean + 3 sigma | Smallest span | Run |
 |---|---|---|---|---|
-CI_TRIM_TABLE
+| tt | -2.66 C | +2.12 C | 0.2936 V | ci, trim |
+| ss_cold | -2.67 C | +2.09 C | 0.2932 V | ci, trim |
+| ff_hot | -2.59 C | +2.60 C | 0.2938 V | ci, trim |
 
 All are after the one-point trim at 27 C, over 30 mismatch samples at CI's seed, with the extracted core. The specification asks for ±4.0 C and sets a stretch goal of ±2.5 C, which these 30 samples miss by 0.1 to 0.2 C. On 200 samples at seed 2 (`make trim-200`) the same circuit gives +3.05 / -2.70 C at ff_hot and +2.96 / -2.91 C at ss_cold. The model predicts +2.97 to +3.18 C with 99.3 to 99.6 % of parts within 2.5 C and every part within 4.0 C (`make trim-yield`, `doc/model.rst`). `doc/mismatch.rst` attributes the spread by block.
+
+R1 is built from longer res_high_po units than the string, so its temperature coefficient cancels delta-VBE's growth beyond PTAT. That rests on the ngspice model, whose head resistance has no temperature coefficient. The kit's generic model of the same device gives the head one, and under it a nominal part keeps up to +0.66 C after an ideal trim and the nonlinearity reaches 0.36 C (schematic, a reviewer's scratch runs, finding 17 of `doc/design_review.rst`). Until silicon settles which model holds, the error after trim carries that much uncertainty in its mean.
 
 ## Application circuit
 
@@ -144,7 +148,7 @@ The ADC discharges the capacitor before each sample, opens the discharge switch,
 
 ## Start-up
 
-The macro has its own start-up in the bias reference and in the core loop, so it needs no reset or enable. From vdd at 0 V on a 100 us ramp, the output is within 0.004 C of its final value 50 us after vdd reaches 1.62 V at every corner, and the core current is within 1 % by 15.4 us at ss_cold (main, startup). On a 1 us ramp the core current settles within 26.7 us at ss_cold, and the output error 50 us after 1.62 V is at most 0.015 C. A 1 ms ramp is recorded in `doc/crossings.rst` on an earlier design, before the base lift and R1's coefficient.
+The macro has its own start-up in the bias reference and in the core loop, so it needs no reset or enable. From vdd at 0 V on a 100 us ramp, the output is within 0.004 C of its final value 50 us after vdd reaches 1.62 V at every corner, and the core current is within 1 % by 15.4 us at ss_cold (main, startup). On a 1 us ramp the core current settles within 26.7 us at ss_cold, and the output error 50 us after 1.62 V is at most 0.015 C. On a 1 ms ramp the output is within 0.06 C 50 us after 1.62 V, while the supply is still rising (`make ramp-1ms`, `doc/crossings.rst`).
 
 ![Start-up on the 100 us ramp](startup.png)
 
