@@ -1,10 +1,10 @@
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
+from bench import deck
 from sietempmonitor import measure
 from sietempmonitor import model
 
@@ -128,17 +128,7 @@ def includes(top=False, fixture=False):
 
 
 def run(name, body):
-    directory = os.environ["SIGNOFF_DIR"]
-    path = os.path.join(directory, name + ".sp")
-    with open(path, "w") as deck:
-        deck.write(f"* model {name}\n" + body + ".end\n")
-    result = subprocess.run(["ngspice", "-b", path], cwd=directory, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(directory, name + ".log"), "w") as log:
-        log.write(output)
-    if result.returncode != 0 or "error" in output.lower():
-        raise RuntimeError(f"ngspice failed in {name}, see {name}.log")
-    return result.stdout
+    return deck.run("model", name, body)
 
 
 def reading(output, name):

@@ -1,8 +1,8 @@
 import os
 import re
-import subprocess
 import sys
 
+from bench import deck
 from sietempmonitor import measure
 from sietempmonitor.trim import trim_code
 
@@ -44,17 +44,9 @@ def circuit():
 
 
 def run(name, control):
-    directory = os.environ["SIGNOFF_DIR"]
-    path = os.path.join(directory, name + ".sp")
-    with open(path, "w") as deck:
-        deck.write(f"* trim {name}\n" + circuit() + control + ".end\n")
-    result = subprocess.run(["ngspice", "-b", path], cwd=directory, capture_output=True, text=True)
-    with open(os.path.join(directory, name + ".log"), "w") as log:
-        log.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-        raise RuntimeError(f"ngspice failed in {name}, see {name}.log")
-    readings = READING.findall(result.stdout)
-    currents = CORE_CURRENT.findall(result.stdout)
+    output = deck.run("trim", name, circuit() + control)
+    readings = READING.findall(output)
+    currents = CORE_CURRENT.findall(output)
     if len(readings) != 1 or len(currents) != 1:
         raise RuntimeError(f"{name}: expected one reading of vout and of the core current")
     return float(readings[0]), float(currents[0])
