@@ -1,6 +1,7 @@
-* macro on a supply with 10 Ohm of source impedance, trim pins driven to code through 1 kOhm
+* macro on a supply with 10 Ohm of source impedance, en and trim pins driven through 1 kOhm
 * The supply and the pins hold their DC values, and with ramped=1 rise together from 0 V in a transient.
-.param code=16 ramp=100u ramped=0
+* en follows the supply unless enable=0.
+.param code=16 ramp=100u ramped=0 enable=1
 vsupply supply 0 dc {vdd} pwl(0 {vdd*(1 - ramped)} {ramp} {vdd})
 rsupply supply vdd 10
 
@@ -19,8 +20,10 @@ rtrim3 pin3 trim3 1k
 rtrim2 pin2 trim2 1k
 rtrim1 pin1 trim1 1k
 rtrim0 pin0 trim0 1k
+venable pinen 0 dc {vdd*enable} pwl(0 {vdd*enable*(1 - ramped)} {ramp} {vdd*enable})
+renable pinen en 1k
 
-xdut vdd 0 vout trim4 trim3 trim2 trim1 trim0 sietempmonitor
+xdut vdd 0 vout en trim4 trim3 trim2 trim1 trim0 sietempmonitor
 
 * R1 is 22.5 of this unit, so the unit's current at 1 V gives the core current.
 vunit unit 0 1

@@ -3,7 +3,7 @@
 .include adc_input.spice
 
 vsupply vdd 0 {vdd}
-xbias vdd 0 nbias pbias pcas tsm_bias
+xbias vdd 0 vdd nbias pbias pcas en_b tsm_bias
 cw_nbias nbias 0 30f
 cw_pbias pbias 0 20f
 
@@ -12,7 +12,7 @@ vtapsource tapsource 0 0.54
 rtap tapsource vtap 270k
 cw_vtap vtap 0 10f
 
-xfollower vdd 0 nbias pbias vtap vfb vout tsm_follower
+xfollower vdd 0 en_b nbias pbias vtap vfb vout tsm_follower
 
 * PROBE
 * vfb minus vout is the probe voltage, and the probe current is injected into vout.

@@ -47,16 +47,16 @@ xadc adc_vdd 0 vout sample discharge held adc_input
 """
 
 CORE = """* CORE LOOP
-xbias vdd 0 nbias pbias pcas tsm_bias
+xbias vdd 0 vdd nbias pbias pcas en_b tsm_bias
 xptat vdd 0 pbias pgate pcas ea nb eb base tsm_ptat
 xcore ea eb base nb ea dp dn tail 0 tsm_core
-xamp vdd 0 nbias dp dn tail pgate tsm_amp
+xamp vdd 0 vdd nbias dp dn tail pgate tsm_amp
 
 * COPY, STRING AND TRIM
 xmirror vdd 0 pgate pcas trim4 trim3 trim2 trim1 trim0 vtap tsm_mirror
 
 * NEXT STAGE
-xfollower vdd 0 nbias pbias vtap vout vout tsm_follower
+xfollower vdd 0 en_b nbias pbias vtap vout vout tsm_follower
 
 * R1 is 22.5 of this unit, so the unit's current at 1 V gives the core current.
 vunit unit 0 1
@@ -86,14 +86,14 @@ print vtap_code{code}
 FOLLOWER = """* BIAS
 vsupply supply 0 dc {{vdd}}
 rsupply supply vdd 10
-xbias vdd 0 nbias pbias pcas tsm_bias
+xbias vdd 0 vdd nbias pbias pcas en_b tsm_bias
 
 * TAP
 * The drive follows the core run's fit of vtap, so the follower runs at its input in the macro.
 bdrive drive 0 v = {v0!r} + {slope!r}*(temper + {kelvin!r} - {t0!r}) + {curvature!r}*(temper + {kelvin!r} - {t0!r})^2
 rtap drive vtap {impedance}
 
-xfollower vdd 0 nbias pbias vtap vout vout tsm_follower
+xfollower vdd 0 en_b nbias pbias vtap vout vout tsm_follower
 """
 
 SWEEP_CONTROL = """.control
@@ -106,8 +106,8 @@ wrdata {name}.dat {vectors}
 
 MODEL = """* MODEL
 .model tsm_model sietempmonitor v0={v0!r} slope={slope!r} curvature={curvature!r} step={step!r} offset={offset!r}
-.subckt sietempmonitor vdd vss vout trim4 trim3 trim2 trim1 trim0
-ndut vdd vss vout trim4 trim3 trim2 trim1 trim0 tsm_model
+.subckt sietempmonitor vdd vss vout en trim4 trim3 trim2 trim1 trim0
+ndut vdd vss vout en trim4 trim3 trim2 trim1 trim0 tsm_model
 .ends
 """
 

@@ -1,18 +1,18 @@
-.subckt sietempmonitor vdd vss vout trim4 trim3 trim2 trim1 trim0
+.subckt sietempmonitor vdd vss vout en trim4 trim3 trim2 trim1 trim0
 
 * REFERENCE
-xbias vdd vss nbias pbias pcas tsm_bias
+xbias vdd vss en nbias pbias pcas en_b tsm_bias
 
 * PTAT CORE LOOP
 xptat vdd vss pbias pgate pcas ea nb eb base tsm_ptat
 xcore ea eb base nb ea dp dn tail vss tsm_core
-xamp vdd vss nbias dp dn tail pgate tsm_amp
+xamp vdd vss en nbias dp dn tail pgate tsm_amp
 
 * COPY, STRING AND TRIM
 xmirror vdd vss pgate pcas trim4 trim3 trim2 trim1 trim0 vtap tsm_mirror
 
 * OUTPUT
-xfollower vdd vss nbias pbias vtap vout vout tsm_follower
+xfollower vdd vss en_b nbias pbias vtap vout vout tsm_follower
 
 * routing between blocks
 cw_pgate pgate vss 30f

@@ -1,4 +1,4 @@
-.subckt tsm_amp vdd vss nbias dp dn tail pgate
+.subckt tsm_amp vdd vss en nbias dp dn tail pgate
 
 * TAIL
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, one bias unit

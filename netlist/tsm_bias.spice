@@ -1,4 +1,7 @@
-.subckt tsm_bias vdd vss nbias pbias pcas
+.subckt tsm_bias vdd vss en nbias pbias pcas en_b
+
+* ENABLE
+xinverter en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
 
 * BETA MULTIPLIER
 xmp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pbias unit diode

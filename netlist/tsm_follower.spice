@@ -1,4 +1,4 @@
-.subckt tsm_follower vdd vss nbias pbias vtap vfb vout
+.subckt tsm_follower vdd vss en_b nbias pbias vtap vfb vout
 * nbias is not used here. The port keeps the bias interface the same for every block.
 
 * TAIL

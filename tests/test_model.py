@@ -224,7 +224,7 @@ def test_figures_refuse_missing_or_garbled():
 # VERILOG-A MODEL
 # The model is compiled and simulated here, so that a missing compiler or simulator fails.
 DECK = """* model against its equations
-.param vdd=1.8 code=16
+.param vdd=1.8 code=16 enable=1
 .param bit4={{floor(code/16) - 2*floor(code/32)}}
 .param bit3={{floor(code/8) - 2*floor(code/16)}}
 .param bit2={{floor(code/4) - 2*floor(code/8)}}
@@ -241,8 +241,9 @@ rtrim3 pin3 trim3 1k
 rtrim2 pin2 trim2 1k
 rtrim1 pin1 trim1 1k
 rtrim0 pin0 trim0 1k
+venable en 0 {{vdd*enable}}
 .model part sietempmonitor v0={v0!r} slope={slope!r} curvature={curvature!r} step={step!r} offset={offset!r}
-ndut vdd 0 vout trim4 trim3 trim2 trim1 trim0 part
+ndut vdd 0 vout en trim4 trim3 trim2 trim1 trim0 part
 .control
 pre_osdi {osdi}
 set numdgt=12
@@ -254,6 +255,11 @@ foreach code 0 1 2 4 8 16 31
   op
   echo "code $code vout $&v(vout)"
 end
+alterparam code=31
+alterparam enable=0
+reset
+op
+echo "powered down vout $&v(vout)"
 .endc
 .end
 """
@@ -278,3 +284,7 @@ def test_verilog_a_follows_its_equations(tmp_path):
     assert sorted(int(code) for code in coded) == [0, 1, 2, 4, 8, 16, 31]
     for code, value in coded.items():
         assert float(value) == pytest.approx(float(vout(PART, T0_K, int(code))), abs=1e-9)
+
+    powered_down = re.findall(r"^powered down vout (\S+)$", result.stdout, re.MULTILINE)
+    assert len(powered_down) == 1
+    assert float(powered_down[0]) == pytest.approx(0.0, abs=1e-9)

@@ -1,10 +1,10 @@
 `include "disciplines.vams"
 
-module sietempmonitor(vdd, vss, vout, trim4, trim3, trim2, trim1, trim0);
+module sietempmonitor(vdd, vss, vout, en, trim4, trim3, trim2, trim1, trim0);
     inout vdd, vss;
     output vout;
-    input trim4, trim3, trim2, trim1, trim0;
-    electrical vdd, vss, vout, trim4, trim3, trim2, trim1, trim0;
+    input en, trim4, trim3, trim2, trim1, trim0;
+    electrical vdd, vss, vout, en, trim4, trim3, trim2, trim1, trim0;
 
     parameter real v0 = 0.537;          // V at the tap, T0, code 16
     parameter real slope = 1.79e-3;     // V/K
@@ -18,7 +18,7 @@ module sietempmonitor(vdd, vss, vout, trim4, trim3, trim2, trim1, trim0);
     // threshold, and a pin more than 0.2 V from vdd/2 gives exactly 0 or 1 in double precision.
     localparam real sharpness = 0.01;
 
-    real half, code, delta, at_tap, target;
+    real half, code, enabled, delta, at_tap, target;
 
     analog function real bit;
         input pin, threshold, width;
@@ -35,10 +35,13 @@ module sietempmonitor(vdd, vss, vout, trim4, trim3, trim2, trim1, trim0);
              + 4.0 * bit(V(trim2, vss), half, sharpness) + 2.0 * bit(V(trim1, vss), half, sharpness)
              + bit(V(trim0, vss), half, sharpness);
 
+        // POWER-DOWN
+        enabled = bit(V(en, vss), half, sharpness);
+
         // OUTPUT
         delta = $temperature - t0;
         at_tap = v0 + slope * delta + curvature * delta * delta;
-        target = (1.0 + step * (code - 16.0)) * at_tap + offset;
+        target = enabled * ((1.0 + step * (code - 16.0)) * at_tap + offset);
         I(vout, vss) <+ (V(vout, vss) - target) / resistance;
     end
 endmodule
