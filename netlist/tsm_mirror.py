@@ -14,6 +14,8 @@ NFET = "sky130_fd_pr__nfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po w=1.41 l=3.5"
 INVERTER = "sky130_fd_sc_hd__inv_1"
 SWITCH_W, SWITCH_L = 0.42, 0.25
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+FILTER_SIDE = 70.6  # 10 pF at 2 fF/um2
 
 
 def mos(name, drain, gate, source, body, model, width, length, note=""):
@@ -81,6 +83,16 @@ def main():
                 source = f"tap{child}" if level == 1 else tree_node(level - 1, child)
                 lines.append(mos(f"xswitch{level}_{child}", output, gate, source, "vss",
                                  NFET, SWITCH_W, SWITCH_L))
+
+    lines += [
+        "",
+        "* VTAP FILTER",
+        "* Supply ripple reaches vtap through the follower's input device and the string's feed, and",
+        "* vtap is fed from 300 to 510 kOhm. The capacitor shunts it to vss. It is no larger because it",
+        "* must charge within the start-up's 50 us once the core has settled, about 5 us of time constant",
+        "* at ss, 125 C and 1.62 V.",
+        f"xfilter vtap vss {CAPACITOR} w={FILTER_SIDE} l={FILTER_SIDE} $ 10 pF, 26 dB of rejection at 1 MHz with margin",
+    ]
 
     lines += ["", "* COMPLEMENTS"]
     for bit in reversed(range(BITS)):
