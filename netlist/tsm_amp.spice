@@ -43,6 +43,19 @@ xclampsink clamp nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 p
 xboost pgate nbias boost vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten units, so that with xm2s's four it discharges pgate's 80 pF at the ramp that the clamp sets through 15.5 pF
 xboostswitch boost dark vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* POWER-DOWN
+* nbias is parked at vss, so the tail, the sinks and the start-up draw nothing. dp and dn get equal
+* switches, so that their leakage at 125 C cancels through the load mirror instead of adding an offset.
+* The pair's source goes to vdd with its drains, because leakage leaves ea and nb 0.2 to 0.3 V above
+* vss and the pair would pass some 0.4 uA from a source at vss.
+* sense is parked low, so the start-up sees dark sources and acts as soon as nbias returns.
+xinverter en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
+xparkgate pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ turns off the core and copy sources, and charges pgate's 80 pF within about 0.2 us
+xparkp dp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, since dn carries the load's 25 pF and a slow park leaves dp and dn apart after a short pulse
+xparkn dn en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xparkp
+xparktail tail en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the pair's common source
+xparksense sense en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the inverter then holds dark high and draws nothing
+
 cw_dp dp vss 10f
 cw_pgate pgate vss 40f
 .ends tsm_amp

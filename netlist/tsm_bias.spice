@@ -26,12 +26,21 @@ xmp3 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=20 ad=0.32 as=0.32 pd
 xmn3 pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit
 
 * START-UP
-xms1a pull1 nbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt pull-up, 60 um long in three pieces: about 100 nA with nbias low at ss -40 C
+xms5 pull0 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the pull-up chain while en is low, since nbias is then parked low and would keep kick high
+xms1a pull1 nbias pull0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt pull-up, 60 um long in three pieces: about 100 nA with nbias low at ss -40 C
 xms1b pull2 nbias pull1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ and 10 to 70 nA into xms2 once the reference runs
 xms1c kick nbias pull2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xms2 kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a unit sink, holds kick low once the reference runs
 xms3 pbias kick nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ injects from pbias into nbias while kick is high
 xms4 pbias kick ncas vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts ncas too, since the cascode gets no current of its own until pbias has fallen
+
+* POWER-DOWN
+* Without xms5 and xms6, kick would rise as soon as nbias is parked and xms3 would fight the park
+* switches with tens of microamps. Released together, they leave the start-up in its dark state.
+xms6 kick en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds kick at vss while en is low
+xparkn nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nbias to vss turns off every sink
+xparkp pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pbias to vdd turns off every pbias source
+xparkc pcas en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pcas to vdd turns off the cascodes
 
 * WIRE LOADS
 cw_nbias nbias vss 30f

@@ -22,6 +22,13 @@ xm7 vout pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd
 xc1 d2 cz sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, for 2.3 to 4 MHz of loop bandwidth on the 4 uA tail
 xr1 cz vout vss sky130_fd_pr__res_high_po w=0.69 l=70 $ 33 kOhm puts the zero near the output pole with the 2 pF sample connected
 
+* POWER-DOWN
+* pbias is parked at vdd, so the tail and xm7 are off. vtap gets no switch, since it is fed from
+* up to 510 kOhm and a leak there is an error at the output.
+xpulldown vout en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds vout at vss for the ADC
+xparkd2 d2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns off xm6, long to keep its leakage at 125 C an offset of microvolts
+xparktail tail en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the pair's common source, otherwise held by nothing but leakage
+
 * WIRE LOADS
 cw_d2 d2 vss 5f
 cw_tail tail vss 5f
