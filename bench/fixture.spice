@@ -1,7 +1,7 @@
 * macro on a supply with 10 Ohm of source impedance, en and trim pins driven through 1 kOhm
 * The supply and the pins hold their DC values, and with ramped=1 rise together from 0 V in a transient.
-* en follows the supply unless enable=0.
-.param code=16 ramp=100u ramped=0 enable=1
+* en follows the supply unless enable=0, except for one low pulse of the given width from en_fall.
+.param code=16 ramp=100u ramped=0 enable=1 en_fall=1 width=1 edge=10n
 vsupply supply 0 dc {vdd} pwl(0 {vdd*(1 - ramped)} {ramp} {vdd})
 rsupply supply vdd 10
 
@@ -20,7 +20,8 @@ rtrim3 pin3 trim3 1k
 rtrim2 pin2 trim2 1k
 rtrim1 pin1 trim1 1k
 rtrim0 pin0 trim0 1k
-venable pinen 0 dc {vdd*enable} pwl(0 {vdd*enable*(1 - ramped)} {ramp} {vdd*enable})
+venable enable_gate 0 dc {enable} pwl(0 {enable} {en_fall} {enable} {en_fall + edge} 0 {en_fall + width} 0 {en_fall + width + edge} {enable})
+benable pinen 0 v = v(supply) * v(enable_gate)
 renable pinen en 1k
 
 xdut vdd 0 vout en trim4 trim3 trim2 trim1 trim0 sietempmonitor
