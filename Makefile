@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/sietempmonitor.toml
 
 .PHONY: all venv netlist model gds pytest signoff test ptat ptat-codes crossings ramp-1ms startup-forced trim-200 \
-	trim-yield datasheet-runs plots pending clean
+	trim-yield datasheet-runs plots enable-pulse off-current-crossings pending clean
 
 all: netlist gds model
 
@@ -83,6 +83,22 @@ ramp-1ms: venv netlist gds model
 startup-forced: venv netlist gds model
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/startup_forced.toml startup_forced \
 		--corner ss_cold,tt --out build/startup_forced
+
+# en low pulses from 50 ns to 20 us, and the off current at the 125 C crossings, recorded outside CI
+# Only the 200 ns width has a row, so the other widths print their wake-up figures for the record.
+PULSE_WIDTHS ?= 50n,200n,1u,5u,20u
+POWERDOWN_JOBS ?= 2
+enable-pulse: venv netlist gds model
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN_CONFIG) powerdown --corner ss_cold,ff_hot \
+		--at width=$(PULSE_WIDTHS) -j $(POWERDOWN_JOBS) --out build/enable_pulse
+
+off-current-crossings: venv netlist gds model
+	@status=0; \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml powerdown \
+		--corner ss_hot_low_supply,ff_hot_low_supply -j $(POWERDOWN_JOBS) --out build/off_current/fixed || status=1; \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml powerdown \
+		--corner ss_res_low --at temp=125 -j $(POWERDOWN_JOBS) --out build/off_current/sweep || status=1; \
+	exit $$status
 
 # 200 mismatch samples at a seed other than CI's, recorded outside CI
 TRIM_SEED ?= 2
