@@ -85,18 +85,17 @@ startup-forced: venv netlist gds model
 		--corner ss_cold,tt --out build/startup_forced
 
 # en low pulses from 50 ns to 20 us, and the off current at the 125 C crossings, recorded outside CI
-# Only the 200 ns width has a row, so the other widths print their wake-up figures for the record.
 PULSE_WIDTHS ?= 50n,200n,1u,5u,20u
 POWERDOWN_JOBS ?= 2
 enable-pulse: venv netlist gds model
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN_CONFIG) powerdown --corner ss_cold,ff_hot \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/powerdown.toml powerdown_record --corner ss_cold,ff_hot \
 		--at width=$(PULSE_WIDTHS) -j $(POWERDOWN_JOBS) --out build/enable_pulse
 
 off-current-crossings: venv netlist gds model
 	@status=0; \
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml powerdown \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/powerdown.toml powerdown_record \
 		--corner ss_hot_low_supply,ff_hot_low_supply -j $(POWERDOWN_JOBS) --out build/off_current/fixed || status=1; \
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml powerdown \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/powerdown.toml powerdown_record \
 		--corner ss_res_low --at temp=125 -j $(POWERDOWN_JOBS) --out build/off_current/sweep || status=1; \
 	exit $$status
 
