@@ -46,10 +46,10 @@ xboostswitch boost dark vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.
 * POWER-DOWN
 * nbias is parked at vss, so the tail, the sinks and the start-up draw nothing. dp and dn get equal
 * switches, so that their leakage at 125 C cancels through the load mirror instead of adding an offset.
-* The pair's source goes to vdd with its drains, because leakage leaves ea and nb 0.2 to 0.3 V above
-* vss and the pair would pass some 0.4 uA from a source at vss.
+* The pair's source goes to vdd with its drains. ea and nb stay well above vss while off (0.2 to
+* 0.3 V at 27 C, and they fall far more slowly at -40 C), so a source at vss would pass about 0.4 uA.
 * sense is parked low, so the start-up sees dark sources and acts as soon as nbias returns.
-xinverter en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
+xinverter en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1 $ a local en_b for the NMOS switches, since only en reaches this block
 xparkgate pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ turns off the core and copy sources, and charges pgate's 80 pF within about 0.2 us
 xparkp dp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, since dn carries the load's 25 pF and a slow park leaves dp and dn apart after a short pulse
 xparkn dn en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xparkp
