@@ -2,25 +2,27 @@
 * nbias is not used here. The port keeps the bias interface the same for every block.
 
 * TAIL
-xm5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 uA, four pbias units
+xm5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 uA, two and a half pbias units
 
 * INPUT PAIR
 * The pair's body goes to vdd, not to the tail, so that the tail's swing during a sampling kick
 * reaches vtap only through the channel and overlap charge of xm2.
-xm1 d1 vfb tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 240 um^2 gives 0.7 mV sigma of VT, and the short L keeps the channel charge that kicks vtap small
-xm2 d2 vtap tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to xm1
+* The well then couples supply ripple into the tail, vtap and d2 in proportion to the gate area.
+* At 240 um^2 the rejection at 10 MHz fell to 19 dB on the 2.5 uA tail, so the area is cut to 160 um^2.
+xm1 d1 vfb tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 160 um^2 gives 0.86 mV sigma of VT, and the short L keeps the channel charge that kicks vtap small
+xm2 d2 vtap tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ matched to xm1
 
 * MIRROR LOAD
-xm3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L keeps the load's VT mismatch near 0.25 mV at the input
+xm3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L keeps the load's VT mismatch near 0.3 mV at the input
 xm4 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm3
 
 * OUTPUT STAGE
-xm6 vout d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L six times xm3 at six times the current, so d2 rests where d1 does
-xm7 vout pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 12 uA, more than the tail current times (1 + 2 pF / Cc), so xm6 stays on while the output slews
+xm6 vout d2 vss vss sky130_fd_pr__nfet_01v8 w=7.47 l=4 ad=2.17 as=2.17 pd=15.52 ps=15.52 $ W/L 5.6 times xm3 at 5.6 times the current, so d2 rests where d1 does
+xm7 vout pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 7 uA, 8 % more than the tail current times (1 + 2 pF / Cc), so xm6 stays on while the output slews
 
 * COMPENSATION
-xc1 d2 cz sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, for 2.3 to 4 MHz of loop bandwidth on the 4 uA tail
-xr1 cz vout vss sky130_fd_pr__res_high_po w=0.69 l=70 $ 33 kOhm puts the zero near the output pole with the 2 pF sample connected
+xc1 d2 cz sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, for 1.8 to 3.3 MHz of loop bandwidth on the 2.5 uA tail and 2 V/us of slew
+xr1 cz vout vss sky130_fd_pr__res_high_po w=0.69 l=89 $ 42 kOhm puts the zero near the output pole with the 2 pF sample connected
 
 * WIRE LOADS
 cw_d2 d2 vss 5f
