@@ -90,8 +90,9 @@ def main():
         "* Supply ripple reaches vtap through the follower's input device and the string's feed, and",
         "* vtap is fed from 300 to 510 kOhm. The capacitor shunts it to vss. It is no larger because it",
         "* must charge within the start-up's 50 us once the core has settled, about 5 us of time constant",
-        "* at ss, 125 C and 1.62 V.",
-        f"xfilter vtap vss {CAPACITOR} w={FILTER_SIDE} l={FILTER_SIDE} $ 10 pF, 26 dB of rejection at 1 MHz with margin",
+        "* at ss, 125 C and 1.62 V. There, on the 1 us ramp, 15 pF leaves 0.34 C of start-up error and",
+        "* 20 pF 1.6 C, while 7 pF is the least that keeps 26 dB of rejection at 1 MHz.",
+        f"xfilter vtap vss {CAPACITOR} w={FILTER_SIDE} l={FILTER_SIDE} $ 10 pF, 29 dB of rejection at 1 MHz",
     ]
 
     lines += ["", "* COMPLEMENTS"]
