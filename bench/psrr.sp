@@ -15,6 +15,7 @@ xadc adc_vdd 0 vout sample discharge held adc_input
 .control
 set num_threads=1
 save v(vdd) v(vout) v(sample) v(xdut.nb) v(xdut.eb) i(vunit)
+save v(xdut.vtap)
 
 op
 * R1 is 22.5 units of the fixture's reference
@@ -32,6 +33,13 @@ if switch_on
   meas ac psrr_100khz_db find rejection_db at=100k
   meas ac psrr_1mhz_db find rejection_db at=1meg
   meas ac psrr_least_db min rejection_db
+
+  * REJECTION AT VTAP
+  * The follower copies vtap, so vtap's figure beside vout's shows where the ripple enters.
+  let tap_rejection_db = db(v(vdd)) - db(v(xdut.vtap))
+  meas ac tap_psrr_100khz_db find tap_rejection_db at=100k
+  meas ac tap_psrr_1mhz_db find tap_rejection_db at=1meg
+  meas ac tap_psrr_least_db min tap_rejection_db
 else
   echo "psrr: the sampling switch is open"
 end
