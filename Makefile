@@ -107,7 +107,7 @@ trim-yield: venv netlist gds model
 # recorded outside CI
 DATASHEET_JOBS ?= 2
 datasheet-runs: venv netlist gds model
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/datasheet.toml noise supply \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/datasheet.toml noise supply code_step \
 		--corner tt,ss_cold,ff_hot -j $(DATASHEET_JOBS) --out build/datasheet/own
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/datasheet.toml \
 		ptat line codes settle startup core_loop follower_loop psrr -j $(DATASHEET_JOBS) --out build/datasheet/main
