@@ -19,8 +19,8 @@ while k < 32
   op
   let readings[k] = v(vout)
   if k = 16
-    * R1 is 22.5 units of the fixture's reference
-    let at16[0] = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 22.5
+    * R1 is 24.875 units of the fixture's reference
+    let at16[0] = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 24.875
     * The upper two of the copy's stack sit in triode as parts of one long device, so only
     * its lowest device and the cascode are held to saturation.
     let margins = vector(2)

@@ -58,9 +58,11 @@ xmirror vdd 0 pgate pcas trim4 trim3 trim2 trim1 trim0 vtap tsm_mirror
 * NEXT STAGE
 xfollower vdd 0 en_b nbias pbias vtap vout vout tsm_follower
 
-* R1 is 22.5 of this unit, so the unit's current at 1 V gives the core current.
+* R1 is 24.875 units and an n+ segment, and this reference is one unit and 1/24.875 of the segment,
+* so its current at 1 V gives the core current.
 vunit unit 0 1
-xunit unit 0 0 sky130_fd_pr__res_high_po w=1.41 l=4.065
+xunit unit unit_nd 0 sky130_fd_pr__res_high_po w=1.41 l=3.5
+xunit_nd unit_nd 0 0 sky130_fd_pr__res_generic_nd w=2 l={6/24.875}
 """
 
 CORE_CONTROL = """.control
@@ -68,7 +70,7 @@ set num_threads=1
 set numdgt=12
 op
 let vtap_code16 = v(vtap)
-let i_core = (v(nb) - v(eb)) * (-i(vunit)) / 22.5
+let i_core = (v(nb) - v(eb)) * (-i(vunit)) / 24.875
 print vtap_code16
 print i_core
 {sweep}

@@ -17,8 +17,8 @@ set num_threads=1
 save v(vdd) v(vout) v(sample) v(xdut.nb) v(xdut.eb) i(vunit)
 
 op
-* R1 is 22.5 units of the fixture's reference
-let i_core_ua = 1e6 * (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 22.5
+* R1 is 24.875 units of the fixture's reference
+let i_core_ua = 1e6 * (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 24.875
 let switch_on = v(sample) gt 0.5 * v(vdd)
 echo "i_core_ua = $&i_core_ua"
 

@@ -18,7 +18,7 @@ set numdgt=12
 option temp={temp}
 op
 print v(vout)
-let i_core = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 22.5
+let i_core = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 24.875
 print i_core
 """
 CONTROL_READ = ".control\n" + READ + ".endc\n"

@@ -28,101 +28,46 @@ xrl7 lift6 lift7 vss sky130_fd_pr__res_high_po w=1.41 l=71
 xrl8 lift7 vss vss sky130_fd_pr__res_high_po w=1.41 l=71
 
 * R1
-* Two parallel strings of 45 units of 1.41/4.065, about 1.19 kOhm each, put the slope at code 16 on
-* 1.80 mV/K. The units are longer than the string's 1.41/3.5 on purpose. Their head, whose temperature
-* coefficient differs from the body's, is a smaller share, so R1 rises faster than the string (11 ppm/K
-* at 27 C, about 15 ppm/K on average over the range) and the gain falls with temperature. This cancels
-* most of delta-VBE's growth beyond PTAT, which left a nominal part 0.55 C high at 125 C after trim.
-xr1a01 nb r1a01 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a02 r1a01 r1a02 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a03 r1a02 r1a03 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a04 r1a03 r1a04 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a05 r1a04 r1a05 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a06 r1a05 r1a06 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a07 r1a06 r1a07 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a08 r1a07 r1a08 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a09 r1a08 r1a09 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a10 r1a09 r1a10 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a11 r1a10 r1a11 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a12 r1a11 r1a12 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a13 r1a12 r1a13 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a14 r1a13 r1a14 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a15 r1a14 r1a15 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a16 r1a15 r1a16 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a17 r1a16 r1a17 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a18 r1a17 r1a18 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a19 r1a18 r1a19 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a20 r1a19 r1a20 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a21 r1a20 r1a21 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a22 r1a21 r1a22 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a23 r1a22 r1a23 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a24 r1a23 r1a24 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a25 r1a24 r1a25 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a26 r1a25 r1a26 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a27 r1a26 r1a27 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a28 r1a27 r1a28 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a29 r1a28 r1a29 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a30 r1a29 r1a30 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a31 r1a30 r1a31 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a32 r1a31 r1a32 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a33 r1a32 r1a33 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a34 r1a33 r1a34 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a35 r1a34 r1a35 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a36 r1a35 r1a36 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a37 r1a36 r1a37 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a38 r1a37 r1a38 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a39 r1a38 r1a39 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a40 r1a39 r1a40 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a41 r1a40 r1a41 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a42 r1a41 r1a42 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a43 r1a42 r1a43 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a44 r1a43 r1a44 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1a45 r1a44 eb vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b01 nb r1b01 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b02 r1b01 r1b02 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b03 r1b02 r1b03 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b04 r1b03 r1b04 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b05 r1b04 r1b05 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b06 r1b05 r1b06 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b07 r1b06 r1b07 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b08 r1b07 r1b08 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b09 r1b08 r1b09 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b10 r1b09 r1b10 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b11 r1b10 r1b11 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b12 r1b11 r1b12 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b13 r1b12 r1b13 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b14 r1b13 r1b14 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b15 r1b14 r1b15 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b16 r1b15 r1b16 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b17 r1b16 r1b17 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b18 r1b17 r1b18 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b19 r1b18 r1b19 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b20 r1b19 r1b20 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b21 r1b20 r1b21 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b22 r1b21 r1b22 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b23 r1b22 r1b23 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b24 r1b23 r1b24 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b25 r1b24 r1b25 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b26 r1b25 r1b26 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b27 r1b26 r1b27 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b28 r1b27 r1b28 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b29 r1b28 r1b29 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b30 r1b29 r1b30 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b31 r1b30 r1b31 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b32 r1b31 r1b32 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b33 r1b32 r1b33 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b34 r1b33 r1b34 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b35 r1b34 r1b35 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b36 r1b35 r1b36 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b37 r1b36 r1b37 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b38 r1b37 r1b38 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b39 r1b38 r1b39 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b40 r1b39 r1b40 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b41 r1b40 r1b41 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b42 r1b41 r1b42 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b43 r1b42 r1b43 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b44 r1b43 r1b44 vss sky130_fd_pr__res_high_po w=1.41 l=4.065
-xr1b45 r1b44 eb vss sky130_fd_pr__res_high_po w=1.41 l=4.065
+* 24.875 units of the string's own 1.41/3.5 unit and one n+ diffusion segment of 357 Ohm, about
+* 27.3 kOhm in all, put the slope at code 16 on 1.80 mV/K. The units are the string's, so the tap ratio
+* has no temperature coefficient under any of the kit's descriptions of res_high_po, which differ in the
+* head. The n+ segment, whose coefficients every model set gives alike (tc1 1.42e-3 against about
+* 0.41e-3 for the unit), makes R1 rise about 13 ppm/K faster than the string, so the gain falls with
+* temperature and cancels most of delta-VBE's growth beyond PTAT.
+* Twenty-four units in series and one unit beside seven more make 24.875 units.
+xr1s01 nb r1s01 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s02 r1s01 r1s02 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s03 r1s02 r1s03 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s04 r1s03 r1s04 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s05 r1s04 r1s05 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s06 r1s05 r1s06 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s07 r1s06 r1s07 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s08 r1s07 r1s08 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s09 r1s08 r1s09 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s10 r1s09 r1s10 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s11 r1s10 r1s11 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s12 r1s11 r1s12 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s13 r1s12 r1s13 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s14 r1s13 r1s14 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s15 r1s14 r1s15 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s16 r1s15 r1s16 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s17 r1s16 r1s17 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s18 r1s17 r1s18 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s19 r1s18 r1s19 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s20 r1s19 r1s20 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s21 r1s20 r1s21 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s22 r1s21 r1s22 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s23 r1s22 r1s23 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1s24 r1s23 r1split vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1p r1split r1diff vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1q1 r1split r1q1 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1q2 r1q1 r1q2 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1q3 r1q2 r1q3 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1q4 r1q3 r1q4 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1q5 r1q4 r1q5 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1q6 r1q5 r1q6 vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1q7 r1q6 r1diff vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+xr1d r1diff eb vss sky130_fd_pr__res_generic_nd w=2 l=6 $ 3 squares of n+, 1.3 % of R1
 
 cw_na na vss 10f
 cw_nb nb vss 10f
