@@ -54,7 +54,7 @@ def run(name, control):
 
 def main():
     reading, i_core = run("read", CONTROL_READ.format(temp=READ_TEMP_C))
-    code = trim_code(reading, READ_TEMP_C, code=READ_CODE)
+    code = trim_code([reading], READ_TEMP_C, code=READ_CODE)
 
     repeat, _ = run("sweep", CONTROL_SWEEP.format(temp=READ_TEMP_C, code=code))
     if repeat != reading:

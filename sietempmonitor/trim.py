@@ -9,6 +9,14 @@ HIGHEST_CODE = 31
 STEP = 0.004
 TEMP_RANGE_C = (-40.0, 125.0)
 
+# The macro's noise on the 2 pF sampling capacitor is about 0.41 mV rms a reading at tt.
+READING_NOISE_V = 0.4e-3
+# A set is refused when its sample deviation exceeds twice the noise, which 16 readings of
+# noise alone do with a chance near 1e-7, and when its first and last quarters differ by more
+# than four standard deviations of that difference, near 6e-5.
+SPREAD_LIMIT = 2.0
+DRIFT_LIMIT = 4.0
+
 
 class TrimError(ValueError):
     """A reading, temperature or code from which no trim code can be given."""
@@ -30,18 +38,77 @@ def _finite(name, value):
     return number
 
 
-def trim_code(reading_v, temp_c, code=NOMINAL_CODE, step=STEP):
-    """Code whose gain brings the reading closest to 1.8 mV/K times absolute temperature.
+def _readings(readings_v):
+    if readings_v is None:
+        raise TrimError("reading is missing")
+    if isinstance(readings_v, numbers.Real) and not isinstance(readings_v, bool):
+        return [_finite("reading", readings_v)]
+    if isinstance(readings_v, (str, bytes)):
+        raise TrimError(f"reading must be a number, got {readings_v!r}")
+    try:
+        values = list(readings_v)
+    except TypeError:
+        raise TrimError(f"readings must be a number or a sequence of numbers, got {readings_v!r}") from None
+    if not values:
+        raise TrimError("readings are missing, the set is empty")
+    return [_finite(f"reading {index}", value) for index, value in enumerate(values)]
 
-    reading_v is vout in volts, read at temp_c (C) while the part ran at
-    trim code `code`. The gain is linear in the code, so the closest code
-    is the wanted fractional code rounded to the nearest integer. A
-    fraction of exactly one half rounds towards code 16, which keeps a
-    negative step the exact mirror of a positive one. The result is
-    accepted while the nearest code lies within 0 to 31, so the wanted
-    fractional code may reach -0.5 and 31.5 but not beyond.
+
+def mean_reading(readings_v, noise_v=READING_NOISE_V):
+    """Mean of one or more readings of vout taken at one temperature and code.
+
+    A set of several readings is refused if its sample deviation is more than
+    SPREAD_LIMIT times noise_v, which shows ripple, a fault or a large settling
+    tail, or if the means of its first and last quarters differ by more than
+    DRIFT_LIMIT standard deviations of that difference, which shows an output
+    still settling after a wake-up even where the spread looks like noise.
+    Sets of fewer than four readings compare the first and the last reading.
     """
-    reading = _finite("reading", reading_v)
+    values = _readings(readings_v)
+    noise = _finite("noise", noise_v)
+    if noise <= 0:
+        raise TrimError(f"noise must be positive, got {noise}")
+
+    count = len(values)
+    mean = math.fsum(values) / count
+    if count == 1:
+        return mean
+
+    deviation = math.sqrt(math.fsum((value - mean) ** 2 for value in values) / (count - 1))
+    if deviation > SPREAD_LIMIT * noise:
+        raise TrimError(
+            f"the {count} readings spread {deviation * 1e3:.3f} mV rms, more than the "
+            f"{SPREAD_LIMIT * noise * 1e3:.3f} mV that the output's noise allows, so the output is not steady (ripple, a fault, or a large settling tail)"
+        )
+    quarter = max(1, count // 4)
+    first = math.fsum(values[:quarter]) / quarter
+    last = math.fsum(values[-quarter:]) / quarter
+    allowed = DRIFT_LIMIT * noise * math.sqrt(2.0 / quarter)
+    if abs(last - first) > allowed:
+        raise TrimError(
+            f"the last quarter of the readings differs from the first by {(last - first) * 1e3:+.3f} mV, "
+            f"more than the {allowed * 1e3:.3f} mV that the output's noise allows, so the output is still settling"
+        )
+
+    return mean
+
+
+def trim_code(readings_v, temp_c, code=NOMINAL_CODE, step=STEP, noise_v=READING_NOISE_V):
+    """Code whose gain brings the mean reading closest to 1.8 mV/K times absolute temperature.
+
+    readings_v is one reading of vout in volts, or a sequence of them in the
+    order taken, read at temp_c (C) while the part ran at trim code `code`.
+    Their mean is used, and the set is refused as mean_reading describes.
+    One reading carries the output's noise of about 0.19 of a trim step, so
+    16 or more readings should be taken to bring it under 0.06 C.
+
+    The gain is linear in the code, so the closest code is the wanted
+    fractional code rounded to the nearest integer. A fraction of exactly one
+    half rounds towards code 16, which keeps a negative step the exact mirror
+    of a positive one. The result is accepted while the nearest code lies
+    within 0 to 31, so the wanted fractional code may reach -0.5 and 31.5 but
+    not beyond.
+    """
     temp = _finite("temperature", temp_c)
     step = _finite("step", step)
     if isinstance(code, bool) or not isinstance(code, numbers.Integral):
@@ -56,6 +123,8 @@ def trim_code(reading_v, temp_c, code=NOMINAL_CODE, step=STEP):
         raise TrimError("step must be nonzero")
     if min(gain(LOWEST_CODE, step), gain(HIGHEST_CODE, step)) <= 0:
         raise TrimError(f"step {step} gives a gain that is not positive within the code range")
+
+    reading = mean_reading(readings_v, noise_v)
     if reading <= 0:
         raise TrimError(f"reading {reading} V is not positive, so the output falls or is absent")
 

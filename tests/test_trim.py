@@ -1,8 +1,9 @@
 import math
+import random
 
 import pytest
 
-from sietempmonitor.trim import STEP, TrimError, gain, trim_code
+from sietempmonitor.trim import READING_NOISE_V, STEP, TrimError, gain, mean_reading, trim_code
 
 SLOPE = 1.8e-3
 
@@ -130,3 +131,89 @@ def test_bad_step_fails():
 
 def test_trim_error_is_value_error():
     assert issubclass(TrimError, ValueError)
+
+
+# MANY READINGS
+def noisy(center, count, sigma=READING_NOISE_V, seed=5):
+    generator = random.Random(seed)
+    return [center + generator.gauss(0.0, sigma) for _ in range(count)]
+
+
+def test_noisy_set_gives_its_code():
+    for code in (3, 20, 29):
+        assert trim_code(noisy(reading_for(code), 64), 27.0) == code
+
+
+def test_mean_decides_between_codes():
+    # Three readings lie inside code 20 and one far inside code 21, so only their mean, not
+    # the first, the last or the median reading, gives code 21.
+    inside, outside = boundary_reading(-0.3), boundary_reading(0.96)
+    assert trim_code(inside, 27.0) == 20
+    assert trim_code([inside] * 3 + [outside], 27.0, noise_v=2e-3) == 21
+    assert trim_code([outside] + [inside] * 3, 27.0, noise_v=2e-3) == 21
+
+
+def test_mean_of_set_is_its_mean():
+    readings = noisy(0.54, 16, seed=11)
+    assert mean_reading(readings) == pytest.approx(sum(readings) / 16, abs=1e-12)
+
+
+def test_single_reading_in_a_list():
+    assert trim_code([reading_for(20)], 27.0) == 20
+
+
+def test_set_with_too_much_spread_refused():
+    with pytest.raises(TrimError, match="spread"):
+        trim_code(noisy(reading_for(20), 64, sigma=5 * READING_NOISE_V), 27.0)
+
+
+def test_ripple_refused():
+    ripple = [reading_for(20) + 5e-3 * math.sin(2 * math.pi * index / 7.3) for index in range(64)]
+    with pytest.raises(TrimError, match="spread"):
+        trim_code(ripple, 27.0)
+
+
+def test_spread_within_noise_accepted_with_larger_noise():
+    readings = noisy(reading_for(20), 64, sigma=5 * READING_NOISE_V)
+    assert trim_code(readings, 27.0, noise_v=5 * READING_NOISE_V) == 20
+
+
+def settling(final, count, start_error, tau_readings, seed=3):
+    generator = random.Random(seed)
+    return [final - start_error * math.exp(-index / tau_readings) + generator.gauss(0.0, READING_NOISE_V / 4)
+            for index in range(count)]
+
+
+@pytest.mark.parametrize("start_error", [2e-3, -2e-3])
+def test_drifting_set_refused_in_both_directions(start_error):
+    # The spread of this tail passes for noise, so only the quarters show it.
+    readings = settling(reading_for(20), 32, start_error, 10.0)
+    assert mean_reading(readings[:1]) == readings[0]
+    with pytest.raises(TrimError, match="still settling"):
+        trim_code(readings, 27.0)
+
+
+def test_large_settling_tail_refused():
+    with pytest.raises(TrimError, match="not steady"):
+        trim_code(settling(reading_for(20), 32, 12.8e-3, 10.0), 27.0)
+
+
+def test_settled_set_accepted():
+    assert trim_code(settling(reading_for(20), 32, 3e-3, 0.5), 27.0) == 20
+
+
+@pytest.mark.parametrize("readings", [[], [0.54, None], [0.54, math.nan], [0.54, "0.54"], object()])
+def test_garbled_set_fails(readings):
+    with pytest.raises(TrimError):
+        trim_code(readings, 27.0)
+
+
+def test_empty_set_message():
+    with pytest.raises(TrimError, match="missing"):
+        trim_code([], 27.0)
+
+
+@pytest.mark.parametrize("noise", [0.0, -1e-3, math.nan, None])
+def test_bad_noise_fails(noise):
+    with pytest.raises(TrimError):
+        trim_code([0.54, 0.5401], 27.0, noise_v=noise)
