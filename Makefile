@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/sietempmonitor.toml
 
 .PHONY: all venv netlist model gds pytest signoff test ptat ptat-codes crossings ramp-1ms startup-forced trim-200 \
-	trim-yield datasheet-runs plots pending clean
+	trim-yield datasheet-runs plots descriptions pending clean
 
 all: netlist gds model
 
@@ -102,6 +102,15 @@ trim-yield: venv netlist gds model
 		--at compare=0 --samples $(TRIM_YIELD_SAMPLES) --seed $(TRIM_YIELD_SEED) -j $(TRIM_YIELD_JOBS) \
 		--out build/trim_yield
 	$(VENV)/bin/python -m bench.trim_yield build/trim_yield --samples $(TRIM_YIELD_SAMPLES)
+
+# ptat and the nominal trim under each of the kit's descriptions of res_high_po, recorded outside CI
+# The combined models that signoff loads are the ptat and trim benches themselves. The classic
+# library's fixed-width models run several times slower than the others.
+DESCRIPTION_JOBS ?= 2
+descriptions: venv netlist gds model
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/descriptions.toml \
+		ptat trim ptat_scalable trim_scalable ptat_fixed trim_fixed --corner tt,ss_cold,ff_hot \
+		--samples 0 -j $(DESCRIPTION_JOBS) --out build/descriptions
 
 # datasheet benches at the three corners, and every CI bench but trim at its rows' own corners,
 # recorded outside CI

@@ -33,18 +33,18 @@ READING = re.compile(r"^v\(vout\) = (\S+)$", re.MULTILINE)
 CORE_CURRENT = re.compile(r"^i_core = (\S+)$", re.MULTILINE)
 
 
-def circuit():
-    lines = [
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT}/netlist/sietempmonitor.spice",
-        f".include {ROOT}/bench/fixture.spice",
+def circuit_files():
+    return [
+        os.environ["SIGNOFF_HEADER"],
+        os.environ["SIGNOFF_NETLIST"],
+        f"{ROOT}/netlist/sietempmonitor.spice",
+        f"{ROOT}/bench/fixture.spice",
     ]
-    return "\n".join(lines) + "\n"
 
 
-def run(name, control):
-    output = deck.run("trim", name, circuit() + control)
+def run(name, control, files=None):
+    circuit = "".join(f".include {path}\n" for path in files or circuit_files())
+    output = deck.run("trim", name, circuit + control)
     readings = READING.findall(output)
     currents = CORE_CURRENT.findall(output)
     if len(readings) != 1 or len(currents) != 1:
@@ -52,11 +52,11 @@ def run(name, control):
     return float(readings[0]), float(currents[0])
 
 
-def main():
-    reading, i_core = run("read", CONTROL_READ.format(temp=READ_TEMP_C))
+def main(files=None):
+    reading, i_core = run("read", CONTROL_READ.format(temp=READ_TEMP_C), files)
     code = trim_code([reading], READ_TEMP_C, code=READ_CODE)
 
-    repeat, _ = run("sweep", CONTROL_SWEEP.format(temp=READ_TEMP_C, code=code))
+    repeat, _ = run("sweep", CONTROL_SWEEP.format(temp=READ_TEMP_C, code=code), files)
     if repeat != reading:
         raise RuntimeError(f"second process read {repeat!r} V, first read {reading!r} V")
 
