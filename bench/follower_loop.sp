@@ -8,9 +8,26 @@ cw_nbias nbias 0 30f
 cw_pbias pbias 0 20f
 
 * TAP SEEN THROUGH THE STRING AND THE MUX
+* The source is set to the macro's own vtap below before any loop gain is taken.
 vtapsource tapsource 0 0.54
 rtap tapsource vtap 270k
 cw_vtap vtap 0 10f
+
+* WHOLE MACRO FOR VTAP
+* A second copy on its own supply, at this corner and code, gives the tap voltage.
+.param code=16
+.param bit4={floor(code/16) - 2*floor(code/32)}
+.param bit3={floor(code/8) - 2*floor(code/16)}
+.param bit2={floor(code/4) - 2*floor(code/8)}
+.param bit1={floor(code/2) - 2*floor(code/4)}
+.param bit0={code - 2*floor(code/2)}
+vmacro macro_vdd 0 {vdd}
+vmacro4 macro_trim4 0 {vdd*bit4}
+vmacro3 macro_trim3 0 {vdd*bit3}
+vmacro2 macro_trim2 0 {vdd*bit2}
+vmacro1 macro_trim1 0 {vdd*bit1}
+vmacro0 macro_trim0 0 {vdd*bit0}
+xmacro macro_vdd 0 macro_vout macro_vdd macro_trim4 macro_trim3 macro_trim2 macro_trim1 macro_trim0 sietempmonitor
 
 xfollower vdd 0 en_b nbias pbias vtap vfb vout tsm_follower
 
@@ -29,9 +46,12 @@ xadc adc_vdd 0 vout sample discharge held adc_input
 
 .control
 set num_threads=1
-save v(vdd) v(vout) v(vfb) v(sample) v(held) i(vprobe) i(vsupply)
+save v(vdd) v(vout) v(vfb) v(sample) v(held) i(vprobe) i(vsupply) v(xmacro.vtap) v(macro_vout)
 op
 let supply = v(vdd)
+let vtap_v = v(xmacro.vtap)
+echo "vtap_v = $&vtap_v"
+alter vtapsource dc = $&vtap_v
 * bias block and follower together, so that a dead reference shows
 let idd_ua = -1e6 * i(vsupply)
 echo "idd_ua = $&idd_ua"
