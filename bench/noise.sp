@@ -37,8 +37,8 @@ if switch_on
   let poly = vector(7)
   let poly[0] = onoise_total_r.xdut.xbias.xr1.rbody_thermal
   let poly[1] = onoise_total_r.xdut.xptat.xrl1.rbody_thermal
-  let poly[2] = onoise_total_r.xdut.xptat.xr1a01.rbody_thermal
-  let poly[3] = onoise_total_r.xdut.xptat.xr1a01.rhead_thermal
+  let poly[2] = onoise_total_r.xdut.xptat.xr1s01.rbody_thermal
+  let poly[3] = onoise_total_r.xdut.xptat.xr1s01.rhead_thermal
   let poly[4] = onoise_total_r.xdut.xamp.xrz.rbody_thermal
   let poly[5] = onoise_total_r.xdut.xmirror.xunit1.rbody_thermal
   let poly[6] = onoise_total_r.xdut.xfollower.xr1.rbody_thermal
