@@ -57,6 +57,15 @@ def fixed():
 
 DESCRIPTIONS = {"scalable": scalable, "fixed": fixed}
 
+# The fixed-width models give a unit's resistance as a polynomial in its own voltage, which
+# overflows in a Newton step far from the solution at ss_cold and ff_hot. ngspice rejects that
+# step and converges by gmin stepping, so the message is taken out of the error search. The
+# sweep must still reach both ends of the range, which ptat.py and trim.py hold.
+TOLERATED = {
+    "scalable": (),
+    "fixed": (r"^Error: \S+, \d+ out of range for (\^|pow)\n\s+in line b\.\S+\.brhrpoly_(1p41|0p69)\n",),
+}
+
 
 def substitute(source, target, patterns):
     with open(source) as handle:
@@ -131,8 +140,8 @@ def main():
     bench, description = sys.argv[1:]
     files = circuit(description)
     if bench == "trim":
-        return trim.main(files)
-    deck.run("descriptions", "ptat", ptat_deck(files))
+        return trim.main(files, TOLERATED[description])
+    deck.run("descriptions", "ptat", ptat_deck(files), TOLERATED[description])
     return ptat.main()
 
 

@@ -42,9 +42,9 @@ def circuit_files():
     ]
 
 
-def run(name, control, files=None):
+def run(name, control, files=None, tolerated=()):
     circuit = "".join(f".include {path}\n" for path in files or circuit_files())
-    output = deck.run("trim", name, circuit + control)
+    output = deck.run("trim", name, circuit + control, tolerated)
     readings = READING.findall(output)
     currents = CORE_CURRENT.findall(output)
     if len(readings) != 1 or len(currents) != 1:
@@ -52,15 +52,17 @@ def run(name, control, files=None):
     return float(readings[0]), float(currents[0])
 
 
-def main(files=None):
-    reading, i_core = run("read", CONTROL_READ.format(temp=READ_TEMP_C), files)
+def main(files=None, tolerated=()):
+    reading, i_core = run("read", CONTROL_READ.format(temp=READ_TEMP_C), files, tolerated)
     code = trim_code([reading], READ_TEMP_C, code=READ_CODE)
 
-    repeat, _ = run("sweep", CONTROL_SWEEP.format(temp=READ_TEMP_C, code=code), files)
+    repeat, _ = run("sweep", CONTROL_SWEEP.format(temp=READ_TEMP_C, code=code), files, tolerated)
     if repeat != reading:
         raise RuntimeError(f"second process read {repeat!r} V, first read {reading!r} V")
 
     temps, (vout,) = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "sweep.dat"), 1)
+    if abs(temps[0] - COLD_C) > 1e-3 or abs(temps[-1] - HOT_C) > 1e-3:
+        raise RuntimeError(f"sweep.dat runs from {temps[0]:g} to {temps[-1]:g} C, not from {COLD_C:g} to {HOT_C:g} C")
     error, _ = measure.trim_error_c(temps, vout)
     span = measure.value_at(temps, vout, 125.0) - measure.value_at(temps, vout, -40.0)
 
