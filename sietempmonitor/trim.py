@@ -9,8 +9,9 @@ HIGHEST_CODE = 31
 STEP = 0.004
 TEMP_RANGE_C = (-40.0, 125.0)
 
-# The macro's noise on the 2 pF sampling capacitor is about 0.41 mV rms a reading at tt.
-READING_NOISE_V = 0.4e-3
+# The macro's noise on the 2 pF sampling capacitor is 0.23 to 0.30 mV rms a reading over the three
+# corners, so the largest is taken.
+READING_NOISE_V = 0.3e-3
 # A set is refused when its sample deviation exceeds twice the noise, which 16 readings of
 # noise alone do with a chance near 1e-7, and when its first and last quarters differ by more
 # than four standard deviations of that difference, near 6e-5.
@@ -99,8 +100,8 @@ def trim_code(readings_v, temp_c, code=NOMINAL_CODE, step=STEP, noise_v=READING_
     readings_v is one reading of vout in volts, or a sequence of them in the
     order taken, read at temp_c (C) while the part ran at trim code `code`.
     Their mean is used, and the set is refused as mean_reading describes.
-    One reading carries the output's noise of about 0.19 of a trim step, so
-    16 or more readings should be taken to bring it under 0.06 C.
+    One reading carries the output's noise of up to 0.14 of a trim step, so
+    16 or more readings should be taken to bring it under 0.05 C.
 
     The gain is linear in the code, so the closest code is the wanted
     fractional code rounded to the nearest integer. A fraction of exactly one
