@@ -172,3 +172,45 @@ Supply ramps
 The core and the reference settle before the supply reaches 1.62 V. The error on this ramp is taken while the supply is still rising, 90 mV short of its final value at tt, so the output is still following it. At ss_cold the final supply is 1.62 V itself.
 
 ``make startup-forced`` releases the core loop from pgate at vss and dp at vdd on a steady supply, a state that the start-up no longer creates. The core current then settles within 1 % after 51.3 us at ss_cold and 37.9 us at tt, and the output within 0.5 C after 57.7 us and 42.9 us, with the core current peaking at 6.7 and 7.8 times its final value. Before the base lift it took 79.4 us and 48.8 us. Recovery from that state is set by the first stage's slew through the Miller capacitor, and it is recorded here, not bounded by a row.
+
+Supply current and power-down at the 125 C crossings
+----------------------------------------------------
+
+The tables above were run on commit 312dda4 and were not rerun for the second release. The follower's cut, R1 from the string's unit, the vtap capacitor and the power-down changed the supply current and the start-up, so we reran the startup bench and the power-down bench at the 125 C crossings on the netlists of commit 5bdc1f4. The startup bench ran as ``signoff sim bench/crossings.toml startup`` at the fixed crossings and, with ``--at temp=125``, at the resistor crossings. The power-down bench ran as ``make off-current-crossings``. All are schematic blocks with the extracted tsm_core, before trim, at code 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 16 16 14
+
+   * - Crossing at 125 C
+     - Supply current (uA)
+     - Error 50 us after 1.62 V, 1 us ramp (C)
+     - Core settled, 1 us ramp (us)
+     - Off current (nA)
+   * - ss, 1.62 V, typical resistors
+     - 32.3
+     - 0.021
+     - 12.0
+     - 28
+   * - ff, 1.62 V, typical resistors
+     - 29.8
+     - 0.013
+     - 18.7
+     - 54
+   * - ss, 1.62 V, low resistors
+     - 41.5
+     - 0.002
+     - 11.6
+     - 28
+   * - tt, 1.8 V, low resistors
+     - 39.8
+     - 0.002
+     - 8.2
+     - not run
+   * - ff, 1.98 V, high resistors
+     - 25.1
+     - 0.130
+     - 25.5
+     - not run
+
+The crossing of slow devices, 1.62 V and low resistors draws 41.5 uA, above the 40 uA of the specification, and stays listed in ``signoff/pending``. The reference's current rises with temperature and falls with resistance, and the follower now takes 9.5 of its units, so the rest of the cut that finding 27 asks for would come from a reference that rises less over temperature and resistor corner. The start-up at ff, 1.98 V, 125 C with high resistors is the slowest recorded on the 1 us ramp, still within 0.13 C at 50 us against the 0.5 C of the rows' corners. The wake-up after en rises takes 28.0, 31.5 and 21.7 us at the three crossings of the power-down run.

@@ -128,3 +128,65 @@ The changed architecture was reviewed in turn by a reviewer with no part in it, 
      - Row ``startup_final`` holds each corner's DC operating point at code 16 to the end of the start-up transient, at every corner, on the 100 us and 1 us ramps.
 
 Checked and found sound by the same review: start-up on ramps from 10 ns to 1 ms at 13 corners (worst error 50 us after 1.62 V 0.018 C, core settled within 17.4 us on the 100 us ramp); release from nine forced states at 15 corners, among them bases high, bias absent and pgate at vss with dp at vdd (slowest 66.6 us); the start-up's release margin (2.0 or more over 30 samples at ff_hot); the headroom of the cascodes, sources, op-amp, copy and lift device over the sweep; the base node at 0.14 to 0.23 V and the op-amp's input at 0.71 to 0.97 V; beta mismatch of Q1 at 0.10 to 0.15 K sigma at 125 C after trim; the trim law and span; the core loop's phase margin of at least 67.3 degrees at 12 corners; line sensitivity of at most 0.096 mV/V.
+
+The first release was reviewed once it had signed off, by a reviewer with no part in it, who read the netlists, the kit's model files and the benches and ran short decks on a copy. The second release's plan was then reviewed by hand calculation before any design work. Their findings continue the numbering. The figures in the last column come from the runs named there, on the schematic blocks with the extracted tsm_core, before trim unless a trim is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - Supply ripple reaches the sampled output almost unattenuated: 4.2 dB of rejection at 1 MHz at tt, 3.2 dB at ss_cold. The ripple enters at vtap, fed from about 270 kOhm, through the follower's input device and the string's feed. The datasheet blamed the copy's gate, which is not the path.
+     - serious
+     - 10 pF of cap_mim_m3_1 from vtap to vss over the string. The follower's pair was cut to 160 um2 a side, since its well couples ripple into vtap (``doc/failures.rst``). The datasheet's explanation is corrected.
+     - psrr in the main configuration, rows supply_rejection_1mhz (at least 26 dB) and supply_rejection_least (at least 20 dB over 100 Hz to 10 MHz) at every corner: 29.0 dB at 1 MHz and 22.8 to 23.7 dB least (``make datasheet-runs``). startup, settle and the powerdown rows at every corner. ``make datasheet-runs`` records the trim-code step.
+   * - 20
+     - The production trim took one reading, so the output's noise became a permanent gain error of up to 0.19 of a step.
+     - serious
+     - ``trim_code`` takes many readings and uses their mean. It refuses a set whose spread exceeds twice the output's noise, or whose first and last quarters differ by more than the noise allows. The datasheet asks for 16 or more readings.
+     - ``tests/test_trim.py``: a noisy set with a known answer, a set that spreads too far, a drifting set whose spread passes, and the earlier single-reading cases.
+   * - 21
+     - R1's temperature compensation held under one of the kit's three descriptions of res_high_po, since it came from the head share of longer units.
+     - serious
+     - R1 is 24.875 of the string's own 1.41/3.5 units, so the tap ratio has no temperature coefficient under any description, with an n+ diffusion segment of 3 squares in series for the bow correction.
+     - ``make descriptions``: ptat and the nominal trim at every corner under the combined models, the classic scalable model and the classic fixed-width models. Recorded in ``doc/datasheet.md``.
+   * - 22
+     - The supply current reached 48.0 uA at ff_hot and 52.5 uA at ss, 1.62 V, 125 C with resistors low, against the 40 uA of the specification's opening.
+     - serious
+     - The follower runs on 9.5 bias units instead of 16 (tail 2.5, output 7), with Cc of 1.25 pF and its zero resistor scaled.
+     - Row supply_current_corners, startup.idd_ua at most 40 uA at every corner: 38.2 uA at ff_hot. The 125 C crossings are recorded in ``doc/crossings.rst``, and the one above 40 uA is listed in ``signoff/pending``.
+   * - 23
+     - ptat.py accepted a sweep that ended early, and follower_loop ran at a fixed 0.54 V instead of the corner's own vtap.
+     - minor
+     - ptat.py and trim.py refuse a sweep that does not reach both -40 and 125 C. follower_loop takes vtap from a second copy of the macro at the same corner and code.
+     - ptat, trim and follower_loop at every corner.
+   * - 24
+     - tsm_bias's start-up raises kick whenever nbias is low, so with nbias parked it would fight the park switches with 40 to 70 uA.
+     - serious
+     - xms5 opens the pull-up chain and xms6 holds kick at vss while en is low. Every bias and gate node is parked, and no switch sits on vtap, ea, nb or base.
+     - Row off_current at every corner, and the planted fault bias_startup_ungated, which it catches. ``make off-current-crossings`` gives 28 to 54 nA at the 125 C crossings.
+   * - 25
+     - The vtap capacitor is paid for at every start-up and wake-up, since vtap is fed from up to 509 kOhm.
+     - serious
+     - 10 pF, between the 7 pF that keeps 26 dB at 1 MHz and the 15 pF that leaves 0.34 C of start-up error at ss, 125 C, 1.62 V on the 1 us ramp (psrr and startup benches, schematic, scratch sizes).
+     - startup on both ramps, wake_error and wake_core_settle at every corner. ``make datasheet-runs``: a trim-code step settles to 0.3 mV within 5.8 to 6.7 us.
+   * - 26
+     - Readings taken while vout still settles after a wake-up are plausible and wrong.
+     - serious
+     - The datasheet gives the wake-up time at the worst corner, and ``trim_code`` refuses a drifting set.
+     - Rows wake_error, wake_core_settle, wake_pulse_final and wake_ramp_final at every corner. ``make enable-pulse`` sweeps the en low pulse from 50 ns to 20 us at ss_cold and ff_hot.
+   * - 27
+     - 40 uA at every corner needs at least 5.1 of the follower's 16 bias units gone, and the 125 C crossings need a 45 % cut.
+     - serious
+     - The follower cut of finding 22. The crossings are recorded rather than cut further.
+     - supply_current_corners, settle and follower_loop at every corner. The crossings as in finding 22.
+   * - 28
+     - No res_high_po geometry gives a bow correction that the kit's model sets agree on.
+     - serious
+     - The correction comes from the n+ diffusion segment, whose coefficients every set gives alike.
+     - ``make descriptions``, as in finding 21, and the trim rows.

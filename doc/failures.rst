@@ -184,3 +184,45 @@ Once the pnp bases had a port of their own, the planted fault that draws one Q8 
 
 - Cause: the base plate had holes only round the emitters of Q1 and Q8. Over a unit left out of Q8 it lay on the kit's emitter plate, which the dummy's li1 ties to the substrate.
 - Fix: the plate has a hole round each of the nine emitters of the 3 x 3 block, wired or not.
+
+Reference start-up fighting the power-down
+------------------------------------------
+Parking nbias at vss with en low would have kept tsm_bias's start-up raising kick, and kick turns on xms3 from pbias to nbias against the park switches. The plan's review puts this at 40 to 70 uA over the corners.
+
+- Cause: the start-up's pull-up chain sees nbias low and takes it for a dead reference.
+- Fix: xms5 opens the pull-up chain and xms6 holds kick at vss while en is low. The planted fault ``bias_startup_ungated`` removes both, and off_current then reads 59.6 to 96.7 uA (powerdown bench, schematic, a scratch configuration with that patch).
+
+Op-amp tail parked at vss
+-------------------------
+With the core op-amp's tail parked at vss, the off current was 0.38 uA (powerdown bench, schematic).
+
+- Cause: ea and nb stay at 0.2 to 0.3 V while off and fall slowly, so the input pair conducted from them into the parked tail.
+- Fix: the tail is parked at vdd, with the pair's drains.
+
+Slow parks on dp and dn
+-----------------------
+With 0.42/4 devices parking dp and dn, the core settled late after short en pulses, and the wake-up took 44.3 us at its worst (powerdown bench, schematic).
+
+- Cause: dn carries the load's 25 pF. A weak park left dp and dn apart after a short pulse, and the loop first had to undo that.
+- Fix: 4/0.5 parks on dp and dn, matched.
+
+Parks at the shortest length
+----------------------------
+Park devices of L = 0.15 leaked 13 to 42 nA (powerdown bench, schematic).
+
+- Cause: subthreshold leakage of the short channel at 125 C.
+- Fix: every park is at least 0.5 um long.
+
+Follower's input pair against the supply at 10 MHz
+--------------------------------------------------
+Once the follower's tail was cut to 2.5 uA for the supply current, its 240 um2 input pair left the least supply rejection over 100 Hz to 10 MHz at 19 dB (psrr bench, schematic), against the 20 dB row.
+
+- Cause: the pair's body goes to vdd, so the well couples ripple into the tail, vtap and d2 in proportion to the gate area, and the smaller tail no longer swamps it.
+- Fix: the pair is 160/1 a side, 160 um2. Its VT spread rises from 0.7 to 0.86 mV sigma, inside the follower's budget.
+
+Classic fixed-width resistor models stop the description runs
+-------------------------------------------------------------
+``make descriptions`` failed at ss_cold and ff_hot under the classic library's fixed-width res_high_po models, with "out of range for ^" in the units' behavioural resistors.
+
+- Cause: those models give each unit's resistance as a polynomial in its own voltage, which overflows in a Newton step far from the solution. ngspice rejects the step and converges by gmin stepping, and the table is complete, but the message failed the bench's error search.
+- Fix: ``bench/descriptions.py`` takes out only that message from those two devices before the search, and ptat.py and trim.py refuse a sweep that does not reach both -40 and 125 C.

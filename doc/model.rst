@@ -1,11 +1,11 @@
 The Verilog-A model
 ===================
 
-``veriloga/sietempmonitor.va`` models the whole macro with its own pins (vdd, vss, vout, trim4 to trim0). It is the equation
+``veriloga/sietempmonitor.va`` models the whole macro with its own pins (vdd, vss, vout, en, trim4 to trim0). With en high it is the equation
 
     vout = (1 + s (code - 16)) (V0 + S (T - T0) + C (T - T0)^2) + Vf
 
-with T0 = 300.15 K and T the simulator's temperature. The code is read from the trim pins against half of vdd, trim4 the MSB. Each bit is a tanh of the pin's distance from vdd/2 over 10 mV, which Newton can follow and which is exactly 0 or 1 once a pin is 0.2 V from vdd/2. The output is a Norton source of 1 Ohm. OpenVAF is continuous-time only, so the model uses no event functions. ``make model`` compiles it into ``build/veriloga/sietempmonitor.osdi``, and every simulation of the main configuration loads it through ``[spice] osdi``.
+with T0 = 300.15 K and T the simulator's temperature. The code is read from the trim pins against half of vdd, trim4 the MSB. Each bit is a tanh of the pin's distance from vdd/2 over 10 mV, which Newton can follow and which is exactly 0 or 1 once a pin is 0.2 V from vdd/2. en is read the same way, and with en low the output is driven to vss. The output is a Norton source of 1 Ohm. OpenVAF is continuous-time only, so the model uses no event functions. ``make model`` compiles it into ``build/veriloga/sietempmonitor.osdi``, and every simulation of the main configuration loads it through ``[spice] osdi``.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,7 @@ The residual is the quadratic's. In a check at tt before the cuts, the block run
 The model's slope as a row
 --------------------------
 
-The project row ``model_slope`` holds the model's S within half a percent of 1.80 mV/K, which centres a nominal part on code 16. Its planted fault ``r1_unit_short`` ends the second-last unit of R1's b string on eb, so that string holds 44 units and R1 falls by 1.1 %. None of the specification's rows notices (the slope at code 16 stays inside 1.764 to 1.836 mV/K), but the model's slope moves from 1.8015 to 1.8221 mV/K at tt (``signoff sim`` of the model bench on a patched copy), outside the row at every corner.
+The project row ``model_slope`` holds the model's S within half a percent of 1.80 mV/K, which centres a nominal part on code 16. Its planted fault ``r1_unit_short`` ends the second-last unit of R1's series string on the string's far end, so that string holds 23 units in place of 24 and R1 falls by 4 %, which moves the model's slope outside the row at every corner.
 
 Trim yield
 ----------

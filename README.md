@@ -1,22 +1,23 @@
 # sietempmonitor
 
-sietempmonitor is a trimmed die-temperature sensor, a hard macro on SKY130 for a microcontroller. It gives the microcontroller's SAR ADC a buffered voltage proportional to absolute temperature, 1.8 mV/K after a one-point gain trim at 27 C (540.3 mV at 27 C, 419.7 mV at -40 C, 716.7 mV at 125 C). It runs from 1.62 to 1.98 V on 1.8 V devices and draws about 30 uA at the typical corner.
+sietempmonitor is a trimmed die-temperature sensor, a hard macro on SKY130 for a microcontroller. It gives the microcontroller's SAR ADC a buffered voltage proportional to absolute temperature, 1.8 mV/K after a one-point gain trim at 27 C (540.3 mV at 27 C, 419.7 mV at -40 C, 716.7 mV at 125 C). It runs from 1.62 to 1.98 V on 1.8 V devices, draws 25 uA at the typical corner and at most 40 uA at every corner, and powers down to nanoamps with en low.
 
 ```
  vdd ──┬──────────────┬───────────────────────────┬──────────────────────┐
        │              │ pgate, pcas, pbias        │ pgate, pcas          │ pbias
    tsm_bias       tsm_ptat: cascoded lvt      tsm_mirror: cascoded     tsm_follower:
    beta           sources, base lift, R1      lvt copy, R2 string,     lvt-input two-stage
-   multiplier                                 32-tap tree mux  ──vtap─► buffer, class-A ──► vout ──► ADC input
-   nbias pbias pcas   ea │   base │   │ nb    trim4..trim0             output
-       │          tsm_core (drawn): Q1 (centre unit), Q8 (eight around it),
-       │                    16 dummies, op-amp NMOS input pair
+   multiplier,                                32-tap tree mux, ──vtap─► buffer, class-A ──► vout ──► ADC input
+   en inverter        ea │   base │   │ nb    10 pF on vtap            output, pull-down
+ en ──┤               tsm_core (drawn):       trim4..trim0
+       │ nbias        Q1 (centre unit), Q8 (eight around it), 16 dummies, op-amp NMOS input pair
        └────────► tsm_amp: op-amp tail, lvt load, second stage, Miller cap,
-                           core loop start-up ──► pgate
+                           core loop start-up, parks ──► pgate
 ```
-The op-amp holds Q1's emitter (ea) equal to the top of R1 (nb), so the core current is delta-VBE of the 1:8 pnp pair over R1. The pnp bases share one node, lifted by one pbias unit and the base currents through about 130 kOhm, which sets the op-amp's input near 0.7 V at 125 C without putting a resistor in either branch. The copy source drives the same current into the R2 string, and the selected tap gives vtap = (R_tap / R1) delta-VBE. Tap k is 234 + k string units, so code k sets a gain of 1 + 0.004 (k - 16) of code 16's. R1 is built from longer units than the string, so it rises faster (11 ppm/K at 27 C, about 15 ppm/K on average over the range) and cancels most of delta-VBE's growth beyond PTAT (`doc/mismatch.rst`).
 
-The macro needs no logic in this release. There is therefore no RTL, no OpenROAD flow and no logic fault. The trim code is held on five pins by the microcontroller.
+The op-amp holds Q1's emitter (ea) equal to the top of R1 (nb), so the core current is delta-VBE of the 1:8 pnp pair over R1. The pnp bases share one node, lifted by one pbias unit and the base currents through about 130 kOhm, which sets the op-amp's input near 0.7 V at 125 C without putting a resistor in either branch. The copy source drives the same current into the R2 string, and the selected tap gives vtap = (R_tap / R1) delta-VBE. Tap k is 234 + k string units, so code k sets a gain of 1 + 0.004 (k - 16) of code 16's. R1 is 24.875 of the string's own units, so the tap ratio has no temperature coefficient under any of the kit's descriptions of the resistor, with a 3-square n+ diffusion segment in series. The segment makes R1 rise about 13 ppm/K faster than the string, which cancels most of delta-VBE's growth beyond PTAT. A 10 pF MIM capacitor from vtap to vss keeps supply ripple off the output.
+
+en low powers the macro down: the bias lines and the core op-amp's nodes are parked, both start-ups are held off and vout is pulled to vss. The macro needs no logic beyond the kit inverters on en and the trim pins. There is therefore no RTL, no OpenROAD flow and no logic fault. The trim code is held on five pins by the microcontroller.
 
 ## Results
 
@@ -78,10 +79,11 @@ What is not built yet, and every row not met, is listed in `signoff/pending`, wh
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | ground and substrate |
-| vout | analog output | 1.8 mV/K times absolute temperature after trim, drives the ADC's sampling input |
+| vout | analog output | 1.8 mV/K times absolute temperature after trim, drives the ADC's sampling input, at vss while en is low |
+| en | digital input, 1.8 V | high runs the macro, low powers it down |
 | trim4 .. trim0 | digital inputs, 1.8 V | binary gain trim code, trim4 the MSB, 16 is the untrimmed default |
 
-The macro has no enable pin, so it runs whenever vdd is up. The trim pins steer the tap mux directly through five kit inverters.
+The port order is `vdd vss vout en trim4 trim3 trim2 trim1 trim0`. en goes through a kit inverter in tsm_bias and another in tsm_amp, and the trim pins steer the tap mux directly through five kit inverters, so no pin draws static current. Take no reading for 40 us after en rises (`doc/datasheet.md`).
 
 ## Use
 
@@ -102,10 +104,13 @@ Runs too long for CI are make targets whose results are recorded in `doc/`:
 | `make crossings` | every block's shortest bench at the crossings of the specification's ranges | `doc/crossings.rst` |
 | `make ramp-1ms` | start-up on a 1 ms supply ramp at the three corners | `doc/crossings.rst` |
 | `make startup-forced` | the core loop released from pgate at vss and dp at vdd, at ss_cold and tt | `doc/crossings.rst` |
+| `make enable-pulse` | the power-down bench with en low pulses of 50 ns to 20 us, at ss_cold and ff_hot | `doc/datasheet.md` |
+| `make off-current-crossings` | the power-down bench at the 125 C crossings | `doc/datasheet.md`, `doc/crossings.rst` |
+| `make descriptions` | ptat and the nominal trim under the kit's three descriptions of res_high_po, at the three corners | `doc/datasheet.md` |
 | `make trim-200` | 200 mismatch samples of the trim bench at seed 2, ff_hot and ss_cold | `doc/mismatch.rst` |
 | `make ptat-codes` | the ptat bench at codes 0 and 31 | above |
 | `make trim-yield` | the model's block runs over 40 mismatch samples at seed 3, then 10 000 parts through the model and the production trim at the three corners | `doc/model.rst` |
-| `make datasheet-runs` | the supply rejection, noise and supply current benches, and every CI bench but trim, at the three corners | `doc/datasheet.md` |
+| `make datasheet-runs` | the noise, supply current and trim-code step benches, and every CI bench but trim and powerdown, at the three corners | `doc/datasheet.md` |
 | `make plots` | the runs behind the datasheet's plots, then `doc/plots.py`, which redraws the five PNGs in `doc/` | `doc/datasheet.md` |
 
 ## Tools

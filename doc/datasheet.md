@@ -1,8 +1,8 @@
 # sietempmonitor datasheet
 
-sietempmonitor is a die-temperature sensor, a hard macro on SKY130 for a microcontroller. It gives the microcontroller's SAR ADC a buffered voltage proportional to absolute temperature, 1.8 mV/K after a one-point gain trim at 27 C, so 419.7 mV at -40 C, 540.3 mV at 27 C and 716.7 mV at 125 C. It runs from 1.62 to 1.98 V on 1.8 V devices only and draws about 30 uA at the typical corner.
+sietempmonitor is a die-temperature sensor, a hard macro on SKY130 for a microcontroller. It gives the microcontroller's SAR ADC a buffered voltage proportional to absolute temperature, 1.8 mV/K after a one-point gain trim at 27 C, so 419.7 mV at -40 C, 540.3 mV at 27 C and 716.7 mV at 125 C. It runs from 1.62 to 1.98 V on 1.8 V devices only, draws 25 uA at the typical corner and at most 38.2 uA at the specification's corners, and powers down to a few nanoamps with en low.
 
-A 1:8 pair of substrate pnp transistors develops delta-VBE, which a two-stage op-amp forces across R1. A cascoded copy of the core current flows into a res_high_po string, the trim pins select one of its 32 taps, and a two-stage follower drives the tap voltage into the ADC's 2 pF sampling input.
+A 1:8 pair of substrate pnp transistors develops delta-VBE, which a two-stage op-amp forces across R1. A cascoded copy of the core current flows into a res_high_po string, the trim pins select one of its 32 taps, a 10 pF capacitor filters the tap, and a two-stage follower drives the tap voltage into the ADC's 2 pF sampling input.
 
 Every figure here is a simulation in ngspice on the kit's models, with tsm_core extracted from its drawn layout (capacitance only) and the other blocks from their schematics with estimated wire loads. Each figure names its run and says whether it is before or after trim. A Verilog-A model of the macro is described in `doc/model.rst`.
 
@@ -13,10 +13,10 @@ Every figure here is a simulation in ngspice on the kit's models, with tsm_core 
        │              │ pgate, pcas, pbias      │ pgate, pcas          │ pbias
    tsm_bias       tsm_ptat: cascoded        tsm_mirror: cascoded     tsm_follower:
    beta           sources, base lift,       copy, R2 string,         two-stage buffer,
-   multiplier     R1                        32-tap tree mux ──vtap─► class-A output ──► vout
-       │          ea │   base │   │ nb       ▲                                            │
+   multiplier,    R1                        32-tap tree mux ──vtap─► class-A output ──► vout
+   en inverter    ea │   base │   │ nb       ▲  10 pF to vss                              │
        │          tsm_core (drawn): Q1, Q8,   trim4 .. trim0                             ▼
-       │          op-amp input pair                                            ADC sampling input
+  en ──┤          op-amp input pair                                            ADC sampling input
        └────────► tsm_amp: rest of the core op-amp, core start-up ──► pgate      (2 pF, off-macro)
 ```
 
@@ -26,10 +26,11 @@ Every figure here is a simulation in ngspice on the kit's models, with tsm_core 
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | ground and substrate |
-| vout | analog output | 1.8 mV/K times absolute temperature after trim, drives the ADC's sampling input |
+| vout | analog output | 1.8 mV/K times absolute temperature after trim, drives the ADC's sampling input, at vss while en is low |
+| en | digital input, 1.8 V | high runs the macro, low powers it down |
 | trim4 .. trim0 | digital inputs, 1.8 V | binary gain trim code, trim4 the MSB, 16 is the untrimmed default |
 
-The macro has no enable pin, so it runs whenever vdd is up. The trim pins drive five kit inverters and the gates of the tap switches, so they draw no static current. They must be held at vss or vdd.
+The subcircuit's port order is `vdd vss vout en trim4 trim3 trim2 trim1 trim0`. en and the trim pins drive kit inverters and switch gates only, so they draw no static current. They must be held at vss or vdd.
 
 ## Operating conditions
 
@@ -50,41 +51,44 @@ The three corners are those of the specification:
 | ss_cold | slow | 1.62 V | -40 C | high |
 | ff_hot | fast | 1.98 V | 125 C | low |
 
-Benches that sweep temperature cover -40 to 125 C at every corner. Min and max are over the three corners and Typ is tt, at code 16 unless the row says otherwise. The runs are:
+Benches that sweep temperature cover -40 to 125 C at every corner. Min and max are over the three corners and Typ is tt, at code 16 and with en high unless the row says otherwise. The runs are:
 
-- **ci**, `bash .ci/run` on a clean clone of commit 312dda4, the rows of `signoff/sietempmonitor.toml` at their corners.
-- **own**, `make datasheet-runs`, the psrr, noise and supply benches of `bench/datasheet.toml` at the three corners.
-- **main**, `make datasheet-runs`, the main configuration's benches other than trim, at their rows' corners.
+- **ci**, `bash .ci/run` on a clean clone of commit CICOMMIT, the rows of `signoff/sietempmonitor.toml` at their corners.
+- **own**, `make datasheet-runs`, the noise, supply and code_step benches of `bench/datasheet.toml` at the three corners.
+- **main**, `make datasheet-runs`, the main configuration's benches other than trim and powerdown, at their rows' corners.
 - **plots**, `make plots`, the runs behind the plots, at tt.
 
-The datasheet runs were made on commit 3b28950, whose netlists and benches 312dda4 keeps unchanged. Every figure below is from the extracted tsm_core with the other blocks on their schematics.
+The own, main and plots runs, and the runs outside CI named below, were made on the netlists and benches of commit 5bdc1f4. Every figure below is from the extracted tsm_core with the other blocks on their schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Trim state | Run |
 |---|---|---|---|---|---|---|---|
-| Output slope | best fit over -40 to 125 C | 1.8000 | 1.8017 | 1.8034 | mV/K | before trim | main, ptat |
-| Output at 27 C | | 540.2 | 540.3 | 540.6 | mV | before trim | main, ptat |
-| Nonlinearity | largest deviation from the best-fit line | 0.0707 | 0.0707 | 0.0858 | C | before trim | main, ptat |
-| Error after trim | mean ± 3 sigma of 30 mismatch samples, -40 to 125 C | -2.67 | -2.66 / +2.12 | +2.60 | C | after trim | ci, trim |
-| Error after trim, nominal part | no mismatch, worst over -40 to 125 C | | +0.17 | | C | after trim | plots |
-| Span, -40 to 125 C | smallest of 30 samples | 0.2932 | 0.2936 | | V | after trim | ci, trim |
-| Trim law error | each code's output over code 16's against the law | 0.0026 | 0.0034 | 0.0042 | steps | all 32 codes | main, codes |
-| Line sensitivity | 1.62 to 1.98 V at 27 C | 0.0006 | 0.053 | 0.090 | mV/V | before trim | main, line |
-| Supply current | 27 C | 26.8 | 31.2 | 38.2 | uA | | own, supply |
-| Supply current | largest over -40 to 125 C | 33.4 | 39.0 | 48.0 | uA | | own, supply |
-| Core current | 27 C, per branch | 1.770 | 1.994 | 2.308 | uA | | own, supply |
-| Settling error | 1 us after the discharged 2 pF is connected | 0.0019 | 0.0123 | 0.0247 | mV | before trim | main, settle |
-| Start-up error | 50 us after vdd reaches 1.62 V, 100 us ramp | 0.0002 | 0.0012 | 0.0036 | C | before trim | main, startup |
-| Start-up error | 50 us after vdd reaches 1.62 V, 1 us ramp | 0.0011 | 0.0030 | 0.0143 | C | before trim | main, startup |
-| Core loop phase margin | | 66.6 | 74.4 | 83.1 | deg | | main, core_loop |
-| Follower phase margin | sampling load connected | 69.6 | 76.8 | 85.7 | deg | | main, follower_loop |
-| Supply rejection | 1 kHz | 65.2 | 68.7 | 71.0 | dB | before trim | own, psrr |
-| Supply rejection | 100 kHz | 21.3 | 23.5 | 23.9 | dB | before trim | own, psrr |
-| Supply rejection | 1 MHz | 3.2 | 4.2 | 4.9 | dB | before trim | own, psrr |
-| Output noise | on the sampling capacitor, 1 Hz to 1 GHz, estimate from .noise | 381 | 411 | 479 | uV rms | before trim | own, noise |
-| Output noise | the same, at 1.8 mV/K | 212 | 228 | 266 | mK rms | before trim | own, noise |
-| Model against transistors | largest difference over -40 to 125 C at code 16 | 0.172 | 0.172 | 0.201 | mV | before trim | ci, model |
+| Output slope | best fit over -40 to 125 C | 1.7995 | 1.8009 | 1.8010 | mV/K | before trim | main, ptat |
+| Output at 27 C | | 539.5 | 540.3 | 541.1 | mV | before trim | main, ptat |
+| Nonlinearity | largest deviation from the best-fit line | 0.089 | 0.107 | 0.109 | C | before trim | main, ptat |
+| Error after trim | mean ± 3 sigma of 30 mismatch samples, -40 to 125 C | -2.83 | -2.83 / +3.11 | +3.11 | C | after trim | ci, trim |
+| Span, -40 to 125 C | smallest of 30 samples | 0.2928 | 0.2928 | | V | after trim | ci, trim |
+| Trim law error | each code's output over code 16's against the law | 0.0086 | 0.0094 | 0.0112 | steps | all 32 codes | main, codes |
+| Line sensitivity | 1.62 to 1.98 V at 27 C | 0.017 | 0.030 | 0.050 | mV/V | before trim | main, line |
+| Supply current | 27 C | 21.5 | 24.9 | 30.4 | uA | | own, supply |
+| Supply current | largest over -40 to 125 C | 26.7 | 31.1 | 38.2 | uA | | own, supply |
+| Supply current, en low | mean over the last 10 us of 38 us low | 0.0021 | 0.0033 | 0.055 | uA | | ci, powerdown |
+| Output, en low | largest over the last 10 us of 38 us low | 0.0016 | 0.0023 | 0.025 | mV | | ci, powerdown |
+| Wake-up time | en rising to vout within 0.5 C of its final value | 15.9 | 15.9 | 23.3 | us | before trim | ci, powerdown |
+| Core current | 27 C, per branch | 1.771 | 1.993 | 2.305 | uA | | own, supply |
+| Settling error | 1 us after the discharged 2 pF is connected | 0.0021 | 0.0113 | 0.0171 | mV | before trim | main, settle |
+| Trim code step | 16 to 17, settled within 0.3 mV | 5.8 | 6.2 | 6.7 | us | | own, code_step |
+| Start-up error | 50 us after vdd reaches 1.62 V, 100 us ramp | 0.0002 | 0.0013 | 0.0079 | C | before trim | main, startup |
+| Start-up error | 50 us after vdd reaches 1.62 V, 1 us ramp | 0.0019 | 0.0039 | 0.0183 | C | before trim | main, startup |
+| Core loop phase margin | | 66.6 | 74.5 | 83.2 | deg | | main, core_loop |
+| Follower phase margin | sampling load connected, at the corner's own vtap | 63.5 | 70.4 | 76.0 | deg | | main, follower_loop |
+| Supply rejection | 1 kHz | 69.8 | 75.8 | 76.4 | dB | before trim | main, psrr |
+| Supply rejection | 1 MHz | 29.02 | 29.05 | 29.05 | dB | before trim | main, psrr |
+| Supply rejection | least over 100 Hz to 10 MHz | 22.8 | 23.7 | 23.7 | dB | before trim | main, psrr |
+| Output noise | on the sampling capacitor, 1 Hz to 1 GHz, estimate from .noise | 233 | 263 | 303 | uV rms | before trim | own, noise |
+| Output noise | the same, at 1.8 mV/K | 129 | 146 | 168 | mK rms | before trim | own, noise |
+| Model against transistors | largest difference over -40 to 125 C at code 16 | MODELMIN | MODELTT | MODELMAX | mV | before trim | ci, model |
 
-The specification bounds the supply current at tt only, at 40 uA. The macro draws more than that at ff_hot, 48.0 uA at 125 C (own, supply), and 52.5 uA at the crossing of slow devices, 1.62 V and 125 C with low resistors (`make crossings`, `doc/crossings.rst`).
+The specification bounds the supply current at 40 uA, and the project holds it there at every corner from the start-up bench's transient (row supply_current_corners). At the crossing of slow devices, 1.62 V and 125 C with low resistors the macro draws 41.5 uA, and with typical devices at 1.8 V, 125 C and low resistors 39.8 uA (`doc/crossings.rst`).
 
 ## Transfer function and trim
 
@@ -96,13 +100,20 @@ relative to code 16, from 0.936 at code 0 to 1.060 at code 31. The trim law erro
 
 ![Output against temperature at codes 0, 16 and 31](transfer.png)
 
-The production trim is `sietempmonitor.trim.trim_code`. The part runs at a known code, 16 by default, and vout is read once.
+R1 is 24.875 of the string's own 1.41/3.5 units with a short n+ diffusion segment in series. The units make the tap ratio free of temperature coefficient whatever the model of the resistor's head. The n+ segment rises faster than the units, so the gain falls slightly with temperature and cancels most of delta-VBE's growth beyond PTAT.
 
-1. Read vout at a known temperature, 27 C in the figures here.
-2. Divide the reading by gain(code) to get the untrimmed output, and compare it with 1.8 mV/K times the absolute temperature.
-3. The wanted code is 16 + (target / untrimmed - 1) / 0.004. It is rounded to the nearest integer, and a fraction of exactly one half rounds towards 16.
-4. A reading that needs a code outside 0 to 31, a reading that is not positive, or a temperature outside -40 to 125 C is refused.
-5. The code goes on trim4 .. trim0 and stays there.
+### Trim procedure
+
+The production trim is `sietempmonitor.trim.trim_code`. The part runs at a known code, 16 by default.
+
+1. Wait for the wake-up time after en rises, or for the start-up after vdd rises (below).
+2. Read vout 16 or more times at a known temperature, 27 C in the figures here. 64 readings are advised.
+3. `trim_code` takes the mean. It refuses a set whose spread is more than twice the output's noise of 0.3 mV rms, which shows ripple or a fault, and a set whose first and last quarters differ by more than the noise allows, which shows an output still settling.
+4. It divides the mean by gain(code) to get the untrimmed output and compares it with 1.8 mV/K times the absolute temperature. The wanted code is 16 + (target / untrimmed - 1) / 0.004, rounded to the nearest integer, with a fraction of exactly one half rounded towards 16.
+5. A mean that needs a code outside 0 to 31, a mean that is not positive, or a temperature outside -40 to 125 C is refused.
+6. The code goes on trim4 .. trim0 and stays there.
+
+One reading carries 0.23 to 0.30 mV rms of noise (own, noise), up to 0.14 of a trim step. A single reading would lock that in as a gain error of up to 0.17 C rms at the trim temperature. The mean of 16 readings brings it under 0.05 C. More readings help less, since the output's 1/f noise below about 1 kHz does not average away over a short burst.
 
 A trim step is 0.4 % of the output, about 1.2 C at 300 K, so the quantisation alone leaves up to ±0.6 C at the trim temperature.
 
@@ -110,13 +121,52 @@ A trim step is 0.4 % of the output, about 1.2 C at 300 K, so the quantisation al
 
 | Corner | Mean - 3 sigma | Mean + 3 sigma | Smallest span | Run |
 |---|---|---|---|---|
-| tt | -2.66 C | +2.12 C | 0.2936 V | ci, trim |
-| ss_cold | -2.67 C | +2.09 C | 0.2932 V | ci, trim |
-| ff_hot | -2.59 C | +2.60 C | 0.2938 V | ci, trim |
+| tt | -2.83 C | +3.11 C | 0.2928 V | ci, trim |
+| ss_cold | -2.55 C | +2.80 C | 0.2929 V | ci, trim |
+| ff_hot | -1.58 C | +2.43 C | 0.2936 V | ci, trim |
 
-All are after the one-point trim at 27 C, over 30 mismatch samples at CI's seed, with the extracted core. The specification asks for ±4.0 C and sets a stretch goal of ±2.5 C, which these 30 samples miss by 0.1 to 0.2 C. On 200 samples at seed 2 (`make trim-200`) the same circuit gives +3.05 / -2.70 C at ff_hot and +2.96 / -2.91 C at ss_cold. The model predicts +2.97 to +3.18 C with 99.3 to 99.6 % of parts within 2.5 C and every part within 4.0 C (`make trim-yield`, `doc/model.rst`). `doc/mismatch.rst` attributes the spread by block.
+All are after the one-point trim at 27 C, over 30 mismatch samples at CI's seed, with the extracted core. The specification asks for ±4.0 C and sets a stretch goal of ±2.5 C, which these samples meet at ff_hot and miss by 0.3 to 0.6 C at tt and ss_cold. On 200 samples at seed 2 (`make trim-200`) the same circuit gives +3.05 / -2.70 C at ff_hot and +3.15 / -2.98 C at ss_cold. `doc/mismatch.rst` attributes the spread by block on the earlier R1, and the model's yield prediction in `doc/model.rst` was not rerun on the R1 built here (`signoff/pending`).
 
-R1 is built from longer res_high_po units than the string, so its temperature coefficient cancels delta-VBE's growth beyond PTAT. That rests on the ngspice model, whose head resistance has no temperature coefficient. The kit's generic model of the same device gives the head one, and under it a nominal part keeps up to +0.66 C after an ideal trim and the nonlinearity reaches 0.36 C (schematic, a reviewer's scratch runs, finding 17 of `doc/design_review.rst`). Until silicon settles which model holds, the error after trim carries that much uncertainty in its mean.
+### Under each description of the resistor
+
+The kit describes res_high_po three ways: the combined models that every bench loads, and the classic library's scalable model and fixed-width models, which give the resistor's head a temperature coefficient or a different value. `make descriptions` reruns ptat and the nominal trim (`--samples 0`) under each at the three corners. Nonlinearity is before trim. The nominal error is after the quantised one-point trim at 27 C, and the ideal error after a trim to the exact fractional code, both worst over -40 to 125 C.
+
+| Description | Corner | Slope | Nonlinearity | Nominal error after trim | Ideal error after trim |
+|---|---|---|---|---|---|
+| combined | tt | 1.8009 mV/K | 0.107 C | +0.18 C | +0.14 C |
+| combined | ss_cold | 1.8010 mV/K | 0.109 C | +0.61 C | +0.23 C |
+| combined | ff_hot | 1.7995 mV/K | 0.089 C | -0.45 C | +0.14 C |
+| classic scalable | tt | 1.8005 mV/K | 0.141 C | +0.16 C | +0.19 C |
+| classic scalable | ss_cold | 1.8006 mV/K | 0.143 C | +0.57 C | +0.28 C |
+| classic scalable | ff_hot | 1.7994 mV/K | 0.123 C | -0.47 C | +0.20 C |
+| classic fixed-width | tt | 1.7999 mV/K | 0.098 C | +0.24 C | +0.17 C |
+| classic fixed-width | ss_cold | 1.8001 mV/K | 0.096 C | -0.94 C | +0.28 C |
+| classic fixed-width | ff_hot | 1.7985 mV/K | 0.086 C | FIXFFERR C | FIXFFIDEAL C |
+
+Every nominal part trims to code 16 but the one under the fixed-width models at ss_cold, whose reading of 541.4 mV lies just past half a step and takes code 15. The descriptions now agree within 0.06 C on the ideal error and 0.05 C on the nonlinearity at each corner, against up to 0.55 C between descriptions on the earlier R1 (finding 21 of `doc/design_review.rst`). The project's goal of ±0.3 C of nominal error is met by the ideal trim under every description and missed by the quantised trim at ss_cold and ff_hot. There the nominal part's reading at 27 C sits 0.37 and 0.38 of a step from code 16's (541.1 and 539.5 mV against 540.3 mV), and the three corners' readings span 0.75 of a step, so no centring puts all three within 0.3 C of a code.
+
+## Power-down
+
+en low powers the macro down. The reference's bias lines are parked (nbias at vss, pbias and pcas at vdd), the core op-amp's gate, load and tail nodes are parked, both start-ups are held off, and vout is pulled to vss. vtap, ea, nb and the pnp base get no switch, since leakage there would be an error at the output. en is inverted inside tsm_bias for the follower and again inside tsm_amp, and neither inverter draws static current.
+
+| Corner | Supply current, en low | vout, en low | Wake-up, steady supply | Core settled | Wake-up after a 200 ns pulse | Run |
+|---|---|---|---|---|---|---|
+| tt | 3.3 nA | 2.3 uV | 15.9 us | 10.6 us | 29.8 us | ci, powerdown |
+| ss_cold | 2.1 nA | 1.6 uV | 23.3 us | 14.7 us | 37.7 us | ci, powerdown |
+| ff_hot | 55 nA | 25 uV | 19.8 us | 9.0 us | 20.1 us | ci, powerdown |
+
+The wake-up time runs from en rising to vout staying within 0.5 C of its final value, and the core settles when its current stays within 1 %. After an en low pulse, the core's nodes have not all discharged, and the loop overshoots before it settles. `make enable-pulse` sweeps the pulse from 50 ns to 20 us:
+
+| Corner | 50 ns | 200 ns | 1 us | 5 us | 20 us |
+|---|---|---|---|---|---|
+| ss_cold | 30.9 us | 37.7 us | 38.2 us | 30.8 us | 24.0 us |
+| ff_hot | 17.6 us | 20.1 us | 19.4 us | 19.3 us | 19.8 us |
+
+The core settles within 24.5 us in every case, and every run ends within 0.0002 C of the live operating point. At the 125 C crossings (`make off-current-crossings`) the off current is 28 nA at ss and 1.62 V, 54 nA at ff and 1.62 V, and 28 nA at ss, 1.62 V with low resistors, and the steady wake-up takes up to 31.5 us.
+
+**Take no reading for 40 us after en rises.** The longest wake-up recorded is 38.2 us, at ss_cold after a 1 us pulse. A reading taken earlier is plausible and wrong, since vout passes through the valid range while it settles. The trim procedure refuses a set that still drifts, but the microcontroller's own readings rely on the wait.
+
+en may change during the supply ramp. With en low from 50 to 80 us of a 100 us ramp, the output ends within 0.0002 C of the live operating point at every corner (ci, powerdown).
 
 ## Application circuit
 
@@ -125,9 +175,10 @@ R1 is built from longer res_high_po units than the string, so its temperature co
             ┌─────────────────────┐
  vdd ───────┤ vdd            vout ├───────┬──── switch ────┬──────── to the converter
             │                     │       │   (sample)     │
- code ──/5──┤ trim4 .. trim0      │       │              2 pF ═══  discharge switch
-            │                 vss ├─┐     │                │           to vss
-            └─────────────────────┘ ┴     └ no other load  ┴
+ enable ────┤ en                  │       │              2 pF ═══  discharge switch
+ code ──/5──┤ trim4 .. trim0      │       │                │           to vss
+            │                 vss ├─┐     └ no other load  ┴
+            └─────────────────────┘ ┴
 ```
 
 The benches load vout with the ADC's input as `bench/adc_input.spice` draws it. That cell is part of the benches, not of the macro.
@@ -138,25 +189,38 @@ The benches load vout with the ADC's input as `bench/adc_input.spice` draws it. 
 | Sampling capacitor | cap_mim_m3_1 31.5 x 31.5 um, 2 pF |
 | Discharge switch | nfet_01v8 1/0.15 to vss |
 
-The ADC discharges the capacitor before each sample, opens the discharge switch, and closes the sampling switch at least 1 us before it converts. The settle bench opens the discharge switch 100 ns before the sampling switch closes. The discharged capacitor takes its charge from vout, which dips by 0.33 to 0.51 V and overshoots by 0.10 to 0.16 V. The capacitor is within 0.3 mV of its final value 0.38 to 0.64 us after the switch closes, slowest at ss_cold (main, settle).
+The ADC discharges the capacitor before each sample, opens the discharge switch, and closes the sampling switch at least 1 us before it converts. The settle bench opens the discharge switch 100 ns before the sampling switch closes. 1 us after the switch closes the capacitor is within 0.017 mV of its final value at every corner (main, settle).
 
 - vout drives only the sampling input. A larger capacitor on vout has not been simulated.
-- The trim pins are static. A code change moves vout by one step and needs the same settling.
-- The supply rejection falls from about 70 dB at 1 kHz to a few dB at 1 MHz, because above the core loop's crossover near 60 kHz the loop no longer holds pgate to vdd, and the copy source's gate-source ripple reaches the string current. vdd should therefore be a quiet, filtered supply, or the ADC should sample away from the supply's switching edges.
+- The trim pins are static. A code step of one moves vout by 1.7 to 2.9 mV, which settles within 0.3 mV in 5.8 to 6.7 us, set by the vtap capacitor's time constant (own, code_step).
 
 ![Settling after the sampling kick](settle.png)
 
+## Supply rejection
+
+Supply ripple reaches the output mainly through vtap. The tap is fed from the string and the tree's switches, about 300 kOhm at tt and up to 510 kOhm at ss, 125 C and 1.62 V, and the follower's input device couples ripple into it through its channel and its well. A 10 pF capacitor from vtap to vss shunts it, with a pole near 50 kHz. The core loop holds the core current against ripple up to its crossover near 60 kHz.
+
+The psrr bench applies a 1 V ac source behind the fixture's 10 Ohm supply resistance, with the sampling switch closed and the capacitor charged to vout. Rejection is the ripple on the vdd pin over the ripple on vout. The rows supply_rejection_1mhz and supply_rejection_least hold it at every corner.
+
+| Corner | 1 kHz | 100 kHz | 1 MHz | Least, 100 Hz to 10 MHz | Run |
+|---|---|---|---|---|---|
+| tt | 75.8 dB | 28.5 dB | 29.1 dB | 23.7 dB | main, psrr |
+| ss_cold | 69.8 dB | 28.1 dB | 29.0 dB | 22.8 dB | main, psrr |
+| ff_hot | 76.4 dB | 27.7 dB | 29.0 dB | 23.5 dB | main, psrr |
+
+Rejection at vtap is within 0.35 dB of these figures at 100 kHz and 1 MHz, so the ripple on vout is the ripple on vtap. 100 mV of ripple at 1 MHz still leaves about 3.5 mV on vout, about 2 C, so the ADC should sample away from a switching supply's edges or the readings should be averaged.
+
 ## Start-up
 
-The macro has its own start-up in the bias reference and in the core loop, so it needs no reset or enable. From vdd at 0 V on a 100 us ramp, the output is within 0.004 C of its final value 50 us after vdd reaches 1.62 V at every corner, and the core current is within 1 % by 15.4 us at ss_cold (main, startup). On a 1 us ramp the core current settles within 26.7 us at ss_cold, and the output error 50 us after 1.62 V is at most 0.015 C. On a 1 ms ramp the output is within 0.06 C 50 us after 1.62 V, while the supply is still rising (`make ramp-1ms`, `doc/crossings.rst`).
+The macro has its own start-up in the bias reference and in the core loop. With en tied high it runs from vdd alone. From vdd at 0 V on a 100 us ramp, the output is within 0.008 C of its final value 50 us after vdd reaches 1.62 V at every corner, and the core current is within 1 % by 14.6 us at ss_cold (main, startup). On a 1 us ramp the core current settles within 19.4 us at ss_cold, and the output error 50 us after 1.62 V is at most 0.018 C.
 
 ![Start-up on the 100 us ramp](startup.png)
 
 | Corner | Bias settle, 100 us ramp | Core settle, 100 us ramp | Bias settle, 1 us ramp | Core settle, 1 us ramp | Run |
 |---|---|---|---|---|---|
-| tt | 0 us | 0 us | 7.0 us | 18.3 us | main, startup |
-| ss_cold | 2.9 us | 15.4 us | 13.7 us | 26.7 us | main, startup |
-| ff_hot | 0 us | 0 us | 7.8 us | 10.6 us | main, startup |
+| tt | 0 us | 0 us | 7.4 us | 15.5 us | main, startup |
+| ss_cold | 2.8 us | 14.6 us | 9.5 us | 19.4 us | main, startup |
+| ff_hot | 0 us | 0 us | 4.1 us | 10.3 us | main, startup |
 
 Settle times count from the moment vdd reaches 1.62 V, so 0 us means settled by then.
 
@@ -166,19 +230,11 @@ The current rises with temperature, as the core current beside it does. All figu
 
 | Corner | vdd | -40 C | 27 C | 125 C | Largest | Core current at -40 / 27 / 125 C |
 |---|---|---|---|---|---|---|
-| tt | 1.8 V | 25.19 uA | 31.21 uA | 38.96 uA | 38.96 uA | 1.585 / 1.994 / 2.523 uA |
-| ss_cold | 1.62 V | 21.77 uA | 26.84 uA | 33.36 uA | 33.36 uA | 1.407 / 1.770 / 2.239 uA |
-| ff_hot | 1.98 V | 30.58 uA | 38.17 uA | 48.02 uA | 48.02 uA | 1.834 / 2.308 / 2.922 uA |
+| tt | 1.8 V | 20.16 uA | 24.94 uA | 31.11 uA | 31.11 uA | 1.585 / 1.993 / 2.523 uA |
+| ss_cold | 1.62 V | 17.43 uA | 21.47 uA | 26.69 uA | 26.69 uA | 1.409 / 1.771 / 2.241 uA |
+| ff_hot | 1.98 V | 24.43 uA | 30.43 uA | 38.21 uA | 38.21 uA | 1.832 / 2.305 / 2.918 uA |
 
-## Supply rejection
-
-The psrr bench applies a 1 V ac source behind the fixture's 10 Ohm supply resistance, with the sampling switch closed and the capacitor charged to vout. Rejection is the ripple on the vdd pin over the ripple on vout.
-
-| Corner | 1 kHz | 100 kHz | 1 MHz | Least, 100 Hz to 10 MHz | Run |
-|---|---|---|---|---|---|
-| tt | 68.7 dB | 23.5 dB | 4.2 dB | 4.1 dB | own, psrr |
-| ss_cold | 65.2 dB | 21.3 dB | 3.2 dB | 2.9 dB | own, psrr |
-| ff_hot | 71.0 dB | 23.9 dB | 4.9 dB | 3.7 dB | own, psrr |
+The follower runs on 9.5 units of the reference's bias current, 2.5 in its tail and 7 in its output stage, which keeps 38.2 uA at ff_hot under the 40 uA of the specification with 1.8 uA to spare.
 
 ## Noise
 
@@ -186,13 +242,13 @@ The noise bench runs `.noise` on the voltage of the closed 2 pF sampling capacit
 
 | Corner | Noise | At 1.8 mV/K | Switch's own share | Run |
 |---|---|---|---|---|
-| tt | 411 uV rms | 228 mK rms | 28 uV rms | own, noise |
-| ss_cold | 381 uV rms | 212 mK rms | 24 uV rms | own, noise |
-| ff_hot | 479 uV rms | 266 mK rms | 35 uV rms | own, noise |
+| tt | 263 uV rms | 146 mK rms | 25 uV rms | own, noise |
+| ss_cold | 233 uV rms | 129 mK rms | 21 uV rms | own, noise |
+| ff_hot | 303 uV rms | 168 mK rms | 32 uV rms | own, noise |
 
 The switch's own share is the thermal noise of the ADC's sampling switch, which the total includes.
 
-The spectrum at tt falls as 1/f from 38 uV/√Hz at 1 Hz to 1.4 uV/√Hz at 1 kHz, stays between 0.7 and 0.8 uV/√Hz up to about 100 kHz, near the core loop's crossover, and falls beyond it. About 74 % of the noise power comes from MOSFETs (tsm_core's input pair 27 %, the copy source 18 %, the rest of the core op-amp 12 %), 14 % from the thermal noise of the poly resistors (the op-amp's zero resistor 4.9 %, the R2 string 3.5 %, R1 and the base lift 3.4 %) and about 12 % from the pnp pair. MOSFET flicker noise is about 3 % of the power in this band. A single reading therefore carries about 0.23 C rms of noise. Averaging several conversions lowers it, which we have not simulated.
+The spectrum at tt falls as 1/f from 38 uV/√Hz at 1 Hz to 1.4 uV/√Hz at 1 kHz, and from 0.8 uV/√Hz at 10 kHz it falls with the vtap capacitor's pole to 0.05 uV/√Hz at 1 MHz. About 66 % of the noise power comes from MOSFETs, 25 % from the pnp pair and 10 % from the poly resistors. The follower's devices and its zero resistor, which the vtap capacitor does not filter, give about 27 %. MOSFET flicker noise is about 3 % of the power in this band.
 
 ## Area
 
@@ -206,7 +262,7 @@ tsm_core holds the 5 x 5 pnp field (Q1 at the centre, Q8 around it, 16 dummies) 
 
 ## Not yet drawn
 
-- tsm_bias, tsm_ptat, tsm_amp, tsm_mirror and tsm_follower are schematics only, with estimated wire loads, so the macro's outline, area and pin positions are not known yet.
+- tsm_bias, tsm_ptat, tsm_amp, tsm_mirror and tsm_follower are schematics only, with estimated wire loads, so the macro's outline, area and pin positions are not known yet. The vtap capacitor is 70.6 x 70.6 um of MIM, planned over the string.
 - The top-level routing between the blocks is not drawn, so its capacitance and the vss return of the whole macro are estimates.
 - Every figure above that involves more than tsm_core therefore rests on schematic blocks.
 
@@ -214,4 +270,4 @@ Open rows and unbuilt parts are listed in `signoff/pending`.
 
 ## Figures and plots
 
-`make datasheet-runs` and `make plots` remake every figure and plot here. `doc/plots.py` draws the five PNGs from `build/plots` and from `build/gds/tsm_core.gds`.
+`make datasheet-runs`, `make enable-pulse`, `make off-current-crossings`, `make descriptions` and `make plots` remake every figure and plot here. `doc/plots.py` draws the five PNGs from `build/plots` and from `build/gds/tsm_core.gds`.
