@@ -35,7 +35,7 @@ The plan was reviewed before any circuit existed. The table keeps each finding t
    * - 5
      - Short trim segments are mostly head resistance, which has no temperature coefficient, so the tap ratio drifts with code.
      - minor
-     - One res_high_po unit (1.41/3.5) throughout the R2 string, and tap k is 234 + k units, so the tap ratio has no temperature coefficient. R1 was 25.5 such units at first. It is now built from longer units on purpose, to give the gain a coefficient against delta-VBE's growth (findings 14 and 17).
+     - One res_high_po unit (1.41/3.5) throughout the R2 string, and tap k is 234 + k units, so the tap ratio has no temperature coefficient. R1 was 25.5 such units at first, then longer units to give the gain a coefficient against delta-VBE's growth (findings 14 and 17). It is now 24.875 of the string's units with an n+ diffusion segment (finding 21).
      - codes at every corner holds all 32 codes to the trim law. ptat at codes 0 and 31 is a recorded run outside CI (``make ptat-codes``, and ``make plots`` in the README).
    * - 6
      - The follower slews at I_tail/Cc, so settling at ss_cold nearly uses the whole microsecond.

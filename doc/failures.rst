@@ -190,7 +190,7 @@ Reference start-up fighting the power-down
 Parking nbias at vss with en low would have kept tsm_bias's start-up raising kick, and kick turns on xms3 from pbias to nbias against the park switches. The plan's review puts this at 40 to 70 uA over the corners.
 
 - Cause: the start-up's pull-up chain sees nbias low and takes it for a dead reference.
-- Fix: xms5 opens the pull-up chain and xms6 holds kick at vss while en is low. The planted fault ``bias_startup_ungated`` removes both, and off_current then reads 59.6 to 96.7 uA (powerdown bench, schematic, a scratch configuration with that patch).
+- Fix: xms5 opens the pull-up chain and xms6 holds kick at vss while en is low. The planted fault ``bias_startup_ungated`` removes both, and off_current then reads 54.0 to 72.2 uA over the three corners (CI's fault run on commit 9922444, schematic).
 
 Op-amp tail parked at vss
 -------------------------

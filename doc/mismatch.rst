@@ -1,7 +1,7 @@
 Mismatch and the trimmed error
 ==============================
 
-This note takes the trimmed error apart. It covers the spread over mismatch samples, block by block, the error that a nominal part keeps after trim, and the cuts that we measured against both. Every figure is from the schematic netlists and is after the one-point trim at 27 C. The head of the design is commit 408526d with the trim bench of this note, and the cuts are scratch copies of it.
+This note takes the trimmed error apart. It covers the spread over mismatch samples, block by block, the error that a nominal part keeps after trim, and the cuts that we measured against both. Every figure is from the schematic netlists and is after the one-point trim at 27 C. The head of the design is commit 408526d with the trim bench of this note, and the cuts are scratch copies of it. R1 has since been rebuilt from the string's own unit with an n+ diffusion segment, and only ``make trim-200`` was repeated on it (``README.md``), so the attribution below is of the earlier R1.
 
 How the runs work
 -----------------

@@ -21,55 +21,70 @@ en low powers the macro down: the bias lines and the core op-amp's nodes are par
 
 ## Results
 
-All figures below come from `signoff run signoff/sietempmonitor.toml` and `signoff run signoff/tsm_core.toml` in `bash .ci/run` on a clean clone of commit 312dda4, which ended SIGNOFF PASS on both. tsm_core is simulated from its extracted layout (capacitance only) in every bench, and the other blocks from their schematics. The slope, linearity, supply, settling, start-up and stability rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
+All figures below come from `signoff run signoff/sietempmonitor.toml` and `signoff run signoff/tsm_core.toml` in `bash .ci/run` on a clean clone of commit 9922444 with an empty HOME, which ended SIGNOFF PASS on both in 531 s. tsm_core is simulated from its extracted layout (capacitance only) in every bench, and the other blocks from their schematics. The slope, linearity, supply, settling, start-up, stability and power-down rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
 
 | Row | Limit | Value | Corner | View, trim |
 |---|---|---|---|---|
-| ptat_typical | 1.764 to 1.836 mV/K | 1.802 mV/K | tt | extracted core, before trim |
-| ptat_corners | 1.70 to 1.92 mV/K | 1.800 to 1.803 mV/K | all three | extracted core, before trim |
-| nonlinearity | at most 0.75 C, extracted core | 0.086 C | ff_hot | extracted core, before trim |
-| nonlinearity_stretch | at most 0.3 C | 0.086 C | ff_hot | extracted core, before trim |
-| trim_error | within ±4.0 C, mean ± 3 sigma | -2.67 / +2.09 C | ss_cold | extracted core, after trim |
-| trim_error_stretch | within ±2.5 C | -2.67 C, missed | ss_cold | extracted core, after trim |
-| span | at least 0.28 V | 0.293 V | ss_cold | extracted core, after trim |
-| line_sensitivity | at most 2.5 mV/V | 0.090 mV/V | ff_hot, 27 C | extracted core, before trim |
-| supply_current | at most 40 uA | 31.2 uA | tt | extracted core |
-| settling | at most 0.3 mV | 0.025 mV | ss_cold | extracted core |
-| startup | at most 0.5 C | 0.004 C | ss_cold | extracted core |
-| bias_startup | at most 50 us | 2.9 us | ss_cold | extracted core |
-| core_startup | at most 50 us | 15.4 us | ss_cold | extracted core |
+| ptat_typical | 1.764 to 1.836 mV/K | 1.8009 mV/K | tt | extracted core, before trim |
+| ptat_corners | 1.70 to 1.92 mV/K | 1.7995 to 1.8010 mV/K | all three | extracted core, before trim |
+| nonlinearity | at most 0.75 C, extracted core | 0.109 C | ss_cold | extracted core, before trim |
+| nonlinearity_stretch | at most 0.3 C | 0.109 C | ss_cold | extracted core, before trim |
+| trim_error | within ±4.0 C, mean ± 3 sigma | -2.83 / +3.11 C | tt | extracted core, after trim |
+| trim_error_stretch | within ±2.5 C | +3.11 C, missed | tt | extracted core, after trim |
+| span | at least 0.28 V | 0.2928 V | tt | extracted core, after trim |
+| line_sensitivity | at most 2.5 mV/V | 0.050 mV/V | ff_hot, 27 C | extracted core, before trim |
+| supply_current | at most 40 uA | 24.9 uA | tt | extracted core |
+| settling | at most 0.3 mV | 0.017 mV | ff_hot | extracted core |
+| startup | at most 0.5 C | 0.008 C | ss_cold | extracted core |
+| bias_startup | at most 50 us | 2.8 us | ss_cold | extracted core |
+| core_startup | at most 50 us | 14.6 us | ss_cold | extracted core |
 | core_stability | at least 45 deg | 66.6 deg | ff_hot | extracted core |
-| follower_stability | at least 45 deg | 69.6 deg | ff_hot | extracted core |
-| model_match | at most 0.5 mV | 0.172 mV | tt | model against the extracted core, before trim |
+| follower_stability | at least 45 deg | 63.5 deg | ff_hot | extracted core |
+| model_match | at most 0.5 mV | 0.154 mV | tt | model against the extracted core, before trim |
 
 The project adds rows of its own:
 
 | Row | Limit | Value | Corner | View |
 |---|---|---|---|---|
-| startup_final, output at the end of the 100 us ramp's transient against the live DC operating point | at most 0.1 C | 0 C | all three | extracted core |
-| startup_fast_error, output error 50 us after 1.62 V on a 1 us ramp | at most 0.5 C | 0.014 C | ss_cold | extracted core |
-| startup_fast_final, the 1 us ramp's end against the live operating point | at most 0.1 C | 0.0009 C | ff_hot | extracted core |
-| core_settle, core current within 1 % after 1.62 V on the 100 us ramp | at most 25 us | 15.4 us | ss_cold | extracted core |
+| startup_final, output at the end of the 100 us ramp's transient against the live DC operating point | at most 0.1 C | 0.0001 C | ss_cold | extracted core |
+| startup_fast_error, output error 50 us after 1.62 V on a 1 us ramp | at most 0.5 C | 0.018 C | ss_cold | extracted core |
+| startup_fast_final, the 1 us ramp's end against the live operating point | at most 0.1 C | 0.0004 C | ff_hot | extracted core |
+| core_settle, core current within 1 % after 1.62 V on the 100 us ramp | at most 25 us | 14.6 us | ss_cold | extracted core |
+| supply_current_corners, supply current from the start-up bench's transient | at most 40 uA | 38.2 uA | ff_hot | extracted core |
+| supply_rejection_1mhz, rejection at the closed 2 pF at 1 MHz | at least 26 dB | 29.0 dB | ff_hot | extracted core |
+| supply_rejection_least, least rejection over 100 Hz to 10 MHz | at least 20 dB | 22.8 dB | ss_cold | extracted core |
 | opamp_margin, smallest Vds - Vdsat of the core op-amp over -40 to 125 C | at least 50 mV | 150.3 mV | ff_hot | extracted core |
-| trim_law, every code's output over code 16's against 1 + 0.004 (code - 16) | at most 0.5 step | 0.004 step | ss_cold | extracted core |
-| model_slope, the model's S at vtap from its block runs | 1.791 to 1.809 mV/K | 1.7997 to 1.8034 mV/K | all three | extracted core, before trim |
+| trim_law, every code's output over code 16's against 1 + 0.004 (code - 16) | at most 0.5 step | 0.011 step | ss_cold | extracted core |
+| model_slope, the model's S at vtap from its block runs | 1.791 to 1.809 mV/K | 1.7992 to 1.8003 mV/K | all three | extracted core, before trim |
+| off_current, supply current with en low | at most 1 uA | 0.055 uA | ff_hot | extracted core |
+| off_output, vout with en low | at most 10 mV | 0.025 mV | ff_hot | extracted core |
+| wake_error, output error 50 us after en rises | at most 0.5 C | 0.0034 C | ss_cold | extracted core |
+| wake_core_settle, core current within 1 % after en rises | at most 25 us | 14.7 us | ss_cold | extracted core |
+| wake_pulse_final, output 150 us after a 200 ns en low pulse against the live operating point | at most 0.1 C | 0.0002 C | ss_cold | extracted core |
+| wake_ramp_final, en low from 50 to 80 us of the 100 us supply ramp, the end against the live operating point | at most 0.1 C | 0.0002 C | ss_cold | extracted core |
 | core_dvbe_slope, tsm_core alone, delta-VBE at 2 uA a branch over -40 to 125 C | 175 to 187 uV/K | 182.43 to 182.46 uV/K | all three | extracted layout (signoff/tsm_core.toml) |
 
-tsm_core passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction, with SIGNOFF PASS on its own configuration. Its planted fault, one Q8 unit drawn as a dummy, is caught by LVS and by core_dvbe_slope. The main configuration's planted faults are core_startup_removed (caught by core_startup), trim_pair_swapped (caught by trim_law) and r1_unit_short, one unit of R1 short, which no row of the specification notices and model_slope catches (1.822 mV/K at tt).
+tsm_core passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction, with SIGNOFF PASS on its own configuration. Its planted fault, one Q8 unit drawn as a dummy, is caught by LVS and by core_dvbe_slope. The main configuration's planted faults are caught as follows:
+
+| Fault | Caught by | Figure |
+|---|---|---|
+| core_startup_removed, the core loop's start-up left out | core_startup | 77.4 us at ss_cold |
+| trim_pair_swapped, two trim bits' switches swapped | trim_law | 4.0 steps at every corner |
+| r1_unit_short, one unit of R1's series string shorted | model_slope | 1.874 to 1.875 mV/K at every corner |
+| bias_startup_ungated, the reference start-up's power-down devices left out | off_current | 54.0 to 72.2 uA at every corner |
 
 The error after trim on more samples, all on the extracted core after trim:
 
 | Run | ff_hot | ss_cold | tt |
 |---|---|---|---|
-| CI, 30 samples | +2.60 / -2.59 C | +2.09 / -2.67 C | +2.12 / -2.66 C |
-| `make trim-200`, 200 samples at seed 2 | +3.05 / -2.70 C | +2.96 / -2.91 C | not run |
-| `make trim-yield`, the model's prediction over 10 000 parts | +3.18 / -2.72 C | +2.97 / -2.72 C | +3.10 / -2.64 C |
+| CI, 30 samples | +2.43 / -1.58 C | +2.80 / -2.55 C | +3.11 / -2.83 C |
+| `make trim-200`, 200 samples at seed 2, commit 5bdc1f4 | +3.05 / -2.70 C | +3.15 / -2.98 C | not run |
 
-A nominal part trims to code 16 at every corner and keeps +0.17, +0.30 and +0.18 C at tt, ss_cold and ff_hot (trim bench at `--samples 0`), against +0.73 C at tt before R1 got its coefficient. `doc/mismatch.rst` takes the spread and the nominal error apart and records three attempts at the 2.5 C stretch row, which stays out of reach because the pnp pair's XTI mismatch and the trim quantisation alone leave 0.87 K of sigma at 125 C. `doc/model.rst` compares the model's prediction with the transistors.
+A nominal part trims to code 16 at every corner and keeps +0.18, +0.61 and -0.45 C at tt, ss_cold and ff_hot (`make descriptions`, the trim bench at `--samples 0`), most of it the trim's quantisation: after an ideal trim it keeps at most 0.23 C. `make descriptions` gives the same figures under the kit's two other descriptions of res_high_po within 0.1 C after an ideal trim (`doc/datasheet.md`). `doc/mismatch.rst` takes the spread apart on the earlier R1 and records three attempts at the 2.5 C stretch row, which stays out of reach because the pnp pair's XTI mismatch and the trim quantisation alone leave 0.87 K of sigma at 125 C. `doc/model.rst` compares the model's prediction with the transistors on the earlier R1. Neither was rerun on the R1 built here.
 
-The supply current reaches 48.0 uA at ff_hot, where no row bounds it (`doc/datasheet.md`).
+The supply current stays within 40 uA at every corner of the lock, and reaches 41.5 uA at the crossing of slow devices, 1.62 V and 125 C with low resistors (`doc/crossings.rst`).
 
-The outer codes at tt (`make plots`, the ptat bench at codes 0, 16 and 31, extracted core, before trim) give 1.6864, 1.8017 and 1.9099 mV/K, 0.936 and 1.060 of code 16's slope as the trim law asks, with nonlinearity of 0.070 to 0.071 C. `make ptat-codes` runs the same two outer codes alone.
+The outer codes at tt (`make plots`, the ptat bench at codes 0, 16 and 31, extracted core, before trim) give 1.6856, 1.8009 and 1.9090 mV/K, 0.936 and 1.060 of code 16's slope as the trim law asks, with nonlinearity of 0.107 C at each. `make ptat-codes` runs the same two outer codes alone.
 
 What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
 

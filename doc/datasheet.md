@@ -53,7 +53,7 @@ The three corners are those of the specification:
 
 Benches that sweep temperature cover -40 to 125 C at every corner. Min and max are over the three corners and Typ is tt, at code 16 and with en high unless the row says otherwise. The runs are:
 
-- **ci**, `bash .ci/run` on a clean clone of commit CICOMMIT, the rows of `signoff/sietempmonitor.toml` at their corners.
+- **ci**, `bash .ci/run` on a clean clone of commit 9922444, the rows of `signoff/sietempmonitor.toml` at their corners.
 - **own**, `make datasheet-runs`, the noise, supply and code_step benches of `bench/datasheet.toml` at the three corners.
 - **main**, `make datasheet-runs`, the main configuration's benches other than trim and powerdown, at their rows' corners.
 - **plots**, `make plots`, the runs behind the plots, at tt.
@@ -86,7 +86,7 @@ The own, main and plots runs, and the runs outside CI named below, were made on 
 | Supply rejection | least over 100 Hz to 10 MHz | 22.8 | 23.7 | 23.7 | dB | before trim | main, psrr |
 | Output noise | on the sampling capacitor, 1 Hz to 1 GHz, estimate from .noise | 233 | 263 | 303 | uV rms | before trim | own, noise |
 | Output noise | the same, at 1.8 mV/K | 129 | 146 | 168 | mK rms | before trim | own, noise |
-| Model against transistors | largest difference over -40 to 125 C at code 16 | MODELMIN | MODELTT | MODELMAX | mV | before trim | ci, model |
+| Model against transistors | largest difference over -40 to 125 C at code 16 | | 0.154 | | mV | before trim | ci, model |
 
 The specification bounds the supply current at 40 uA, and the project holds it there at every corner from the start-up bench's transient (row supply_current_corners). At the crossing of slow devices, 1.62 V and 125 C with low resistors the macro draws 41.5 uA, and with typical devices at 1.8 V, 125 C and low resistors 39.8 uA (`doc/crossings.rst`).
 
@@ -129,7 +129,7 @@ All are after the one-point trim at 27 C, over 30 mismatch samples at CI's seed,
 
 ### Under each description of the resistor
 
-The kit describes res_high_po three ways: the combined models that every bench loads, and the classic library's scalable model and fixed-width models, which give the resistor's head a temperature coefficient or a different value. `make descriptions` reruns ptat and the nominal trim (`--samples 0`) under each at the three corners. Nonlinearity is before trim. The nominal error is after the quantised one-point trim at 27 C, and the ideal error after a trim to the exact fractional code, both worst over -40 to 125 C.
+The kit describes res_high_po three ways: the combined models that every bench loads, and the classic library's scalable model and fixed-width models, which give the resistor's head a temperature coefficient or a different value. `make descriptions` reruns ptat and the nominal trim (`--samples 0`) under each at the three corners. The fixed-width runs at ss_cold and ff_hot were repeated alone once the bench took their models' overflow in a rejected Newton step (`doc/failures.rst`). Nonlinearity is before trim. The nominal error is after the quantised one-point trim at 27 C, and the ideal error after a trim to the exact fractional code, both worst over -40 to 125 C.
 
 | Description | Corner | Slope | Nonlinearity | Nominal error after trim | Ideal error after trim |
 |---|---|---|---|---|---|
@@ -141,9 +141,9 @@ The kit describes res_high_po three ways: the combined models that every bench l
 | classic scalable | ff_hot | 1.7994 mV/K | 0.123 C | -0.47 C | +0.20 C |
 | classic fixed-width | tt | 1.7999 mV/K | 0.098 C | +0.24 C | +0.17 C |
 | classic fixed-width | ss_cold | 1.8001 mV/K | 0.096 C | -0.94 C | +0.28 C |
-| classic fixed-width | ff_hot | 1.7985 mV/K | 0.086 C | FIXFFERR C | FIXFFIDEAL C |
+| classic fixed-width | ff_hot | 1.7985 mV/K | 0.086 C | -0.58 C | +0.10 C |
 
-Every nominal part trims to code 16 but the one under the fixed-width models at ss_cold, whose reading of 541.4 mV lies just past half a step and takes code 15. The descriptions now agree within 0.06 C on the ideal error and 0.05 C on the nonlinearity at each corner, against up to 0.55 C between descriptions on the earlier R1 (finding 21 of `doc/design_review.rst`). The project's goal of ±0.3 C of nominal error is met by the ideal trim under every description and missed by the quantised trim at ss_cold and ff_hot. There the nominal part's reading at 27 C sits 0.37 and 0.38 of a step from code 16's (541.1 and 539.5 mV against 540.3 mV), and the three corners' readings span 0.75 of a step, so no centring puts all three within 0.3 C of a code.
+Every nominal part trims to code 16 but the one under the fixed-width models at ss_cold, whose reading of 541.4 mV lies just past half a step and takes code 15. The descriptions now agree within 0.1 C on the ideal error and 0.05 C on the nonlinearity at each corner, against up to 0.55 C between descriptions on the earlier R1 (finding 21 of `doc/design_review.rst`). The project's goal of ±0.3 C of nominal error is met by the ideal trim under every description and missed by the quantised trim at ss_cold and ff_hot. Under the combined models the nominal part's reading at 27 C sits 0.37 and 0.38 of a step from code 16's (541.1 and 539.5 mV against 540.3 mV), and the three corners' readings span 0.75 of a step, so no centring puts all three within 0.3 C of a code.
 
 ## Power-down
 
