@@ -3,10 +3,10 @@ import sys
 
 import numpy as np
 
+from bench import startup
 from sietempmonitor import measure
 
 SLOPE_V_PER_K = 1.8e-3
-SUPPLY_MIN_V = 1.62
 AFTER_WAKE_S = 50e-6
 WAKE_BAND_C = 0.5
 
@@ -14,10 +14,6 @@ WAKE_BAND_C = 0.5
 OFF_WINDOW_S = 10e-6
 OFF_SETTLE_S = 20e-6
 OFF_GUARD_S = 0.1e-6
-
-# The transient must end at the live operating point, or a core that never restarted would pass.
-END_ERROR_C = 0.1
-END_ERROR_FRACTION = 0.01
 
 
 def edges(time, gate):
@@ -38,20 +34,13 @@ def main():
     vout_final, reference_final, core_final, i_core = (column[0] for column in final)
     time, (supply, gate, vout, reference, core, idd) = measure.read_table(os.path.join(directory, "powerdown.dat"), 6)
 
-    reached = np.nonzero(supply >= SUPPLY_MIN_V)[0]
-    if reached.size == 0:
-        raise SystemExit(f"the supply never reached {SUPPLY_MIN_V} V")
-    supply_up = time[reached[0]]
+    supply_up = startup.supply_up(time, supply)
     fall, rise = edges(time, gate)
 
-    end_error_c = abs(vout[-1] - vout_final) / SLOPE_V_PER_K
-    print(f"end_error_c = {end_error_c:.4f}")
+    end_error = startup.end_error_c(vout, vout_final)
+    print(f"end_error_c = {end_error:.4f}")
     print(f"i_core_ua = {i_core * 1e6:.4f}")
-    for name, values, value in (("reference", reference, reference_final), ("core", core, core_final)):
-        if abs(values[-1] - value) > END_ERROR_FRACTION * abs(value):
-            raise SystemExit(f"{name} ends at {values[-1]:.6g}, the operating point is {value:.6g}")
-    if end_error_c > END_ERROR_C:
-        raise SystemExit(f"vout ends {end_error_c:.3f} C from the operating point")
+    startup.check_end(end_error, reference, reference_final, core, core_final)
 
     # off state, only when en fell on a full supply and stayed low long enough
     if supply_up <= fall and rise - fall >= OFF_SETTLE_S + OFF_WINDOW_S:

@@ -3,6 +3,7 @@ import re
 import sys
 
 from bench import deck
+from bench import ptat
 from sietempmonitor import measure
 from sietempmonitor.trim import trim_code
 
@@ -61,8 +62,7 @@ def main(files=None, tolerated=()):
         raise RuntimeError(f"second process read {repeat!r} V, first read {reading!r} V")
 
     temps, (vout,) = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "sweep.dat"), 1)
-    if abs(temps[0] - COLD_C) > 1e-3 or abs(temps[-1] - HOT_C) > 1e-3:
-        raise RuntimeError(f"sweep.dat runs from {temps[0]:g} to {temps[-1]:g} C, not from {COLD_C:g} to {HOT_C:g} C")
+    ptat.check_range(temps, "sweep.dat")
     error, _ = measure.trim_error_c(temps, vout)
     span = measure.value_at(temps, vout, 125.0) - measure.value_at(temps, vout, -40.0)
 
