@@ -21,7 +21,7 @@ en low powers the macro down: the bias lines and the core op-amp's nodes are par
 
 ## Results
 
-All figures below come from `signoff run signoff/sietempmonitor.toml` and `signoff run signoff/tsm_core.toml` in `bash .ci/run` on a clean clone of commit 9922444 with an empty HOME, which ended SIGNOFF PASS on both in 531 s. tsm_core is simulated from its extracted layout (capacitance only) in every bench, and the other blocks from their schematics. The slope, linearity, supply, settling, start-up, stability and power-down rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
+All figures below come from `signoff run signoff/sietempmonitor.toml` and `signoff run signoff/tsm_core.toml` in `bash .ci/run` on a clean clone of commit ca51eed with an empty HOME, which ended SIGNOFF PASS on both in 478 s. CI on commit 9922444, before the benches' checks were shared between scripts, gave the same figures. tsm_core is simulated from its extracted layout (capacitance only) in every bench, and the other blocks from their schematics. The slope, linearity, supply, settling, start-up, stability and power-down rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
 
 | Row | Limit | Value | Corner | View, trim |
 |---|---|---|---|---|
