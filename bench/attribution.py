@@ -23,7 +23,7 @@ NO_MISMATCH = "mult=1e12"
 GROUPS = {
     "pnp": lambda cell, name, device: "pnp" in device and cell == "tsm_core",
     "sources": lambda cell, name, device: cell == "tsm_ptat" and re.fullmatch(r"xs[ab][123]|xc[ab]", name),
-    "copy": lambda cell, name, device: cell == "tsm_mirror" and re.fullmatch(r"xsource[123]|xcascode", name),
+    "copy": lambda cell, name, device: cell == "tsm_ptat" and re.fullmatch(r"xsc[123]|xcc", name),
     "pair": lambda cell, name, device: cell == "tsm_core" and re.fullmatch(r"xm[12][ab]", name),
     "load": lambda cell, name, device: cell == "tsm_amp" and re.fullmatch(r"xml[12]b?", name),
     "stage2": lambda cell, name, device: cell == "tsm_amp" and name in ("xmt", "xm2", "xm2s"),
@@ -31,7 +31,7 @@ GROUPS = {
     "bias": lambda cell, name, device: (cell == "tsm_bias" or name == "xlift") and "fet" in device,
     "startup": lambda cell, name, device: (
         cell in ("tsm_ptat", "tsm_amp") and "fet" in device
-        and not re.fullmatch(r"xs[ab][123]|xc[ab]|xlift|xml[12]b?|xmt|xm2|xm2s", name)
+        and not re.fullmatch(r"xs[abc][123]|xc[abc]|xlift|xml[12]b?|xmt|xm2|xm2s", name)
     ),
     "resistors": lambda cell, name, device: "res_high_po" in device,
     "switches": lambda cell, name, device: cell == "tsm_mirror" and name.startswith("xswitch"),
@@ -209,11 +209,8 @@ PROBES = {
     "tsm_ptat": [
         (r"^(xca) na ", r"\1 drain_a "),
         (r"^(xcb) nb ", r"\1 drain_b "),
-        (r"^\.ends", "vsource_a drain_a na 0\nvsource_b drain_b nb 0\n.ends"),
-    ],
-    "tsm_mirror": [
-        (r"^(xcascode) tap31 ", r"\1 copy "),
-        (r"^\.ends", "vcopy copy tap31 0\n.ends"),
+        (r"^(xcc) copy ", r"\1 drain_copy "),
+        (r"^\.ends", "vsource_a drain_a na 0\nvsource_b drain_b nb 0\nvcopy drain_copy copy 0\n.ends"),
     ],
 }
 PROFILE_BENCH = """
@@ -298,7 +295,7 @@ def pnp_terms():
 VECTORS = [
     "v(vout)", "v(xdut.vtap)", "v(xdut.ea)", "v(xdut.nb)", "v(xdut.ea)", "v(xdut.eb)", "v(xdut.nb)",
     "i(v.xdut.xcore.vemitter1)", "i(v.xdut.xcore.vbase1)", "i(v.xdut.xcore.vemitter8)", "i(v.xdut.xcore.vbase8)",
-    "i(v.xdut.xptat.vsource_a)", "i(v.xdut.xptat.vsource_b)", "i(v.xdut.xmirror.vcopy)",
+    "i(v.xdut.xptat.vsource_a)", "i(v.xdut.xptat.vsource_b)", "i(v.xdut.xptat.vcopy)",
 ]
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 TERMS = ["follower", "opamp", "lift", "currents", "beta", "pnp_rest", "copy", "string"]

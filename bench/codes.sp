@@ -3,8 +3,8 @@
 .include fixture.spice
 
 .save v(vout) v(xdut.nb) v(xdut.eb) i(vunit)
-.save @m.xdut.xmirror.xsource3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xsource3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xdut.xmirror.xcascode.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xdut.xptat.xsc3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xptat.xsc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xdut.xptat.xcc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xptat.xcc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 .control
 set num_threads=1
@@ -19,13 +19,12 @@ while k < 32
   op
   let readings[k] = v(vout)
   if k = 16
-    * R1 is 24.875 units of the fixture's reference
-    let at16[0] = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 24.875
+    let at16[0] = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / r1_units
     * The upper two of the copy's stack sit in triode as parts of one long device, so only
     * its lowest device and the cascode are held to saturation.
     let margins = vector(2)
-    let margins[0] = abs(@m.xdut.xmirror.xsource3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmirror.xsource3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let margins[1] = abs(@m.xdut.xmirror.xcascode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmirror.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let margins[0] = abs(@m.xdut.xptat.xsc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xptat.xsc3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let margins[1] = abs(@m.xdut.xptat.xcc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xptat.xcc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let at16[1] = vecmin(margins)
   end
   let reading = readings[k]

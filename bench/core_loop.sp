@@ -6,10 +6,10 @@ vsupply vdd 0 {vdd}
 vhigh high 0 {vdd}
 
 xbias vdd 0 vdd nbias pbias pcas en_b tsm_bias
-xptat vdd 0 pbias pgate pcas ea nb eb base tsm_ptat
+xptat vdd 0 pbias pgate pcas ea nb eb base copy tsm_ptat
 xcore ea eb base nb ea dp dn tail 0 tsm_core
 xamp vdd 0 vdd nbias dp dn tail pgate_driver tsm_amp
-xmirror vdd 0 pgate pcas high 0 0 0 0 vtap tsm_mirror
+xmirror vdd 0 copy high 0 0 0 0 vtap tsm_mirror
 
 * probe between the op-amp output and the three sources' gates
 vprobe pgate pgate_driver dc 0 ac {probe_voltage}

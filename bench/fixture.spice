@@ -26,8 +26,5 @@ renable pinen en 1k
 
 xdut vdd 0 vout en trim4 trim3 trim2 trim1 trim0 sietempmonitor
 
-* R1 is 24.875 units and an n+ segment, and this reference is one unit and 1/24.875 of the segment,
-* so its current at 1 V gives the core current.
-vunit unit 0 1
-xunit unit unit_nd 0 sky130_fd_pr__res_high_po w=1.41 l=3.5
-xunit_nd unit_nd 0 0 sky130_fd_pr__res_generic_nd w=2 l={6/24.875}
+* CORE CURRENT REFERENCE
+.include core_current.spice

@@ -13,8 +13,7 @@ dc vsupply 1.62 1.98 0.01
 .include opamp_margin.spice
 
 .control
-* R1 is 24.875 units of the fixture's reference
-let i_core = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 24.875
+let i_core = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / r1_units
 meas dc vout_low find v(vout) at=1.62
 meas dc vout_high find v(vout) at=1.98
 meas dc i_core_low find i_core at=1.62

@@ -48,21 +48,16 @@ xadc adc_vdd 0 vout sample discharge held adc_input
 
 CORE = """* CORE LOOP
 xbias vdd 0 vdd nbias pbias pcas en_b tsm_bias
-xptat vdd 0 pbias pgate pcas ea nb eb base tsm_ptat
+xptat vdd 0 pbias pgate pcas ea nb eb base copy tsm_ptat
 xcore ea eb base nb ea dp dn tail 0 tsm_core
 xamp vdd 0 vdd nbias dp dn tail pgate tsm_amp
 
-* COPY, STRING AND TRIM
-xmirror vdd 0 pgate pcas trim4 trim3 trim2 trim1 trim0 vtap tsm_mirror
+* STRING AND TRIM
+xmirror vdd 0 copy trim4 trim3 trim2 trim1 trim0 vtap tsm_mirror
 
 * NEXT STAGE
 xfollower vdd 0 en_b nbias pbias vtap vout vout tsm_follower
 
-* R1 is 24.875 units and an n+ segment, and this reference is one unit and 1/24.875 of the segment,
-* so its current at 1 V gives the core current.
-vunit unit 0 1
-xunit unit unit_nd 0 sky130_fd_pr__res_high_po w=1.41 l=3.5
-xunit_nd unit_nd 0 0 sky130_fd_pr__res_generic_nd w=2 l={6/24.875}
 """
 
 CORE_CONTROL = """.control
@@ -70,7 +65,7 @@ set num_threads=1
 set numdgt=12
 op
 let vtap_code16 = v(vtap)
-let i_core = (v(nb) - v(eb)) * (-i(vunit)) / 24.875
+let i_core = (v(nb) - v(eb)) * (-i(vunit)) / r1_units
 print vtap_code16
 print i_core
 {sweep}
@@ -116,7 +111,7 @@ ndut vdd vss vout en trim4 trim3 trim2 trim1 trim0 tsm_model
 NUMBER = r"(-?[0-9.]+(?:e[-+]?[0-9]+)?)"
 
 
-def includes(top=False, fixture=False):
+def includes(top=False, fixture=False, reference=False):
     lines = [
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -125,6 +120,8 @@ def includes(top=False, fixture=False):
         lines.append(f".include {ROOT}/netlist/sietempmonitor.spice")
     if fixture:
         lines.append(f".include {ROOT}/bench/fixture.spice")
+    elif reference:
+        lines.append(f".include {ROOT}/bench/core_current.spice")
     lines.append(f".include {ROOT}/bench/adc_input.spice")
     return "\n".join(lines) + "\n"
 
@@ -161,7 +158,7 @@ def block_runs():
     # CORE LOOP, COPY AND STRING
     codes = "".join(CODE_READING.format(code=code) for code in STEP_CODES if code != model.NOMINAL_CODE)
     control = CORE_CONTROL.format(sweep=SWEEP, codes=codes)
-    output = run("core", includes() + SUPPLY + CORE + SAMPLING_LOAD + control)
+    output = run("core", includes(reference=True) + SUPPLY + CORE + SAMPLING_LOAD + control)
     i_core = reading(output, "i_core")
     readings = {code: reading(output, f"vtap_code{code}") for code in STEP_CODES}
     temps, (vtap,) = table("core", 1)

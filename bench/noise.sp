@@ -17,8 +17,7 @@ set num_threads=1
 option sparse
 
 op
-* R1 is 24.875 units of the fixture's reference
-let i_core_ua = 1e6 * (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 24.875
+let i_core_ua = 1e6 * (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / r1_units
 let switch_on = v(sample) gt 0.5 * v(vdd)
 echo "i_core_ua = $&i_core_ua"
 

@@ -18,8 +18,7 @@ save v(vdd) v(vout) v(sample) v(xdut.nb) v(xdut.eb) i(vunit)
 save v(xdut.vtap)
 
 op
-* R1 is 24.875 units of the fixture's reference
-let i_core_ua = 1e6 * (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 24.875
+let i_core_ua = 1e6 * (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / r1_units
 let switch_on = v(sample) gt 0.5 * v(vdd)
 echo "i_core_ua = $&i_core_ua"
 

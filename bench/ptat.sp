@@ -13,8 +13,7 @@ dc temp -40 125 5
 .include opamp_margin.spice
 
 .control
-* R1 is 24.875 units of the fixture's reference
-let i_core = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 24.875
+let i_core = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / r1_units
 let idd = -i(vsupply)
 wrdata ptat.dat v(vout) i_core idd opamp_margin
 .endc

@@ -14,7 +14,7 @@ set num_threads=1
 op
 let reference = v(xdut.xbias.degen)
 let core = v(xdut.nb) - v(xdut.eb)
-let i_core = core * (-i(vunit)) / 24.875
+let i_core = core * (-i(vunit)) / r1_units
 wrdata startup_op.dat v(vout) reference core i_core
 
 alterparam ramped=1

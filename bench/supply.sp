@@ -8,8 +8,7 @@
 set num_threads=1
 dc temp -40 125 5
 
-* R1 is 24.875 units of the fixture's reference
-let i_core = 1e6 * (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 24.875
+let i_core = 1e6 * (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / r1_units
 let idd = -1e6 * i(vsupply)
 meas dc idd_cold_ua find idd at=-40
 meas dc idd_27_ua find idd at=27

@@ -19,7 +19,7 @@ set numdgt=12
 option temp={temp}
 op
 print v(vout)
-let i_core = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / 24.875
+let i_core = (v(xdut.nb) - v(xdut.eb)) * (-i(vunit)) / r1_units
 print i_core
 """
 CONTROL_READ = ".control\n" + READ + ".endc\n"

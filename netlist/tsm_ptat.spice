@@ -1,8 +1,11 @@
-.subckt tsm_ptat vdd vss pbias pgate pcas na nb eb base
+.subckt tsm_ptat vdd vss pbias pgate pcas na nb eb base copy
 
-* CORE SOURCES
+* SOURCE STACKS
 * Three 80/20 lvt in series act as one 80/60 device, 4800 um2 at Vov near 0.3 V.
-* A current mismatch e here costs about e/ln 8 of gain that does not trim out, since the lift is common.
+* A current mismatch e between a and b costs about e/ln 8 of gain that does not trim out, since the
+* lift is common. The copy's error goes straight into the gain and follows gm/I over temperature, so
+* 1 mV of threshold between the copy and the core moves the trimmed error at 125 C by about 0.7 K.
+* The three stacks sit in this one block so that they are drawn as one common-centroid array.
 xsa1 sa1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xsa2 sa2 pgate sa1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xsa3 sa3 pgate sa2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -12,6 +15,11 @@ xsb1 sb1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=
 xsb2 sb2 pgate sb1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xsb3 sb3 pgate sb2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xcb nb pcas sb3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+xsc1 sc1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ copy, feeds the R2 string in tsm_mirror
+xsc2 sc2 pgate sc1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xsc3 sc3 pgate sc2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xcc copy pcas sc3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the string's top sits 0.3 to 0.7 V below na, which the cascode absorbs
 
 * BASE LIFT
 * One pbias unit and the pnp base currents run through eight 71 um units, about 130 kOhm, from the pnp
@@ -73,4 +81,5 @@ cw_na na vss 10f
 cw_nb nb vss 10f
 cw_base base vss 10f
 cw_pcas pcas vss 20f
+cw_copy copy vss 10f
 .ends tsm_ptat
