@@ -4,18 +4,30 @@ sietempmonitor is a trimmed die-temperature sensor, a hard macro on SKY130 for a
 
 ```
  vdd ──┬──────────────┬───────────────────────────┬──────────────────────┐
-       │              │ pgate, pcas, pbias        │ pgate, pcas          │ pbias
-   tsm_bias       tsm_ptat: cascoded lvt      tsm_mirror: cascoded     tsm_follower:
-   beta           sources, base lift, R1      lvt copy, R2 string,     lvt-input two-stage
-   multiplier,                                32-tap tree mux, ──vtap─► buffer, class-A ──► vout ──► ADC input
-   en inverter        ea │   base │   │ nb    10 pF on vtap            output, pull-down
- en ──┤               tsm_core (drawn):       trim4..trim0
-       │ nbias        Q1 (centre unit), Q8 (eight around it), 16 dummies, op-amp NMOS input pair
+       │              │ pgate, pcas, pbias        │                      │ pbias
+   tsm_bias       tsm_ptat: three cascoded    tsm_mirror: R2 string,   tsm_follower:
+   beta           lvt stacks (a, b, copy)     32-tap tree mux, ──vtap─► lvt-input two-stage
+   multiplier,    in one array, base ──copy─► 10 pF on vtap            buffer, class-A ──► vout ──► ADC input
+   en inverter    lift, R1                    trim4..trim0             output, pull-down
+ en ──┤               ea │   base │   │ nb
+       │ nbias        tsm_core (drawn): Q1 (centre unit), Q8 (eight around it), 16 dummies, op-amp NMOS input pair
        └────────► tsm_amp: op-amp tail, lvt load, second stage, Miller cap,
                            core loop start-up, parks ──► pgate
 ```
 
-The op-amp holds Q1's emitter (ea) equal to the top of R1 (nb), so the core current is delta-VBE of the 1:8 pnp pair over R1. The pnp bases share one node, lifted by one pbias unit and the base currents through about 130 kOhm, which sets the op-amp's input near 0.7 V at 125 C without putting a resistor in either branch. The copy source drives the same current into the R2 string, and the selected tap gives vtap = (R_tap / R1) delta-VBE. Tap k is 234 + k string units, so code k sets a gain of 1 + 0.004 (k - 16) of code 16's. R1 is 24.875 of the string's own units, so the tap ratio has no temperature coefficient under any of the kit's descriptions of the resistor, with a 3-square n+ diffusion segment in series. The segment makes R1 rise about 13 ppm/K faster than the string, which cancels most of delta-VBE's growth beyond PTAT. A 10 pF MIM capacitor from vtap to vss keeps supply ripple off the output.
+The op-amp holds Q1's emitter (ea) equal to the top of R1 (nb), so the core current is delta-VBE of the 1:8 pnp pair over R1. The pnp bases share one node, lifted by one pbias unit and the base currents through about 130 kOhm, which sets the op-amp's input near 0.7 V at 125 C without putting a resistor in either branch. The copy stack, the third of tsm_ptat's source stacks, drives the same current into the R2 string, and the selected tap gives vtap = (R_tap / R1) delta-VBE. Tap k is 234 + k string units, so code k sets a gain of 1 + 0.004 (k - 16) of code 16's. R1 is 24.875 of the string's own units, so the tap ratio has no temperature coefficient under any of the kit's descriptions of the resistor, with a 3-square n+ diffusion segment in series. The segment makes R1 rise about 13 ppm/K faster than the string, which cancels most of delta-VBE's growth beyond PTAT. A 10 pF MIM capacitor from vtap to vss keeps supply ripple off the output.
+
+The specification's five blocks map onto six cells:
+
+| Specification's block | Cells |
+|---|---|
+| beta-multiplier reference with its start-up | tsm_bias |
+| 1:8 pnp core in a 3x3 common-centroid array | tsm_core (drawn), with the base lift and R1 in tsm_ptat |
+| two-stage Miller op-amp with its own start-up | tsm_core (its NMOS input pair, drawn beside the pnp field) and tsm_amp (the rest) |
+| cascoded PMOS mirror into the trimmed string | tsm_ptat (the copy stack and its cascode) and tsm_mirror (the R2 string, the tap tree, the trim inverters and the vtap capacitor) |
+| two-stage PMOS-input follower | tsm_follower |
+
+The mirror's copy stack sits in tsm_ptat beside the two core stacks, so that the three stacks are drawn as one common-centroid array. A threshold difference of 1 mV between the copy and the core stacks moves the trimmed error at 125 C by 0.6 to 0.7 K, and drawn in two cells by two scripts they could be matched only in orientation. tsm_mirror takes the copy's drain as its port tap31, the top of the string.
 
 en low powers the macro down: the bias lines and the core op-amp's nodes are parked, both start-ups are held off and vout is pulled to vss. The macro needs no logic beyond the kit inverters on en and the trim pins. There is therefore no RTL, no OpenROAD flow and no logic fault. The trim code is held on five pins by the microcontroller.
 
