@@ -131,10 +131,10 @@ descriptions: venv netlist gds model
 # recorded outside CI
 DATASHEET_JOBS ?= 2
 datasheet-runs: venv netlist gds model
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/datasheet.toml noise supply code_step \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/datasheet.toml noise supply code_step ground \
 		--corner tt,ss_cold,ff_hot -j $(DATASHEET_JOBS) --out build/datasheet/own
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/datasheet.toml \
-		ptat line codes settle startup core_loop follower_loop psrr -j $(DATASHEET_JOBS) --out build/datasheet/main
+		ptat line codes settle startup core_loop follower_loop psrr step -j $(DATASHEET_JOBS) --out build/datasheet/main
 
 # datasheet plots from their own runs, with CI's default seed for the trim samples
 # Codes 0 and 31 miss the slope rows by design, so signoff's verdict on the ptat runs is ignored.

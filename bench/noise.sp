@@ -49,12 +49,13 @@ if switch_on
     echo "noise_uv_rms = $&noise_uv_rms"
     echo "noise_mk_rms = $&noise_mk_rms"
     echo "switch_uv_rms = $&switch_uv_rms"
+
+    * OUTPUT SPECTRUM, V/sqrt(Hz)
+    setplot noise1
+    wrdata noise_spectrum.dat onoise_spectrum
   else
     echo "noise: a poly resistor shows no thermal noise"
   end
-
-  setplot noise1
-  wrdata noise_spectrum.dat onoise_spectrum
 else
   echo "noise: the sampling switch is open"
 end

@@ -160,13 +160,22 @@ def settle_error(times, values, t, reference):
     return abs(value_at(times, values, t) - reference)
 
 
-def settle_time(times, values, start, final, tolerance=0.01):
+def settle_time(times, values, start, final, tolerance=0.01, end=None):
     """Time after start from which the signal stays within tolerance * |final| of final.
 
-    The band must hold up to the end of the record. The entry into the
-    band is interpolated between the last sample outside it and the next.
+    The band must hold up to end, or to the end of the record without it.
+    The entry into the band is interpolated between the last sample outside
+    it and the next.
     """
     times, values = _record(times, values)
+    if end is not None:
+        end = _number("end", end)
+        if end <= _number("start", start):
+            raise ValueError(f"end {end} must follow start {start}")
+        end_value = value_at(times, values, end)
+        before = times < end
+        times = np.append(times[before], end)
+        values = np.append(values[before], end_value)
     final = _number("final", final)
     tolerance = _number("tolerance", tolerance)
     if tolerance <= 0:
@@ -191,3 +200,70 @@ def settle_time(times, values, start, final, tolerance=0.01):
     fraction = (edge - span_values[last]) / (span_values[last + 1] - span_values[last])
     entry = span_times[last] + fraction * (span_times[last + 1] - span_times[last])
     return float(entry - start)
+
+
+def excursions(times, values, start, end, reference):
+    """Largest distances above and below reference from start to end, both as magnitudes.
+
+    The values at start and end are interpolated. A side that the signal
+    never reaches gives zero.
+    """
+    times, values = _record(times, values)
+    start = _number("start", start)
+    end = _number("end", end)
+    reference = _number("reference", reference)
+    if end <= start:
+        raise ValueError(f"end {end} must follow start {start}")
+    inside = (times > start) & (times < end)
+    span = np.concatenate(([value_at(times, values, start)], values[inside], [value_at(times, values, end)]))
+    deviation = span - reference
+    return max(0.0, float(np.max(deviation))), max(0.0, float(-np.min(deviation)))
+
+
+def averaged_noise(frequencies, density, count, spacing):
+    """Rms noise of the mean of `count` readings taken `spacing` seconds apart.
+
+    density is a one-sided noise spectrum in V/sqrt(Hz) at the rising
+    frequencies given, as .noise writes it. The variance of the mean is the
+    integral of density^2 |sin(pi f N T) / (N sin(pi f T))|^2 over the
+    spectrum's own band, with the spectrum interpolated linearly in log-log.
+    """
+    frequencies, density = _pair("frequencies", frequencies, "density", density, minimum=2)
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError("frequencies must rise strictly")
+    if frequencies[0] <= 0:
+        raise ValueError(f"frequencies must be positive, got {frequencies[0]}")
+    if np.any(density <= 0):
+        raise ValueError("density must be positive at every frequency")
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+        raise ValueError(f"count must be a positive integer, got {count!r}")
+    spacing = _number("spacing", spacing)
+    if spacing <= 0:
+        raise ValueError(f"spacing must be positive, got {spacing}")
+
+    # The weight's lobes are 1/(N T) wide and return to 1 at every multiple of 1/T, so a uniform
+    # grid of a sixteenth of a lobe follows them, and a log grid follows the spectrum below.
+    low, high = frequencies[0], frequencies[-1]
+    lobe = 1.0 / (count * spacing)
+    logarithmic = np.logspace(np.log10(low), np.log10(high), int(np.ceil(np.log10(high / low) * 200)) + 1)
+    uniform = np.arange(0.0, high, lobe / 16)
+    grid = np.union1d(np.union1d(frequencies, logarithmic), uniform[uniform > low])
+
+    log_frequency = np.log(frequencies)
+    log_density = np.log(density)
+    variance = 0.0
+    chunk = 1 << 18
+    for first in range(0, grid.size - 1, chunk):
+        piece = grid[first:first + chunk + 1]
+        power = np.exp(2 * np.interp(np.log(piece), log_frequency, log_density))
+        variance += float(np.trapezoid(power * mean_weight(piece, count, spacing), piece))
+    return math.sqrt(variance)
+
+
+def mean_weight(frequencies, count, spacing):
+    """Power gain from a tone to the mean of `count` readings `spacing` seconds apart."""
+    phase = np.pi * np.asarray(frequencies, dtype=float) * spacing
+    denominator = count * np.sin(phase)
+    aliased = np.abs(np.sin(phase)) < 1e-9
+    ratio = np.sin(count * phase) / np.where(aliased, 1.0, denominator)
+    return np.where(aliased, 1.0, ratio**2)

@@ -9,9 +9,14 @@ HIGHEST_CODE = 31
 STEP = 0.004
 TEMP_RANGE_C = (-40.0, 125.0)
 
-# The macro's noise on the 2 pF sampling capacitor is 0.23 to 0.30 mV rms a reading over the three
-# corners, so the largest is taken.
-READING_NOISE_V = 0.3e-3
+# The macro's noise on the 2 pF sampling capacitor is largest at ff_hot, 0.303 mV rms a reading, and at
+# most 0.279 mV at the crossings. The default sits about 15 % above it, for the blocks still on their
+# schematics, so that a good part's set is not refused.
+READING_NOISE_V = 0.35e-3
+# The microcontroller's converter is not part of this design and its noise is not known here. The
+# default assumes half an LSB rms of a 12-bit conversion of 0 to 1.8 V, quantisation included, and the
+# converter's own figure should be passed once it is known.
+ADC_NOISE_V = 0.22e-3
 # A set is refused when its sample deviation exceeds twice the noise, which 16 readings of
 # noise alone do with a chance near 1e-7, and when its first and last quarters differ by more
 # than four standard deviations of that difference, near 6e-5.
@@ -55,20 +60,26 @@ def _readings(readings_v):
     return [_finite(f"reading {index}", value) for index, value in enumerate(values)]
 
 
-def mean_reading(readings_v, noise_v=READING_NOISE_V):
+def mean_reading(readings_v, noise_v=READING_NOISE_V, adc_noise_v=ADC_NOISE_V):
     """Mean of one or more readings of vout taken at one temperature and code.
 
-    A set of several readings is refused if its sample deviation is more than
-    SPREAD_LIMIT times noise_v, which shows ripple, a fault or a large settling
-    tail, or if the means of its first and last quarters differ by more than
+    A reading carries the macro's noise noise_v and the converter's own noise
+    adc_noise_v, taken together as their root sum of squares. A set of several
+    readings is refused if its sample deviation is more than SPREAD_LIMIT
+    times that noise, which shows ripple, a fault or a large settling tail,
+    or if the means of its first and last quarters differ by more than
     DRIFT_LIMIT standard deviations of that difference, which shows an output
     still settling after a wake-up even where the spread looks like noise.
     Sets of fewer than four readings compare the first and the last reading.
     """
     values = _readings(readings_v)
-    noise = _finite("noise", noise_v)
-    if noise <= 0:
-        raise TrimError(f"noise must be positive, got {noise}")
+    macro_noise = _finite("noise", noise_v)
+    if macro_noise <= 0:
+        raise TrimError(f"noise must be positive, got {macro_noise}")
+    adc_noise = _finite("ADC noise", adc_noise_v)
+    if adc_noise < 0:
+        raise TrimError(f"ADC noise must not be negative, got {adc_noise}")
+    noise = math.hypot(macro_noise, adc_noise)
 
     count = len(values)
     mean = math.fsum(values) / count
@@ -79,7 +90,7 @@ def mean_reading(readings_v, noise_v=READING_NOISE_V):
     if deviation > SPREAD_LIMIT * noise:
         raise TrimError(
             f"the {count} readings spread {deviation * 1e3:.3f} mV rms, more than the "
-            f"{SPREAD_LIMIT * noise * 1e3:.3f} mV that the output's noise allows, so the output is not steady (ripple, a fault, or a large settling tail)"
+            f"{SPREAD_LIMIT * noise * 1e3:.3f} mV that the noise of a reading allows, so the output is not steady (ripple, a fault, or a large settling tail)"
         )
     quarter = max(1, count // 4)
     first = math.fsum(values[:quarter]) / quarter
@@ -88,20 +99,21 @@ def mean_reading(readings_v, noise_v=READING_NOISE_V):
     if abs(last - first) > allowed:
         raise TrimError(
             f"the last quarter of the readings differs from the first by {(last - first) * 1e3:+.3f} mV, "
-            f"more than the {allowed * 1e3:.3f} mV that the output's noise allows, so the output is still settling"
+            f"more than the {allowed * 1e3:.3f} mV that the noise of a reading allows, so the output is still settling"
         )
 
     return mean
 
 
-def trim_code(readings_v, temp_c, code=NOMINAL_CODE, step=STEP, noise_v=READING_NOISE_V):
+def trim_code(readings_v, temp_c, code=NOMINAL_CODE, step=STEP, noise_v=READING_NOISE_V, adc_noise_v=ADC_NOISE_V):
     """Code whose gain brings the mean reading closest to 1.8 mV/K times absolute temperature.
 
     readings_v is one reading of vout in volts, or a sequence of them in the
     order taken, read at temp_c (C) while the part ran at trim code `code`.
-    Their mean is used, and the set is refused as mean_reading describes.
-    One reading carries the output's noise of up to 0.14 of a trim step, so
-    16 or more readings should be taken to bring it under 0.05 C.
+    Their mean is used, and the set is refused as mean_reading describes,
+    with noise_v the macro's noise and adc_noise_v the converter's.
+    The macro's noise is correlated, so the mean of 16 readings 2.2 us apart
+    keeps about 0.15 mV rms of it and the mean of 64 about 0.12 mV.
 
     The gain is linear in the code, so the closest code is the wanted
     fractional code rounded to the nearest integer. A fraction of exactly one
@@ -125,7 +137,7 @@ def trim_code(readings_v, temp_c, code=NOMINAL_CODE, step=STEP, noise_v=READING_
     if min(gain(LOWEST_CODE, step), gain(HIGHEST_CODE, step)) <= 0:
         raise TrimError(f"step {step} gives a gain that is not positive within the code range")
 
-    reading = mean_reading(readings_v, noise_v)
+    reading = mean_reading(readings_v, noise_v, adc_noise_v)
     if reading <= 0:
         raise TrimError(f"reading {reading} V is not positive, so the output falls or is absent")
 

@@ -5,8 +5,11 @@ import numpy as np
 import pytest
 
 from sietempmonitor.measure import (
+    averaged_noise,
     error_at_c,
+    excursions,
     fit_line,
+    mean_weight,
     nonlinearity_c,
     read_table,
     settle_error,
@@ -337,3 +340,127 @@ def test_settle_time_refuses_bad_input():
         settle_time(STEP_TIMES, values[:-1], DELAY, 1.0)
     with pytest.raises(ValueError):
         settle_time(STEP_TIMES, np.where(STEP_TIMES > 20e-6, np.nan, values), DELAY, 1.0)
+
+
+def test_settle_time_ends_at_given_end():
+    # A second step at 30 us leaves the band, but the first step's record ends there.
+    values = exponential(1.0, 0.0)
+    values[STEP_TIMES >= 30e-6] = 2.0
+    assert settle_time(STEP_TIMES, values, DELAY, 1.0, end=30e-6 - 1e-9) == pytest.approx(TAU * math.log(100), rel=1e-4)
+    with pytest.raises(ValueError, match="does not settle"):
+        settle_time(STEP_TIMES, values, DELAY, 1.0)
+
+
+def test_settle_time_refuses_bad_end():
+    values = exponential(1.0, 0.0)
+    with pytest.raises(ValueError, match="follow"):
+        settle_time(STEP_TIMES, values, DELAY, 1.0, end=DELAY)
+    with pytest.raises(ValueError, match="outside"):
+        settle_time(STEP_TIMES, values, DELAY, 1.0, end=50e-6)
+    with pytest.raises(ValueError):
+        settle_time(STEP_TIMES, values, DELAY, 1.0, end=math.nan)
+
+
+# EXCURSIONS
+RING_TIMES = np.linspace(0, 20e-6, 20001)
+
+
+def bumps(first, second):
+    # Two narrow bumps, at 3 us and at 9 us, whose overlap is below 1e-60 of either.
+    return (0.54 + first * np.exp(-(((RING_TIMES - 3e-6) / 0.5e-6) ** 2))
+            + second * np.exp(-(((RING_TIMES - 9e-6) / 0.5e-6) ** 2)))
+
+
+def test_excursions_of_unequal_peaks_in_both_orders():
+    assert excursions(RING_TIMES, bumps(2.5e-3, -4.8e-3), 0.0, 20e-6, 0.54) == pytest.approx((2.5e-3, 4.8e-3), rel=1e-9)
+    assert excursions(RING_TIMES, bumps(-4.8e-3, 2.5e-3), 0.0, 20e-6, 0.54) == pytest.approx((2.5e-3, 4.8e-3), rel=1e-9)
+    assert excursions(RING_TIMES, bumps(4.8e-3, -2.5e-3), 0.0, 20e-6, 0.54) == pytest.approx((4.8e-3, 2.5e-3), rel=1e-9)
+
+
+def test_excursions_window_and_one_side():
+    # From 6 us on the first bump is behind, so nothing lies above.
+    assert excursions(RING_TIMES, bumps(2.5e-3, -4.8e-3), 6e-6, 20e-6, 0.54) == pytest.approx((0.0, 4.8e-3), rel=1e-9)
+    assert excursions(RING_TIMES, bumps(2.5e-3, -4.8e-3), 0.0, 6e-6, 0.54) == pytest.approx((2.5e-3, 0.0), abs=1e-12)
+
+
+def test_excursions_refuse_bad_input():
+    values = bumps(2.5e-3, -4.8e-3)
+    with pytest.raises(ValueError, match="follow"):
+        excursions(RING_TIMES, values, 10e-6, 5e-6, 0.54)
+    with pytest.raises(ValueError, match="outside"):
+        excursions(RING_TIMES, values, 0.0, 30e-6, 0.54)
+    with pytest.raises(ValueError):
+        excursions(RING_TIMES, values[:-1], 0.0, 20e-6, 0.54)
+    with pytest.raises(ValueError):
+        excursions(RING_TIMES, np.where(RING_TIMES > 1e-6, np.nan, values), 0.0, 20e-6, 0.54)
+    with pytest.raises(ValueError):
+        excursions(RING_TIMES, values, 0.0, 20e-6, None)
+
+
+# AVERAGED NOISE
+SPACING = 2.2e-6
+
+
+def white(density, periods=2000, points=4001):
+    frequencies = np.linspace(1.0, periods / SPACING, points)
+    return frequencies, np.full(points, density)
+
+
+def test_white_noise_averages_as_root_count():
+    # 1 uV/sqrt(Hz) up to 2000 / T is 30.15 mV rms, and the mean of N keeps 1/sqrt(N) of it.
+    frequencies, density = white(1e-6)
+    single = 1e-6 * math.sqrt(frequencies[-1] - frequencies[0])
+    assert averaged_noise(frequencies, density, 1, SPACING) == pytest.approx(single, rel=1e-6)
+    for count in (4, 16, 64):
+        assert averaged_noise(frequencies, density, count, SPACING) == pytest.approx(single / math.sqrt(count), rel=2e-3)
+
+
+def test_slow_noise_does_not_average():
+    # Noise far below 1 / (N T) is common to every reading, so the mean keeps all of it.
+    frequencies = np.logspace(0, 2, 41)
+    density = np.full(41, 1e-6)
+    single = 1e-6 * math.sqrt(99.0)
+    assert averaged_noise(frequencies, density, 16, SPACING) == pytest.approx(single, rel=1e-4)
+
+
+def test_noise_at_the_reading_rate_aliases_and_between_lobes_cancels():
+    # A narrow band at 1 / T reaches the mean whole, while one at 1 / (2 T) cancels in an even count.
+    band = np.linspace(-100.0, 100.0, 201)
+    density = np.full(201, 1e-6)
+    alias = averaged_noise(1 / SPACING + band, density, 16, SPACING)
+    half = averaged_noise(0.5 / SPACING + band, density, 16, SPACING)
+    assert alias == pytest.approx(1e-6 * math.sqrt(200.0), rel=1e-3)
+    assert half < 0.01 * alias
+
+
+def test_mean_weight_values():
+    frequencies = np.array([0.0, 0.25 / SPACING, 1 / SPACING, 3 / SPACING])
+    assert mean_weight(frequencies, 16, SPACING) == pytest.approx([1.0, 0.0, 1.0, 1.0], abs=1e-12)
+    assert mean_weight([0.5 / (3 * SPACING)], 3, SPACING) == pytest.approx([(1 / (3 * math.sin(math.pi / 6))) ** 2])
+
+
+@pytest.mark.parametrize(
+    "frequencies, density",
+    [
+        ([], []),
+        ([1.0], [1e-6]),
+        ([1.0, 2.0, 3.0], [1e-6, 1e-6]),
+        ([1.0, 3.0, 2.0], [1e-6, 1e-6, 1e-6]),
+        ([0.0, 1.0, 2.0], [1e-6, 1e-6, 1e-6]),
+        ([1.0, 2.0, 3.0], [1e-6, math.nan, 1e-6]),
+        ([1.0, 2.0, 3.0], [1e-6, -1e-6, 1e-6]),
+        ([1.0, 2.0, 3.0], [1e-6, 0.0, 1e-6]),
+        (["1", "x", "3"], [1e-6, 1e-6, 1e-6]),
+    ],
+)
+def test_averaged_noise_refuses_garbled_spectrum(frequencies, density):
+    with pytest.raises(ValueError):
+        averaged_noise(frequencies, density, 16, SPACING)
+
+
+@pytest.mark.parametrize("count, spacing", [(0, SPACING), (16.0, SPACING), (True, SPACING), (16, 0.0), (16, None)])
+def test_averaged_noise_refuses_bad_pattern(count, spacing):
+    frequencies, density = white(1e-6)
+    with pytest.raises(ValueError):
+        averaged_noise(frequencies, density, count, spacing)
+

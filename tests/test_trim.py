@@ -3,7 +3,7 @@ import random
 
 import pytest
 
-from sietempmonitor.trim import READING_NOISE_V, STEP, TrimError, gain, mean_reading, trim_code
+from sietempmonitor.trim import ADC_NOISE_V, READING_NOISE_V, STEP, TrimError, gain, mean_reading, trim_code
 
 SLOPE = 1.8e-3
 
@@ -217,3 +217,39 @@ def test_empty_set_message():
 def test_bad_noise_fails(noise):
     with pytest.raises(TrimError):
         trim_code([0.54, 0.5401], 27.0, noise_v=noise)
+
+
+# ADC NOISE
+def alternating(center, deviation, count=16):
+    """Readings alternating about center whose sample deviation is exactly `deviation`."""
+    amplitude = deviation * math.sqrt((count - 1) / count)
+    return [center + amplitude * (-1) ** index for index in range(count)]
+
+
+def test_set_accepted_only_with_the_adc_noise():
+    # With the converter as noisy as the macro, the limit is 2 sqrt(2) times the macro's noise.
+    # 2.4 times passes there, and fails on the macro's noise alone or on the larger of the two.
+    readings = alternating(reading_for(20), 2.4 * READING_NOISE_V)
+    assert trim_code(readings, 27.0, adc_noise_v=READING_NOISE_V) == 20
+    with pytest.raises(TrimError, match="spread"):
+        trim_code(readings, 27.0, adc_noise_v=0.0)
+
+
+def test_adc_noise_adds_as_root_sum_of_squares():
+    # 3.3 times the macro's noise would pass a plain sum of the two noises, 4 times.
+    readings = alternating(reading_for(20), 3.3 * READING_NOISE_V)
+    with pytest.raises(TrimError, match="spread"):
+        trim_code(readings, 27.0, adc_noise_v=READING_NOISE_V)
+
+
+def test_default_adc_noise_is_used():
+    limit = 2 * math.hypot(READING_NOISE_V, ADC_NOISE_V)
+    assert mean_reading(alternating(0.54, 0.99 * limit)) == pytest.approx(0.54, abs=1e-12)
+    with pytest.raises(TrimError, match="spread"):
+        mean_reading(alternating(0.54, 1.01 * limit))
+
+
+@pytest.mark.parametrize("noise", [-1e-4, math.nan, None, "0.2e-3"])
+def test_bad_adc_noise_fails(noise):
+    with pytest.raises(TrimError):
+        trim_code([0.54, 0.5401], 27.0, adc_noise_v=noise)
