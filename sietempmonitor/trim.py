@@ -10,7 +10,7 @@ STEP = 0.004
 TEMP_RANGE_C = (-40.0, 125.0)
 
 # The macro's noise on the 2 pF sampling capacitor is largest at ff_hot, 0.303 mV rms a reading, and at
-# most 0.279 mV at the crossings. The default sits about 15 % above it, for the blocks still on their
+# most 0.289 mV at the crossings. The default sits about 15 % above it, for the blocks still on their
 # schematics, so that a good part's set is not refused.
 READING_NOISE_V = 0.35e-3
 # The microcontroller's converter is not part of this design and its noise is not known here. The

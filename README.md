@@ -64,6 +64,8 @@ The project adds rows of its own:
 | wake_ramp_final, en low from 50 to 80 us of the 100 us supply ramp, the end against the live operating point | at most 0.1 C | 0.0002 C | ss_cold | extracted core |
 | core_dvbe_slope, tsm_core alone, delta-VBE at 2 uA a branch over -40 to 125 C | 175 to 187 uV/K | 182.43 to 182.46 uV/K | all three | extracted layout (signoff/tsm_core.toml) |
 
+The row supply_step_recovery, the sample within 0.5 C after a 100 mV supply step in 100 ns and after the step back, at most 10 us, came after that CI run. `signoff sim` of its bench on commit 81fdd6f gives 7.67 us at ss_cold, the worst corner (extracted core, before trim), and CI has not run it yet.
+
 tsm_core passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction, with SIGNOFF PASS on its own configuration. Its planted fault, one Q8 unit drawn as a dummy, is caught by LVS and by core_dvbe_slope. The main configuration's planted faults are caught as follows:
 
 | Fault | Caught by | Figure |
@@ -125,7 +127,7 @@ Runs too long for CI are make targets whose results are recorded in `doc/`:
 | `make trim-200` | 200 mismatch samples of the trim bench at seed 2, ff_hot and ss_cold | `doc/mismatch.rst` |
 | `make ptat-codes` | the ptat bench at codes 0 and 31 | above |
 | `make trim-yield` | the model's block runs over 40 mismatch samples at seed 3, then 10 000 parts through the model and the production trim at the three corners | `doc/model.rst` |
-| `make datasheet-runs` | the noise, supply current and trim-code step benches, and every CI bench but trim and powerdown, at the three corners | `doc/datasheet.md` |
+| `make datasheet-runs` | the noise, supply current, trim-code step and ground benches, and every CI bench but trim and powerdown, at the three corners | `doc/datasheet.md` |
 | `make plots` | the runs behind the datasheet's plots, then `doc/plots.py`, which redraws the five PNGs in `doc/` | `doc/datasheet.md` |
 
 ## Tools

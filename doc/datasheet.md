@@ -57,8 +57,9 @@ Benches that sweep temperature cover -40 to 125 C at every corner. Min and max a
 - **own**, `make datasheet-runs`, the noise, supply and code_step benches of `bench/datasheet.toml` at the three corners.
 - **main**, `make datasheet-runs`, the main configuration's benches other than trim and powerdown, at their rows' corners.
 - **plots**, `make plots`, the runs behind the plots, at tt.
+- **records**, the two `signoff sim` commands of `make datasheet-runs` limited to the noise and ground benches (own) and the step bench (main), at the three corners.
 
-The own, main and plots runs, and the runs outside CI named below, were made on the netlists and benches of commit 5bdc1f4. Every figure below is from the extracted tsm_core with the other blocks on their schematics.
+The own, main and plots runs, and the runs outside CI named below, were made on the netlists and benches of commit 5bdc1f4. The records runs were made on commit 81fdd6f, where the noise bench gives the own run's single-reading figures again. Every figure below is from the extracted tsm_core (capacitance only) with the other blocks on their schematics, which is what `signoff sim` simulates for this configuration.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Trim state | Run |
 |---|---|---|---|---|---|---|---|
@@ -84,8 +85,14 @@ The own, main and plots runs, and the runs outside CI named below, were made on 
 | Supply rejection | 1 kHz | 69.8 | 75.8 | 76.4 | dB | before trim | main, psrr |
 | Supply rejection | 1 MHz | 29.02 | 29.05 | 29.05 | dB | before trim | main, psrr |
 | Supply rejection | least over 100 Hz to 10 MHz | 22.8 | 23.7 | 23.7 | dB | before trim | main, psrr |
+| Supply step recovery | 100 mV in 100 ns and back, sample within 0.5 C of its settled value, longer edge | 7.15 | 7.52 | 7.67 | us | before trim | records, step |
+| Supply step ring | largest excursion of the sample from its settled value | 3.54 | 3.76 | 4.80 | mV | before trim | records, step |
+| Ground ripple to the sample | vss against the ADC's ground, vdd quiet, 1 MHz | 0.00 | +0.20 | +0.42 | dB | before trim | records, ground |
+| Ground ripple to the sample | the same, largest over 100 Hz to 100 MHz | +1.02 | +1.31 | +1.63 | dB | before trim | records, ground |
 | Output noise | on the sampling capacitor, 1 Hz to 1 GHz, estimate from .noise | 233 | 263 | 303 | uV rms | before trim | own, noise |
 | Output noise | the same, at 1.8 mV/K | 129 | 146 | 168 | mK rms | before trim | own, noise |
+| Noise of a mean | 16 readings 2.2 us apart, estimate from .noise | 145 | 148 | 150 | uV rms | before trim | records, noise |
+| Noise of a mean | 64 readings 2.2 us apart, estimate from .noise | 115 | 118 | 118 | uV rms | before trim | records, noise |
 | Model against transistors | largest difference over -40 to 125 C at code 16 | | 0.154 | | mV | before trim | ci, model |
 
 The specification bounds the supply current at 40 uA, and the project holds it there at every corner from the start-up bench's transient (row supply_current_corners). At the crossing of slow devices, 1.62 V and 125 C with low resistors the macro draws 41.5 uA, and with typical devices at 1.8 V, 125 C and low resistors 39.8 uA (`doc/crossings.rst`).
@@ -108,12 +115,14 @@ The production trim is `sietempmonitor.trim.trim_code`. The part runs at a known
 
 1. Wait for the wake-up time after en rises, or for the start-up after vdd rises (below).
 2. Read vout 16 or more times at a known temperature, 27 C in the figures here. 64 readings are advised.
-3. `trim_code` takes the mean. It refuses a set whose spread is more than twice the output's noise of 0.3 mV rms, which shows ripple or a fault, and a set whose first and last quarters differ by more than the noise allows, which shows an output still settling.
+3. `trim_code` takes the mean. It refuses a set whose spread is more than twice the noise of a reading, which shows ripple or a fault, and a set whose first and last quarters differ by more than that noise allows, which shows an output still settling. The noise of a reading is the root sum of squares of the macro's 0.35 mV rms and the converter's own noise, which the caller passes.
 4. It divides the mean by gain(code) to get the untrimmed output and compares it with 1.8 mV/K times the absolute temperature. The wanted code is 16 + (target / untrimmed - 1) / 0.004, rounded to the nearest integer, with a fraction of exactly one half rounded towards 16.
 5. A mean that needs a code outside 0 to 31, a mean that is not positive, or a temperature outside -40 to 125 C is refused.
 6. The code goes on trim4 .. trim0 and stays there.
 
-One reading carries 0.23 to 0.30 mV rms of noise (own, noise), up to 0.14 of a trim step. A single reading would lock that in as a gain error of up to 0.17 C rms at the trim temperature. The mean of 16 readings brings it under 0.05 C. More readings help less, since the output's 1/f noise below about 1 kHz does not average away over a short burst.
+One reading carries 0.23 to 0.30 mV rms of the macro's noise (own, noise), up to 0.14 of a trim step. A single reading would lock that in as a gain error of up to 0.17 C rms at the trim temperature. The noise is correlated from one reading to the next, so averaging helps less than the root of the count. At the ADC's rate of one reading every 2.2 us, the mean of 16 readings keeps 145 to 150 uV rms and the mean of 64 keeps 115 to 118 uV rms (records, noise). That is 83 and 66 mK rms at the trim temperature at worst, and 0.11 and 0.09 C rms at 125 C after trim, where a gain error grows as 398 / 300. The converter's own noise adds to these figures, divided by the root of the count where it is white.
+
+The macro's figure of 0.35 mV rms in `trim_code` lies about 15 % above the largest corner's 0.303 mV (ff_hot). At the seven crossings of `bench/crossings.toml`, with the swept ones at -40 and 125 C, the noise bench gives at most 0.289 mV (scratch `signoff sim` runs on commit 81fdd6f). The converter's noise defaults to 0.22 mV rms, half an LSB of a 12-bit conversion of 0 to 1.8 V. The microcontroller's converter is not part of this design, so that default is an assumption, and its own figure should be passed.
 
 A trim step is 0.4 % of the output, about 1.2 C at 300 K, so the quantisation alone leaves up to ±0.6 C at the trim temperature.
 
@@ -196,6 +205,27 @@ The ADC discharges the capacitor before each sample, opens the discharge switch,
 
 ![Settling after the sampling kick](settle.png)
 
+## Ground and integration
+
+vout is single-ended on vss. The string's bottom and the vtap capacitor return to vss, so the output is referred to the macro's vss and not to the ADC's ground. Any voltage between the two pins' grounds reaches the sample one to one, and 1 mV of offset or bounce between them is 1 / 1.8 = 0.56 C of error.
+
+- Join vss to the ADC's reference ground at one point, and let no other block's current flow in the path between that point and the vss pin.
+- The macro's own supply current, 17 to 38 uA over the corners and temperatures (own, supply), returns through vss. A path of R shared with the ADC's ground adds that current times R to the reading, 0.38 mV (0.21 C) for 10 Ohm at ff_hot and 125 C, and it changes with temperature as the current does.
+- Ground bounce locked to the ADC's clock aliases to a fixed offset that averaging does not remove.
+
+The ground bench drives the ADC's ground 1 V ac against the macro's vss, which stays on the bench's ground node with the substrate, and reads the sample on the closed 2 pF against the ADC's ground. With vdd quiet, the supply source moves with the ADC's ground, so the macro also sees the ripple between its own vdd and vss. With vdd and vss together, the macro's supply moves with its vss. The trim pins keep their levels against vss and en follows the supply, as in every bench. The gain is from the ripple between the grounds to the sample, code 16.
+
+| Corner | Case | 1 kHz | 1 MHz | 10 MHz | Largest, 100 Hz to 100 MHz | Run |
+|---|---|---|---|---|---|---|
+| tt | vdd quiet | 0.00 dB | +0.20 dB | -6.08 dB | +1.31 dB at 2.8 MHz | records, ground |
+| ss_cold | vdd quiet | 0.00 dB | +0.42 dB | -8.31 dB | +1.02 dB at 2.0 MHz | records, ground |
+| ff_hot | vdd quiet | 0.00 dB | 0.00 dB | -4.03 dB | +1.63 dB at 4.0 MHz | records, ground |
+| tt | vdd with vss | 0.00 dB | +0.47 dB | -7.18 dB | +1.43 dB at 2.5 MHz | records, ground |
+| ss_cold | vdd with vss | 0.00 dB | +0.69 dB | -9.74 dB | +1.15 dB at 1.8 MHz | records, ground |
+| ff_hot | vdd with vss | 0.00 dB | +0.29 dB | -4.93 dB | +1.74 dB at 3.5 MHz | records, ground |
+
+Up to 100 kHz the sample follows vss within 0.01 dB when vdd moves with it, and within 0.32 dB with vdd quiet, where the macro's supply rejection adds its share (scratch runs of the same deck with 100 kHz added, on commit 81fdd6f). Near the follower's closed-loop bandwidth, 2 to 4 MHz, it follows with up to 1.7 dB of peaking, so 1 mV of ground ripple there puts up to 1.22 mV (0.68 C) on the sample. Above that the 2 pF holds the sample to the ADC's ground, 4 to 10 dB down at 10 MHz. The macro rejects no ground ripple below 10 MHz, so the joint above is the only remedy. The two cases differ by 0.3 dB or less at 1 MHz, which is the supply rejection of the 1 V that the first case also puts between vdd and vss.
+
 ## Supply rejection
 
 Supply ripple reaches the output mainly through vtap. The tap is fed from the string and the tree's switches, about 300 kOhm at tt and up to 510 kOhm at ss, 125 C and 1.62 V, and the follower's input device couples ripple into it through its channel and its well. A 10 pF capacitor from vtap to vss shunts it, with a pole near 50 kHz. The core loop holds the core current against ripple up to its crossover near 60 kHz.
@@ -209,6 +239,18 @@ The psrr bench applies a 1 V ac source behind the fixture's 10 Ohm supply resist
 | ff_hot | 76.4 dB | 27.7 dB | 29.0 dB | 23.5 dB | main, psrr |
 
 Rejection at vtap is within 0.35 dB of these figures at 100 kHz and 1 MHz, so the ripple on vout is the ripple on vtap. 100 mV of ripple at 1 MHz still leaves about 3.5 mV on vout, about 2 C, so the ADC should sample away from a switching supply's edges or the readings should be averaged.
+
+### Supply step
+
+A load step elsewhere on the microcontroller can move vdd faster than the macro's loops follow. The step bench moves the supply source by 100 mV in 100 ns while the ADC samples with its switch closed on its own quiet supply, and after 40 us moves it back. The step goes from the corner's supply towards the middle of the range, up from 1.62 V at ss_cold, down from 1.98 V at ff_hot and down from 1.8 V at tt, so every corner sees a rise and a fall of 100 mV without leaving 1.62 to 1.98 V. A step up from 1.98 V or down from 1.62 V would leave the range. Recovery runs from the middle of the edge until the sample stays within 0.5 C (0.9 mV) of the live operating point at the new supply. The row supply_step_recovery holds the longer of the two recoveries to 10 us at every corner.
+
+| Corner | Supply | Recovery, rise | Ring, rise | Recovery, fall | Ring, fall | Run |
+|---|---|---|---|---|---|---|
+| tt | 1.8 to 1.7 V and back | 7.52 us | +2.89 / -3.76 mV | 6.28 us | +1.91 / -2.93 mV | records, step |
+| ss_cold | 1.62 to 1.72 V and back | 7.67 us | +2.57 / -4.80 mV | 6.25 us | +1.83 / -2.59 mV | records, step |
+| ff_hot | 1.98 to 1.88 V and back | 7.15 us | +3.19 / -3.54 mV | 6.32 us | +2.44 / -3.23 mV | records, step |
+
+The ring is the sample's largest excursion above and below its settled value after the edge, before trim at code 16. A 100 mV step therefore moves the sample by up to 4.8 mV (2.7 C) for a few microseconds. Readings taken within 8 us of such a step should be discarded. `trim_code` refuses a set of 16 readings 2.2 us apart that holds the ring's peak, but a set that holds only the tail can pass with its mean up to 0.33 mV (0.18 C) off, at ss_cold. That figure comes from the records step runs at the three corners, noiseless, with a set started every 0.1 us from 35 us before each edge, where the record allows, to 10 us after it.
 
 ## Start-up
 
@@ -250,6 +292,18 @@ The switch's own share is the thermal noise of the ADC's sampling switch, which 
 
 The spectrum at tt falls as 1/f from 38 uV/√Hz at 1 Hz to 1.4 uV/√Hz at 1 kHz, and from 0.8 uV/√Hz at 10 kHz it falls with the vtap capacitor's pole to 0.05 uV/√Hz at 1 MHz. About 66 % of the noise power comes from MOSFETs, 25 % from the pnp pair and 10 % from the poly resistors. The follower's devices and its zero resistor, which the vtap capacitor does not filter, give about 27 %. MOSFET flicker noise is about 3 % of the power in this band.
 
+### Mean of several readings
+
+Most of the noise lies below the vtap pole near 50 kHz, so readings a few microseconds apart are correlated and their mean keeps more than the root of the count would leave. The noise bench writes the output spectrum S(f), in V/√Hz, and `sietempmonitor.measure.averaged_noise` weights it by the sampling pattern. The variance of the mean of N readings spaced T apart is the integral of S(f)² |sin(π f N T) / (N sin(π f T))|² over 1 Hz to 1 GHz. The figures below take T = 2.2 us, one reading every 2.2 us, about 455 thousand readings a second. ngspice has no periodic noise analysis, so these too are estimates from `.noise`, with the switch held closed and the readings taken as instants of one stationary output.
+
+| Corner | One reading | Mean of 16 | Mean of 64 | Mean of 16 at 1.8 mV/K | Mean of 64 at 1.8 mV/K | Run |
+|---|---|---|---|---|---|---|
+| tt | 263 uV rms | 148 uV rms | 118 uV rms | 82 mK rms | 66 mK rms | records, noise |
+| ss_cold | 233 uV rms | 145 uV rms | 118 uV rms | 80 mK rms | 66 mK rms | records, noise |
+| ff_hot | 303 uV rms | 150 uV rms | 115 uV rms | 83 mK rms | 64 mK rms | records, noise |
+
+The single reading from the weighted spectrum agrees with the bench's own integral within 0.1 uV. At tt about half of the mean of 16's variance lies below 1 kHz and three quarters of the mean of 64's, which no burst of readings a few hundred microseconds long removes. The band starts at 1 Hz, so flicker noise below 1 Hz is left out and shows as a slow wander between sets. At the crossings (scratch runs on commit 81fdd6f) the mean of 16 reaches 173 uV rms and the mean of 64 147 uV rms, both at ff, 1.98 V, -40 C with resistors high.
+
 ## Area
 
 | Cell | Drawn size | Area | Source |
@@ -270,4 +324,4 @@ Open rows and unbuilt parts are listed in `signoff/pending`.
 
 ## Figures and plots
 
-`make datasheet-runs`, `make enable-pulse`, `make off-current-crossings`, `make descriptions` and `make plots` remake every figure and plot here. `doc/plots.py` draws the five PNGs from `build/plots` and from `build/gds/tsm_core.gds`.
+`make datasheet-runs`, `make enable-pulse`, `make off-current-crossings`, `make descriptions` and `make plots` remake every figure and plot here. The records runs are the ground, noise and step benches of `make datasheet-runs`. `doc/plots.py` draws the five PNGs from `build/plots` and from `build/gds/tsm_core.gds`.
