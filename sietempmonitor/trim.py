@@ -13,10 +13,10 @@ TEMP_RANGE_C = (-40.0, 125.0)
 # most 0.289 mV at the crossings. The default sits about 15 % above it, for the blocks still on their
 # schematics, so that a good part's set is not refused.
 READING_NOISE_V = 0.35e-3
-# The microcontroller's converter is not part of this design and its noise is not known here. The
-# default assumes half an LSB rms of a 12-bit conversion of 0 to 1.8 V, quantisation included, and the
-# converter's own figure should be passed once it is known.
-ADC_NOISE_V = 0.22e-3
+# The microcontroller's converter is not part of this design and its noise is not known here, so the
+# default adds none and the refusal stays as tight as the macro's noise alone. A caller passes its own
+# converter's figure, quantisation included (0.13 mV rms for 12 bits over 1.8 V).
+ADC_NOISE_V = 0.0
 # A set is refused when its sample deviation exceeds twice the noise, which 16 readings of
 # noise alone do with a chance near 1e-7, and when its first and last quarters differ by more
 # than four standard deviations of that difference, near 6e-5.

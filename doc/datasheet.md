@@ -122,7 +122,7 @@ The production trim is `sietempmonitor.trim.trim_code`. The part runs at a known
 
 One reading carries 0.23 to 0.30 mV rms of the macro's noise (own, noise), up to 0.14 of a trim step. A single reading would lock that in as a gain error of up to 0.17 C rms at the trim temperature. The noise is correlated from one reading to the next, so averaging helps less than the root of the count. At the ADC's rate of one reading every 2.2 us, the mean of 16 readings keeps 145 to 150 uV rms and the mean of 64 keeps 115 to 118 uV rms (records, noise). That is 83 and 66 mK rms at the trim temperature at worst, and 0.11 and 0.09 C rms at 125 C after trim, where a gain error grows as 398 / 300. The converter's own noise adds to these figures, divided by the root of the count where it is white.
 
-The macro's figure of 0.35 mV rms in `trim_code` lies about 15 % above the largest corner's 0.303 mV (ff_hot). At the seven crossings of `bench/crossings.toml`, with the swept ones at -40 and 125 C, the noise bench gives at most 0.289 mV (scratch `signoff sim` runs on commit 81fdd6f). The converter's noise defaults to 0.22 mV rms, half an LSB of a 12-bit conversion of 0 to 1.8 V. The microcontroller's converter is not part of this design, so that default is an assumption, and its own figure should be passed.
+The macro's figure of 0.35 mV rms in `trim_code` lies about 15 % above the largest corner's 0.303 mV (ff_hot). At the seven crossings of `bench/crossings.toml`, with the swept ones at -40 and 125 C, the noise bench gives at most 0.289 mV (scratch `signoff sim` runs on commit 81fdd6f). The converter's noise (`adc_noise_v`) adds to the macro's as a root sum of squares. The microcontroller's converter is not part of this design, so its default is zero, which keeps the refusal as tight as the macro's noise alone. Pass the converter's own figure with its quantisation (0.13 mV rms for 12 bits over 1.8 V), or a good part's set may be refused.
 
 A trim step is 0.4 % of the output, about 1.2 C at 300 K, so the quantisation alone leaves up to ±0.6 C at the trim temperature.
 
