@@ -9,7 +9,8 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/sietempmonitor.toml"
-PROJECT = ["Makefile", "pyproject.toml", "bench", "netlist", "sietempmonitor", "signoff"]
+# Every simulation of the main configuration loads the compiled model, so the copies take it too.
+PROJECT = ["Makefile", "pyproject.toml", "bench", "netlist", "sietempmonitor", "signoff", "build/veriloga"]
 FIGURES = ["code", "error_c", "error_cold_c", "error_hot_c", "ideal_error_cold_c", "ideal_error_hot_c"]
 
 # The kit divides every mismatch draw by sqrt(mult) and uses mult nowhere else in these devices,

@@ -190,3 +190,18 @@ The first release was reviewed once it had signed off, by a reviewer with no par
      - serious
      - The correction comes from the n+ diffusion segment, whose coefficients every set gives alike.
      - ``make descriptions``, as in finding 21, and the trim rows.
+   * - 30
+     - Ripple on vss against the ADC's own ground reaches the sample one to one, since the output is single-ended on vss, and no bench applied it. 1 mV of clock-locked ground bounce is 0.56 C of offset.
+     - serious
+     - The datasheet's integration section asks for vss to be joined to the ADC's reference ground at one point, with the error per millivolt. The string's bottom and the vtap capacitor return to the vss pin by their own strap (``layout/README.md``).
+     - The ground bench of ``make datasheet-runs`` at every corner, vss moved against the ADC's ground with vdd quiet and together with vdd, 100 Hz to 100 MHz, recorded in ``doc/datasheet.md``. The strap is a drawing budget, checked when tsm_mirror and the top cell are drawn.
+   * - 31
+     - The eb strap from R1 to the Q8 emitters sits in series with R1, and metal's coefficient rivals the n+ segment's correction. 100 ohm of met1 moves the error at 125 C after an ideal trim by -0.33 to -0.43 K.
+     - serious
+     - Budget of 5 ohm with vias counted, R1's eb end facing tsm_core, nb and ea sensed by their own wires (``layout/README.md``).
+     - A scratch ptat and nominal trim run with 5 ohm of res_generic_m1 in eb at every corner: -0.018 to -0.020 K at 125 C after an ideal trim, recorded in ``layout/README.md``. The drawn strap's figure is added there when tsm_ptat and the top cell are drawn.
+   * - 32
+     - The copy stack sat in tsm_mirror and the core stacks in tsm_ptat, so two scripts could match them only in orientation. 1 mV of copy-to-core threshold moves the error at 125 C after an ideal trim by +0.61 to +0.74 K.
+     - serious
+     - The copy stack and its cascode moved into tsm_ptat beside stacks a and b, to be drawn as one common-centroid array with dummies. tsm_mirror takes the copy's drain as its port tap31.
+     - The trim rows at every corner and ``make trim-200`` on the moved netlist (``doc/mismatch.rst``). LVS of tsm_ptat and its own row on the three stacks' currents come with its drawing.

@@ -2,7 +2,7 @@
 
 sietempmonitor is a die-temperature sensor, a hard macro on SKY130 for a microcontroller. It gives the microcontroller's SAR ADC a buffered voltage proportional to absolute temperature, 1.8 mV/K after a one-point gain trim at 27 C, so 419.7 mV at -40 C, 540.3 mV at 27 C and 716.7 mV at 125 C. It runs from 1.62 to 1.98 V on 1.8 V devices only, draws 25 uA at the typical corner and at most 38.2 uA at the specification's corners, and powers down to a few nanoamps with en low.
 
-A 1:8 pair of substrate pnp transistors develops delta-VBE, which a two-stage op-amp forces across R1. A cascoded copy of the core current flows into a res_high_po string, the trim pins select one of its 32 taps, a 10 pF capacitor filters the tap, and a two-stage follower drives the tap voltage into the ADC's 2 pF sampling input.
+A 1:8 pair of substrate pnp transistors develops delta-VBE, which a two-stage op-amp forces across R1. A third cascoded source stack, drawn in one array with the core's two, copies the core current into a res_high_po string, the trim pins select one of its 32 taps, a 10 pF capacitor filters the tap, and a two-stage follower drives the tap voltage into the ADC's 2 pF sampling input.
 
 Every figure here is a simulation in ngspice on the kit's models, with tsm_core extracted from its drawn layout (capacitance only) and the other blocks from their schematics with estimated wire loads. Each figure names its run and says whether it is before or after trim. A Verilog-A model of the macro is described in `doc/model.rst`.
 
@@ -10,11 +10,11 @@ Every figure here is a simulation in ngspice on the kit's models, with tsm_core 
 
 ```
  vdd ──┬──────────────┬─────────────────────────┬──────────────────────┐
-       │              │ pgate, pcas, pbias      │ pgate, pcas          │ pbias
-   tsm_bias       tsm_ptat: cascoded        tsm_mirror: cascoded     tsm_follower:
-   beta           sources, base lift,       copy, R2 string,         two-stage buffer,
-   multiplier,    R1                        32-tap tree mux ──vtap─► class-A output ──► vout
-   en inverter    ea │   base │   │ nb       ▲  10 pF to vss                              │
+       │              │ pgate, pcas, pbias      │                      │ pbias
+   tsm_bias       tsm_ptat: three           tsm_mirror: R2 string,   tsm_follower:
+   beta           cascoded stacks (a, b,    32-tap tree mux ──vtap─► two-stage buffer,
+   multiplier,    copy), base lift, R1 ──copy─►  10 pF to vss          class-A output ──► vout
+   en inverter    ea │   base │   │ nb       ▲                                             │
        │          tsm_core (drawn): Q1, Q8,   trim4 .. trim0                             ▼
   en ──┤          op-amp input pair                                            ADC sampling input
        └────────► tsm_amp: rest of the core op-amp, core start-up ──► pgate      (2 pF, off-macro)

@@ -1,10 +1,14 @@
-# tsm_core layout
+# Layout
+
+tsm_core is the only block drawn so far. The last section gives the budgets of the straps between blocks, which the drawing of tsm_ptat, tsm_mirror and the top cell follows.
+
+## tsm_core
 
 `tsm_core.py` draws tsm_core with klayout.db and writes `build/gds/tsm_core.gds`, which is not committed. The kit's KLayout PCells do not load on this machine, so the script draws the MOSFETs from shapes and places the kit's fixed cell `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` for every pnp unit. It needs a Python with the klayout module (`$PYTHON_EXE layout/tsm_core.py`). `signoff/tsm_core.toml` checks the drawing, and `make plots` draws `doc/tsm_core_layout.png` from it.
 
 The cell is 196.9 x 57.5 um (11,314 um²), with the pnp field on the left and the op-amp's input pair on the right.
 
-## Drawing
+### Drawing
 
 - The pnp field is 5 x 5 kit units at a 6.7 um pitch. Q1 is the centre unit and Q8 the eight around it, so both share one centroid. The 16 outer units are dummies, with emitter, base and collector shorted on li1.
 - Neighbouring units' collector rings are joined by tap and li1 into one grid, and a substrate-tap ring surrounds the field.
@@ -22,7 +26,7 @@ The pair's W, L and finger count are the constants at the top of the script. An 
 | base | met2 | pad below the pnp field, at the foot of the star's neck |
 | vss | met2 | pad below the pnp field, left of the base pad |
 
-## Returns to vss
+### Returns to vss
 
 Two returns meet on a met1 bar below the pnp field, and the vss pad lands on it.
 
@@ -31,7 +35,7 @@ Two returns meet on a met1 bar below the pnp field, and the vss pad lands on it.
 
 The base plate is no return. Its neck crosses the bar on met2 with no via and ends on the base pad, where the lift outside the cell takes the base currents and one pbias unit's current to vss.
 
-## Base drop
+### Base drop
 
 A difference between Q1's base and Q8's bases adds straight to delta-VBE. At the output 100 uV is worth 0.54 K, so we hold it under 10 uV.
 
@@ -59,7 +63,7 @@ Both bases sit above the star, since a pnp's base current flows out toward vss, 
 
 The emitter exits differ by 6.9 um of met3, about 0.27 ohm. At 2 uA that is 0.5 uV, 1e-5 of delta-VBE, a gain error that the trim removes.
 
-## Results
+### Results
 
 From `signoff run signoff/tsm_core.toml` on the drawn core, before trim:
 
@@ -74,3 +78,52 @@ From `signoff run signoff/tsm_core.toml` on the drawn core, before trim:
 The schematic gives the same core_dvbe_slope at each corner (`signoff sim signoff/tsm_core.toml core_dvbe --schematic`), as it should with capacitance-only extraction.
 
 With the extracted core in every bench of `signoff/sietempmonitor.toml`, the ptat bench at tt gives 1.7876 mV/K and 0.1474 C of nonlinearity before trim, against 1.7875 mV/K and 0.1430 C with the schematic core (`signoff sim signoff/sietempmonitor.toml ptat --corner tt`, with and without `--schematic`). Most of the difference comes from the junction areas and perimeters that Magic gives the pair's shared diffusions.
+
+## Straps between the blocks
+
+Extraction is capacitance only, so no bench sees a strap's resistance. The straps that carry the core's signal current are therefore budgeted here by hand, from the sheet and contact resistances of Magic's sky130A tech file and the temperature coefficients of the kit's combined models.
+
+| Layer or cut | Resistance | tc1 |
+|---|---|---|
+| met1, met2 | 0.125 ohm/sq | 3.2e-3 /K |
+| met3 | 0.047 ohm/sq | 3.4e-3 /K |
+| li1 | 12.8 ohm/sq | |
+| mcon | 9.3 ohm each | 1.1e-3 /K |
+| via | 4.5 ohm each | 1.1e-3 /K |
+| via2 | 3.41 ohm each | 2.4e-3 /K |
+
+### eb
+
+eb runs from the n+ end of R1 in tsm_ptat to tsm_core's eb pin and on to the Q8 emitters, so it sits in series with R1 inside the loop. R1's whole correction against delta-VBE's growth is (1.42e-3 - 0.41e-3) x 357 ohm = 0.36 ohm/K, and a metal strap of R adds about 3.2e-3 R ohm/K against it. 100 ohm of met1 would move the error at 125 C after an ideal trim by -0.33 to -0.43 K.
+
+The strap from R1's last n+ contact to tsm_core's eb pin is held at 5 ohm or less, vias counted. tsm_core's own ea and eb risers are equal in width and alike in length, and each carries the core current, so their drops cancel and are not part of the budget. A drawing within the budget looks like this:
+
+| Piece | Drawn | Resistance |
+|---|---|---|
+| mcon stacked on the segment's licons, so that no current runs along li1 | 8 in parallel | 1.16 ohm |
+| met1 from the segment to the via stack | 4 sq | 0.50 ohm |
+| via and via2 | 6 of each in parallel | 1.32 ohm |
+| met3 to tsm_core's eb pin | 40 sq, for example 120 um at 3 um | 1.88 ohm |
+| total | | 4.9 ohm |
+
+A scratch copy of the main configuration with 5 ohm of the kit's res_generic_m1 (w=1, l=40.3) between R1's n+ segment and eb ran ptat and the nominal trim (`--samples 0`) at the three corners, with the extracted core and the other blocks from their schematics, on commit eeb82a8:
+
+| Corner | Slope, without / with | Nonlinearity, without / with | Ideal error at 125 C after trim, without / with | Move |
+|---|---|---|---|---|
+| tt | 1.8009 / 1.8002 mV/K | 0.107 / 0.105 C | +0.104 / +0.085 C | -0.019 K |
+| ss_cold | 1.8010 / 1.8003 mV/K | 0.109 / 0.107 C | -0.038 / -0.058 C | -0.020 K |
+| ff_hot | 1.7995 / 1.7989 mV/K | 0.089 / 0.087 C | +0.136 / +0.118 C | -0.018 K |
+
+The error at -40 C moves by +0.008 to +0.009 K. At 5 ohm the strap costs about a twentieth of the 100 ohm case, as the linear estimate predicts, and no row moves by a visible amount. The budget is met by drawing, not by a bench, so the drawn strap's figure goes into this note when tsm_ptat and the top cell are drawn.
+
+### nb and ea
+
+The op-amp's inputs carry no current, so each is taken by its own sense wire: nb from the top of R1, apart from the copy's and source b's feed, and the pair's inp from tsm_core's ea pin, where Q1's current arrives. A shared wire would add its drop, and its metal coefficient, to delta-VBE.
+
+### The string's bottom and the vtap capacitor
+
+vout is single-ended on vss, so any resistance that the string's bottom shares with other return current adds I R to vout. The macro's 20 to 38 uA changes with temperature and corner. The string's bottom and the vtap capacitor's bottom plate (met3) therefore return to the vss pin by a strap of their own, apart from the follower's output stage and the bias return. 1 ohm shared with 30 uA would be 30 uV, about 0.02 C.
+
+### The source stacks' vdd
+
+The three source stacks share one vdd strap, so its drop is common to all three and moves no ratio.
