@@ -65,11 +65,11 @@ ptat-codes: venv netlist gds model
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN_CONFIG) ptat --corner tt --at code=0,31 --out build/ptat_codes
 
 # crossings of the specification's ranges, recorded outside CI
-CROSSING_BENCHES := ptat codes core_loop settle follower_loop startup
+CROSSING_BENCHES := ptat codes core_loop settle follower_loop startup psrr
 crossings: venv netlist gds model
 	@status=0; \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml $(CROSSING_BENCHES) \
-		--corner ss_hot_low_supply,ff_hot_low_supply,ff_cold_high_supply,tt_res_high,tt_res_low \
+		--corner ss_hot_low_supply,ss_hot_res_high,ff_hot_low_supply,ff_cold_high_supply,tt_res_high,tt_res_low \
 		-j 4 --out build/crossings/fixed || status=1; \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml $(CROSSING_BENCHES) \
 		--corner ss_res_low,ff_res_high --at temp=-40,125 -j 4 --out build/crossings/sweep || status=1; \
@@ -134,7 +134,7 @@ datasheet-runs: venv netlist gds model
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/datasheet.toml noise supply code_step \
 		--corner tt,ss_cold,ff_hot -j $(DATASHEET_JOBS) --out build/datasheet/own
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/datasheet.toml \
-		ptat line codes settle startup core_loop follower_loop psrr -j $(DATASHEET_JOBS) --out build/datasheet/main
+		ptat line codes settle startup core_loop follower_loop psrr ripple -j $(DATASHEET_JOBS) --out build/datasheet/main
 
 # datasheet plots from their own runs, with CI's default seed for the trim samples
 # Codes 0 and 31 miss the slope rows by design, so signoff's verdict on the ptat runs is ignored.

@@ -1,9 +1,11 @@
 * macro on a supply with 10 Ohm of source impedance, en and trim pins driven through 1 kOhm
 * The supply and the pins hold their DC values, and with ramped=1 rise together from 0 V in a transient.
 * en follows the supply unless enable=0, except for one low pulse of the given width from en_fall.
+* vripple adds nothing until a bench alters its sine, which then sits behind the 10 Ohm.
 .param code=16 ramp=100u ramped=0 enable=1 en_fall=1 width=1 edge=10n
 vsupply supply 0 dc {vdd} pwl(0 {vdd*(1 - ramped)} {ramp} {vdd})
-rsupply supply vdd 10
+vripple supply rippled dc 0 sin(0 0 1meg)
+rsupply rippled vdd 10
 
 .param bit4={floor(code/16) - 2*floor(code/32)}
 .param bit3={floor(code/8) - 2*floor(code/16)}

@@ -26,11 +26,14 @@ if switch_on
   * Ripple goes in behind the fixture's 10 Ohm, and rejection is taken against the ripple
   * that reaches the macro's vdd pin.
   alter vsupply acmag = 1
-  ac dec 20 100 10meg
+  ac dec 20 100 100meg
   let rejection_db = db(v(vdd)) - db(v(vout))
   meas ac psrr_1khz_db find rejection_db at=1k
   meas ac psrr_100khz_db find rejection_db at=100k
   meas ac psrr_1mhz_db find rejection_db at=1meg
+  meas ac psrr_10mhz_db find rejection_db at=10meg
+  let psrr_100mhz_db = rejection_db[length(rejection_db) - 1]
+  echo "psrr_100mhz_db = $&psrr_100mhz_db"
   meas ac psrr_least_db min rejection_db
 
   * REJECTION AT VTAP
@@ -39,6 +42,7 @@ if switch_on
   meas ac tap_psrr_100khz_db find tap_rejection_db at=100k
   meas ac tap_psrr_1mhz_db find tap_rejection_db at=1meg
   meas ac tap_psrr_least_db min tap_rejection_db
+  wrdata psrr.dat rejection_db tap_rejection_db
 else
   echo "psrr: the sampling switch is open"
 end

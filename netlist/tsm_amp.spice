@@ -56,6 +56,11 @@ xparkn dn en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 xparktail tail en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the pair's common source
 xparksense sense en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the inverter then holds dark high and draws nothing
 
+* RIPPLE FILTER
+* Above a few megahertz dp no longer follows vdd, so xm2's VSG carries most of the supply ripple and
+* its rectified current moves the core current through the loop. The capacitor makes dp follow vdd.
+xfilter dp vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF. 2 pF gained little and cost 2 degrees of core loop margin and 4 us of start-up at ss_cold
+
 cw_dp dp vss 10f
 cw_pgate pgate vss 40f
 .ends tsm_amp

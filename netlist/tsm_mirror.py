@@ -15,6 +15,7 @@ INVERTER = "sky130_fd_sc_hd__inv_1"
 SWITCH_W, SWITCH_L = 0.42, 0.25
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 FILTER_SIDE = 70.6  # 10 pF at 2 fF/um2
+TOP_FILTER_SIDE = 31.6  # 2 pF
 
 
 def mos(name, drain, gate, source, body, model, width, length, note=""):
@@ -82,6 +83,16 @@ def main():
     lines += ["", "* COMPLEMENTS"]
     for bit in reversed(range(BITS)):
         lines.append(f"xinverter{bit} trim{bit} vss vss vdd vdd trim{bit}_b {INVERTER}")
+
+    lines += [
+        "",
+        "* STRING TOP FILTER",
+        "* The complements carry the supply ripple onto the switch gates, and the ripple current from the",
+        "* string's top through the switches mixes with it into a DC drop at vtap. The capacitor keeps",
+        "* the ripple off the string.",
+        f"xtopfilter tap{TAPS - 1} vss {CAPACITOR} w={TOP_FILTER_SIDE} l={TOP_FILTER_SIDE} "
+        "$ 2 pF, a pole near 0.3 MHz on the string, and under 1 us more to charge at start-up",
+    ]
 
     lines += [
         "",
