@@ -57,9 +57,11 @@ xparktail tail en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=
 xparksense sense en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the inverter then holds dark high and draws nothing
 
 * RIPPLE FILTER
-* Above a few megahertz dp no longer follows vdd, so xm2's VSG carries most of the supply ripple and
-* its rectified current moves the core current through the loop. The capacitor makes dp follow vdd.
-xfilter dp vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF. 2 pF gained little and cost 2 degrees of core loop margin and 4 us of start-up at ss_cold
+* Above a few megahertz dp no longer follows vdd, so xm2's VSG carries most of the supply ripple, and
+* its rectified current moves the core current through the loop. A capacitor to pgate, which follows
+* vdd, makes dp follow too. One to vdd did as much for the ripple, but it must swing with dp's whole
+* fall from its park at every wake-up, and the core then took 22.6 us instead of 16.7 us at ss_cold.
+xfilter dp pgate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, which halved the shift of the output under 20 MHz ripple at ss_cold
 
 cw_dp dp vss 10f
 cw_pgate pgate vss 40f
