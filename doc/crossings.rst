@@ -6,7 +6,7 @@ The lock's three corners pair slow devices with cold, low supply and high resist
 Crossings
 ---------
 
-``make crossings`` runs ptat, codes, core_loop, settle, follower_loop and startup (both ramps) on the corners of ``bench/crossings.toml``, which includes the main configuration.
+``make crossings`` runs ptat, codes, core_loop, settle, follower_loop, startup (both ramps) and psrr on the corners of ``bench/crossings.toml``, which includes the main configuration. psrr and the crossing ss_hot_res_high came later, so the second table below has no row for that crossing and no rejection column, and their runs have a section of their own.
 
 .. list-table::
    :header-rows: 1
@@ -22,6 +22,11 @@ Crossings
      - 1.62 V
      - 125 C
      - typical
+   * - ss_hot_res_high
+     - ss
+     - 1.62 V
+     - 125 C
+     - high
    * - ff_hot_low_supply
      - ff
      - 1.62 V
@@ -214,3 +219,83 @@ The tables above were run on commit 312dda4 and were not rerun for the second re
      - not run
 
 The crossing of slow devices, 1.62 V and low resistors draws 41.5 uA, above the 40 uA of the specification, and stays listed in ``signoff/pending``. The reference's current rises with temperature and falls with resistance, and the follower now takes 9.5 of its units, so the rest of the cut that finding 27 asks for would come from a reference that rises less over temperature and resistor corner. The start-up at ff, 1.98 V, 125 C with high resistors is the slowest recorded on the 1 us ramp, still within 0.13 C at 50 us against the 0.5 C of the rows' corners. The wake-up after en rises takes 28.0, 31.5 and 21.7 us at the three crossings of the power-down run.
+
+Supply rejection at the crossings
+---------------------------------
+
+Once the psrr bench swept to 100 MHz and the follower's well moved onto its RC filter, we ran psrr alone at every crossing, as ``make crossings`` runs it: ``signoff sim bench/crossings.toml psrr`` at the fixed crossings, and with ``--at temp=-40,125`` at ss_res_low and ff_res_high. The runs were made on commit ab1caa0, schematic blocks with the extracted tsm_core, before trim at code 16. The least rejection is over 100 Hz to 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Crossing
+     - 1 kHz (dB)
+     - 1 MHz (dB)
+     - 10 MHz (dB)
+     - 100 MHz (dB)
+     - Least (dB)
+   * - ss_hot_low_supply
+     - 67.3
+     - 44.6
+     - 37.2
+     - 35.9
+     - 26.7
+   * - ss_hot_res_high
+     - 65.8
+     - 53.3
+     - 37.0
+     - 36.4
+     - 27.5
+   * - ff_hot_low_supply
+     - 70.5
+     - 45.2
+     - 40.5
+     - 40.0
+     - 28.3
+   * - ff_cold_high_supply
+     - 76.2
+     - 41.2
+     - 41.4
+     - 50.3
+     - 29.4
+   * - tt_res_high
+     - 71.2
+     - 45.6
+     - 42.3
+     - 44.9
+     - 28.1
+   * - tt_res_low
+     - 78.0
+     - 36.3
+     - 39.9
+     - 42.9
+     - 25.6
+   * - ss_res_low, -40 C
+     - 73.3
+     - 33.9
+     - 39.1
+     - 40.2
+     - 23.6
+   * - ss_res_low, 125 C
+     - 68.4
+     - 38.4
+     - 37.1
+     - 35.2
+     - 25.8
+   * - ff_res_high, -40 C
+     - 72.4
+     - 43.5
+     - 42.6
+     - 51.4
+     - 30.5
+   * - ff_res_high, 125 C
+     - 71.9
+     - 46.7
+     - 43.0
+     - 47.1
+     - 28.8
+
+Every crossing holds the rows' 26 dB at 1 MHz and 20 dB least. The least lies between 140 and 220 kHz everywhere, where vtap's own path sets it, and the worst is 23.6 dB at ss_res_low and -40 C. Before the well filter, on commit eeb82a8, ss_hot_res_high gave 17.4 dB at 10 MHz and 1.0 dB near 70 MHz (``doc/failures.rst``).
+
+At ss_hot_res_high we also ran settle, follower_loop and ripple on ab1caa0. The loaded margin is 78.3 degrees and the ripple shift at most 0.11 mV, but the settling error is 0.554 mV against the 0.3 mV row. It was 0.629 mV there on eeb82a8, before the well filter and the ripple filters. vout overshoots by 177 mV some 0.3 us after the switch closes, and the sample is still recovering 1 us after. This crossing is recorded here and not mended.

@@ -226,3 +226,53 @@ Classic fixed-width resistor models stop the description runs
 
 - Cause: those models give each unit's resistance as a polynomial in its own voltage, which overflows in a Newton step far from the solution. ngspice rejects the step and converges by gmin stepping, and the table is complete, but the message failed the bench's error search.
 - Fix: ``bench/descriptions.py`` takes out only that message from those two devices before the search, and ptat.py and trim.py refuse a sweep that does not reach both -40 and 125 C.
+
+Follower's well on vdd above 10 MHz
+-----------------------------------
+Once the psrr bench swept to 100 MHz, the least rejection on commit eeb82a8 was 6.5 dB at tt, 5.0 dB at ss_cold and 7.2 dB at ff_hot, each at 100 MHz, and 1.0 dB near 70 MHz at ss, 125 C, 1.62 V with resistors and capacitors high (17.4 dB at 10 MHz there). Rejection at vtap stayed above 23 dB, so the ripple entered in the follower.
+
+- Cause: the input pair's well sat on vdd and coupled ripple into the tail and d2 through the pair's junctions and body effect. Above the follower's loop bandwidth of 2 to 4 MHz nothing corrects d2, and d2 drives the output stage.
+- Tries: we fed the well from vdd through an RC filter of about 190 kOhm (res_high_po 0.69/400) and 2 pF (cap_mim_m3_1), and in a scratch copy we tied the body to the tail instead. Each ran the psrr, settle and follower_loop benches at code 16 on eeb82a8's netlists with the one change, schematic with the extracted core, before trim:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - Well on vdd: least rejection, settling error, loaded margin
+     - RC filter
+     - Body on the tail
+   * - tt
+     - 6.5 dB, 0.011 mV, 70.4 deg
+     - 24.8 dB, 0.041 mV, 67.7 deg
+     - 22.4 dB, 0.106 mV, 48.5 deg
+   * - ss_cold
+     - 5.0 dB, 0.002 mV, 76.0 deg
+     - 23.2 dB, 0.032 mV, 73.5 deg
+     - 21.3 dB, 0.149 mV, 57.2 deg
+   * - ff_hot
+     - 7.2 dB, 0.017 mV, 63.5 deg
+     - 24.6 dB, 0.038 mV, 60.6 deg
+     - 22.3 dB, 0.078 mV, 54.0 deg
+   * - ss, 125 C, 1.62 V, resistors high
+     - 1.0 dB, 0.629 mV, 81.3 deg
+     - 26.1 dB, 0.542 mV, 78.3 deg
+     - 23.4 dB, 0.464 mV, 58.6 deg
+
+- Fix: the RC filter. It rejects more at every corner, keeps the settling error under 0.05 mV and costs 3 degrees of loaded margin, where the tail tie left 3.5 degrees above the 45 degree row at tt. The tail tie would also hang the well's capacitance to the substrate on the tail, which the kit's models leave out. 1 pF in place of 2 pF left 57.8 degrees at ff_hot. With the ripple filters of the next note the least rejection is 25.7 to 27.0 dB at the three corners, near 180 kHz where vtap's own path sets it (psrr bench on commit ab1caa0).
+- The settling error at ss, 125 C, 1.62 V with resistors high is over its 0.3 mV row with the well on vdd as well, so it is not the well's doing (``doc/crossings.rst``).
+
+Supply ripple rectified into an output shift
+--------------------------------------------
+The ripple bench puts 100 mV peak-to-peak on the supply behind the fixture's 10 Ohm with the ADC's switch closed. On eeb82a8's netlists it moved the sample's mean by up to -1.72 mV at tt, -2.64 mV at ss_cold and -1.24 mV at ff_hot, each at 30 MHz, against the 0.9 mV row (schematic with the extracted core, before trim, code 16).
+
+- Cause: four rectifiers, found from the means of vtap, of the core current (nb - eb against the fixture's reference), of pgate, pcas and pbias against vdd, and of the tree's nodes, in scratch runs at ss_cold and 20 MHz and at ss, 125 C, 1.62 V, resistors high and 30 MHz.
+
+  - The follower, through its well on vdd. vout moved 0.97 mV against vtap at ss_cold and 20 MHz.
+  - Q1's emitter. The op-amp pair's gate-drain overlap couples dn, which follows vdd, into na. Q1's emitter-base ripple was 3.8 % of the supply's at 20 MHz against 0.5 % for Q8, and its exponential lowers the mean VEB, so delta-VBE fell 0.19 %.
+  - The op-amp's second stage. Above a few megahertz dp carries only 25 % of the supply's ripple, so xm2's VSG carries the rest and its mean current rises. The loop undoes that through an offset at the op-amp's input.
+  - The trim tree. The complements put the ripple on the switch gates, and the string's top drives ripple current through the switches, so the tree's mean drop at ss, 125 C and 30 MHz was 1.09 mV. There it pushed vtap up while the core pulled it down.
+  - Not the sources' gates. 100 pF from pgate or from pcas to vdd, ideal and in a scratch copy, changed delta-VBE's fall of 0.081 mV at ss_cold and 20 MHz by under 0.004 mV.
+
+- Fix, each step at ss_cold and 20 MHz: the well filter took the shift from -1.68 to -0.66 mV, 2 pF on na and on nb with 2 pF on the string's top to -0.58 mV, and 1 pF from dp to pgate to -0.29 mV. 5 pF on na alone slowed the core's start-up at ss_cold to 30.2 us against the 25 us row, and the same 1 pF from dp to vdd slowed the core's settling after en rises from 16.7 to 22.6 us, so both were placed as they now are.
+- The shift is now at most 0.25, 0.30 and 0.24 mV at tt, ss_cold and ff_hot, and 0.11 mV at ss, 125 C, 1.62 V with resistors high (ripple bench on commit ab1caa0).

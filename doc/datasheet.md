@@ -2,7 +2,7 @@
 
 sietempmonitor is a die-temperature sensor, a hard macro on SKY130 for a microcontroller. It gives the microcontroller's SAR ADC a buffered voltage proportional to absolute temperature, 1.8 mV/K after a one-point gain trim at 27 C, so 419.7 mV at -40 C, 540.3 mV at 27 C and 716.7 mV at 125 C. It runs from 1.62 to 1.98 V on 1.8 V devices only, draws 25 uA at the typical corner and at most 38.2 uA at the specification's corners, and powers down to a few nanoamps with en low.
 
-A 1:8 pair of substrate pnp transistors develops delta-VBE, which a two-stage op-amp forces across R1. A cascoded copy of the core current flows into a res_high_po string, the trim pins select one of its 32 taps, a 10 pF capacitor filters the tap, and a two-stage follower drives the tap voltage into the ADC's 2 pF sampling input.
+A 1:8 pair of substrate pnp transistors develops delta-VBE, which a two-stage op-amp forces across R1. A cascoded copy of the core current flows into a res_high_po string, the trim pins select one of its 32 taps, a 10 pF capacitor filters the tap, and a two-stage follower drives the tap voltage into the ADC's 2 pF sampling input. Smaller capacitors on the op-amp's inputs, its first stage's output, the string's top and the follower's filtered well keep supply ripple from shifting the output.
 
 Every figure here is a simulation in ngspice on the kit's models, with tsm_core extracted from its drawn layout (capacitance only) and the other blocks from their schematics with estimated wire loads. Each figure names its run and says whether it is before or after trim. A Verilog-A model of the macro is described in `doc/model.rst`.
 
@@ -57,8 +57,9 @@ Benches that sweep temperature cover -40 to 125 C at every corner. Min and max a
 - **own**, `make datasheet-runs`, the noise, supply and code_step benches of `bench/datasheet.toml` at the three corners.
 - **main**, `make datasheet-runs`, the main configuration's benches other than trim and powerdown, at their rows' corners.
 - **plots**, `make plots`, the runs behind the plots, at tt.
+- **ripple**, `signoff sim signoff/sietempmonitor.toml BENCH --corner tt,ss_cold,ff_hot -j 3`, one bench at a time, for settle, follower_loop, psrr, startup, core_loop, ptat, powerdown and ripple, on commit ab1caa0.
 
-The own, main and plots runs, and the runs outside CI named below, were made on the netlists and benches of commit 5bdc1f4. Every figure below is from the extracted tsm_core with the other blocks on their schematics.
+The own, main and plots runs, and the runs outside CI named below, were made on the netlists and benches of commit 5bdc1f4. The ripple filters came after, so the rows of the benches that the ripple runs cover now quote those runs. Their ptat figures equal the main run's, since the filters change no DC level. The line, codes, noise, supply, code_step and trim benches, the model and the plots were not rerun on ab1caa0. Every figure below is from the extracted tsm_core with the other blocks on their schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Trim state | Run |
 |---|---|---|---|---|---|---|---|
@@ -71,19 +72,20 @@ The own, main and plots runs, and the runs outside CI named below, were made on 
 | Line sensitivity | 1.62 to 1.98 V at 27 C | 0.017 | 0.030 | 0.050 | mV/V | before trim | main, line |
 | Supply current | 27 C | 21.5 | 24.9 | 30.4 | uA | | own, supply |
 | Supply current | largest over -40 to 125 C | 26.7 | 31.1 | 38.2 | uA | | own, supply |
-| Supply current, en low | mean over the last 10 us of 38 us low | 0.0021 | 0.0033 | 0.055 | uA | | ci, powerdown |
-| Output, en low | largest over the last 10 us of 38 us low | 0.0016 | 0.0023 | 0.025 | mV | | ci, powerdown |
-| Wake-up time | en rising to vout within 0.5 C of its final value | 15.9 | 15.9 | 23.3 | us | before trim | ci, powerdown |
+| Supply current, en low | mean over the last 10 us of 38 us low | 0.0021 | 0.0033 | 0.055 | uA | | ripple, powerdown |
+| Output, en low | largest over the last 10 us of 38 us low | 0.0003 | 0.0003 | 0.026 | mV | | ripple, powerdown |
+| Wake-up time | en rising to vout within 0.5 C of its final value | 18.3 | 18.3 | 27.8 | us | before trim | ripple, powerdown |
 | Core current | 27 C, per branch | 1.771 | 1.993 | 2.305 | uA | | own, supply |
-| Settling error | 1 us after the discharged 2 pF is connected | 0.0021 | 0.0113 | 0.0171 | mV | before trim | main, settle |
+| Settling error | 1 us after the discharged 2 pF is connected | 0.0236 | 0.0334 | 0.0334 | mV | before trim | ripple, settle |
 | Trim code step | 16 to 17, settled within 0.3 mV | 5.8 | 6.2 | 6.7 | us | | own, code_step |
-| Start-up error | 50 us after vdd reaches 1.62 V, 100 us ramp | 0.0002 | 0.0013 | 0.0079 | C | before trim | main, startup |
-| Start-up error | 50 us after vdd reaches 1.62 V, 1 us ramp | 0.0019 | 0.0039 | 0.0183 | C | before trim | main, startup |
-| Core loop phase margin | | 66.6 | 74.5 | 83.2 | deg | | main, core_loop |
-| Follower phase margin | sampling load connected, at the corner's own vtap | 63.5 | 70.4 | 76.0 | deg | | main, follower_loop |
-| Supply rejection | 1 kHz | 69.8 | 75.8 | 76.4 | dB | before trim | main, psrr |
-| Supply rejection | 1 MHz | 29.02 | 29.05 | 29.05 | dB | before trim | main, psrr |
-| Supply rejection | least over 100 Hz to 10 MHz | 22.8 | 23.7 | 23.7 | dB | before trim | main, psrr |
+| Start-up error | 50 us after vdd reaches 1.62 V, 100 us ramp | 0.0003 | 0.0016 | 0.0149 | C | before trim | ripple, startup |
+| Start-up error | 50 us after vdd reaches 1.62 V, 1 us ramp | 0.0019 | 0.0067 | 0.0348 | C | before trim | ripple, startup |
+| Core loop phase margin | | 63.2 | 70.4 | 77.8 | deg | | ripple, core_loop |
+| Follower phase margin | sampling load connected, at the corner's own vtap | 60.6 | 67.7 | 73.5 | deg | | ripple, follower_loop |
+| Supply rejection | 1 kHz | 68.9 | 74.4 | 76.0 | dB | before trim | ripple, psrr |
+| Supply rejection | 1 MHz | 38.8 | 41.0 | 44.1 | dB | before trim | ripple, psrr |
+| Supply rejection | least over 100 Hz to 100 MHz | 25.7 | 27.0 | 27.0 | dB | before trim | ripple, psrr |
+| Output shift under supply ripple | 100 mV peak-to-peak at 1 to 30 MHz, largest magnitude of the sample's mean | 0.24 | 0.25 | 0.30 | mV | before trim | ripple, ripple |
 | Output noise | on the sampling capacitor, 1 Hz to 1 GHz, estimate from .noise | 233 | 263 | 303 | uV rms | before trim | own, noise |
 | Output noise | the same, at 1.8 mV/K | 129 | 146 | 168 | mK rms | before trim | own, noise |
 | Model against transistors | largest difference over -40 to 125 C at code 16 | | 0.154 | | mV | before trim | ci, model |
@@ -151,20 +153,20 @@ en low powers the macro down. The reference's bias lines are parked (nbias at vs
 
 | Corner | Supply current, en low | vout, en low | Wake-up, steady supply | Core settled | Wake-up after a 200 ns pulse | Run |
 |---|---|---|---|---|---|---|
-| tt | 3.3 nA | 2.3 uV | 15.9 us | 10.6 us | 29.8 us | ci, powerdown |
-| ss_cold | 2.1 nA | 1.6 uV | 23.3 us | 14.7 us | 37.7 us | ci, powerdown |
-| ff_hot | 55 nA | 25 uV | 19.8 us | 9.0 us | 20.1 us | ci, powerdown |
+| tt | 3.3 nA | 0.3 uV | 18.3 us | 10.5 us | 31.1 us | ripple, powerdown |
+| ss_cold | 2.1 nA | 5.5 uV | 27.8 us | 16.7 us | 39.6 us | ripple, powerdown |
+| ff_hot | 55 nA | 26 uV | 21.0 us | 12.3 us | 20.7 us | ripple, powerdown |
 
-The wake-up time runs from en rising to vout staying within 0.5 C of its final value, and the core settles when its current stays within 1 %. After an en low pulse, the core's nodes have not all discharged, and the loop overshoots before it settles. `make enable-pulse` sweeps the pulse from 50 ns to 20 us:
+The wake-up time runs from en rising to vout staying within 0.5 C of its final value, and the core settles when its current stays within 1 %. After an en low pulse, the core's nodes have not all discharged, and the loop overshoots before it settles. `make enable-pulse` sweeps the pulse from 50 ns to 20 us. The ss_cold row below is its bench on commit ab1caa0 (`signoff sim bench/powerdown.toml powerdown_record --corner ss_cold --at width=50n,200n,1u,5u,20u`). The ff_hot row is from 5bdc1f4, before the ripple filters, and was not rerun.
 
 | Corner | 50 ns | 200 ns | 1 us | 5 us | 20 us |
 |---|---|---|---|---|---|
-| ss_cold | 30.9 us | 37.7 us | 38.2 us | 30.8 us | 24.0 us |
+| ss_cold | 24.5 us | 39.6 us | 39.6 us | 29.4 us | 28.5 us |
 | ff_hot | 17.6 us | 20.1 us | 19.4 us | 19.3 us | 19.8 us |
 
-The core settles within 24.5 us in every case, and every run ends within 0.0002 C of the live operating point. At the 125 C crossings (`make off-current-crossings`) the off current is 28 nA at ss and 1.62 V, 54 nA at ff and 1.62 V, and 28 nA at ss, 1.62 V with low resistors, and the steady wake-up takes up to 31.5 us.
+At ss_cold the core settles within 24.0 us in every case, and every run ends within 0.0002 C of the live operating point. At the 125 C crossings (`make off-current-crossings` on 5bdc1f4, not rerun) the off current is 28 nA at ss and 1.62 V, 54 nA at ff and 1.62 V, and 28 nA at ss, 1.62 V with low resistors, and the steady wake-up takes up to 31.5 us.
 
-**Take no reading for 40 us after en rises.** The longest wake-up recorded is 38.2 us, at ss_cold after a 1 us pulse. A reading taken earlier is plausible and wrong, since vout passes through the valid range while it settles. The trim procedure refuses a set that still drifts, but the microcontroller's own readings rely on the wait.
+**Take no reading for 40 us after en rises.** The longest wake-up recorded is 39.6 us, at ss_cold after a 1 us pulse, which leaves little margin. It was 38.2 us before the ripple filters. A reading taken earlier is plausible and wrong, since vout passes through the valid range while it settles. The trim procedure refuses a set that still drifts, but the microcontroller's own readings rely on the wait.
 
 en may change during the supply ramp. With en low from 50 to 80 us of a 100 us ramp, the output ends within 0.0002 C of the live operating point at every corner (ci, powerdown).
 
@@ -189,7 +191,7 @@ The benches load vout with the ADC's input as `bench/adc_input.spice` draws it. 
 | Sampling capacitor | cap_mim_m3_1 31.5 x 31.5 um, 2 pF |
 | Discharge switch | nfet_01v8 1/0.15 to vss |
 
-The ADC discharges the capacitor before each sample, opens the discharge switch, and closes the sampling switch at least 1 us before it converts. The settle bench opens the discharge switch 100 ns before the sampling switch closes. 1 us after the switch closes the capacitor is within 0.017 mV of its final value at every corner (main, settle).
+The ADC discharges the capacitor before each sample, opens the discharge switch, and closes the sampling switch at least 1 us before it converts. The settle bench opens the discharge switch 100 ns before the sampling switch closes. 1 us after the switch closes the capacitor is within 0.034 mV of its final value at every corner (ripple, settle).
 
 - vout drives only the sampling input. A larger capacitor on vout has not been simulated.
 - The trim pins are static. A code step of one moves vout by 1.7 to 2.9 mV, which settles within 0.3 mV in 5.8 to 6.7 us, set by the vtap capacitor's time constant (own, code_step).
@@ -198,29 +200,41 @@ The ADC discharges the capacitor before each sample, opens the discharge switch,
 
 ## Supply rejection
 
-Supply ripple reaches the output mainly through vtap. The tap is fed from the string and the tree's switches, about 300 kOhm at tt and up to 510 kOhm at ss, 125 C and 1.62 V, and the follower's input device couples ripple into it through its channel and its well. A 10 pF capacitor from vtap to vss shunts it, with a pole near 50 kHz. The core loop holds the core current against ripple up to its crossover near 60 kHz.
+Supply ripple reaches the output mainly through vtap. The tap is fed from the string and the tree's switches, about 300 kOhm at tt and up to 510 kOhm at ss, 125 C and 1.62 V, and the follower's input device couples ripple into it through its channel and its well. A 10 pF capacitor from vtap to vss shunts it, with a pole near 50 kHz. The core loop holds the core current against ripple up to its crossover near 60 kHz. The follower's input pair sits in a well fed from vdd through about 190 kOhm and 2 pF, which holds the well still against vss above about 0.4 MHz. With the well on vdd, ripple above the follower's loop bandwidth went straight to its output stage, and the rejection fell to 5 to 7 dB at 100 MHz (`doc/failures.rst`).
 
-The psrr bench applies a 1 V ac source behind the fixture's 10 Ohm supply resistance, with the sampling switch closed and the capacitor charged to vout. Rejection is the ripple on the vdd pin over the ripple on vout. The rows supply_rejection_1mhz and supply_rejection_least hold it at every corner.
+The psrr bench applies a 1 V ac source behind the fixture's 10 Ohm supply resistance, with the sampling switch closed and the capacitor charged to vout. Rejection is the ripple on the vdd pin over the ripple on vout, from 100 Hz to 100 MHz. The rows supply_rejection_1mhz and supply_rejection_least hold it at every corner.
 
-| Corner | 1 kHz | 100 kHz | 1 MHz | Least, 100 Hz to 10 MHz | Run |
-|---|---|---|---|---|---|
-| tt | 75.8 dB | 28.5 dB | 29.1 dB | 23.7 dB | main, psrr |
-| ss_cold | 69.8 dB | 28.1 dB | 29.0 dB | 22.8 dB | main, psrr |
-| ff_hot | 76.4 dB | 27.7 dB | 29.0 dB | 23.5 dB | main, psrr |
+| Corner | 1 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz | Least, 100 Hz to 100 MHz | Run |
+|---|---|---|---|---|---|---|---|
+| tt | 74.4 dB | 29.8 dB | 41.0 dB | 41.2 dB | 44.1 dB | 27.0 dB | ripple, psrr |
+| ss_cold | 68.9 dB | 28.8 dB | 44.1 dB | 40.6 dB | 41.5 dB | 25.7 dB | ripple, psrr |
+| ff_hot | 76.0 dB | 29.2 dB | 38.8 dB | 40.1 dB | 44.5 dB | 26.3 dB | ripple, psrr |
 
-Rejection at vtap is within 0.35 dB of these figures at 100 kHz and 1 MHz, so the ripple on vout is the ripple on vtap. 100 mV of ripple at 1 MHz still leaves about 3.5 mV on vout, about 2 C, so the ADC should sample away from a switching supply's edges or the readings should be averaged.
+The least rejection lies near 160 to 180 kHz at every corner, between vtap's pole and the core loop's crossover, and at 100 kHz the rejection at vtap is within 0.1 dB of these figures, so there the ripple on vout is the ripple on vtap. 100 mV of ripple at 1 MHz leaves about 1 mV peak-to-peak on vout, so the ADC should sample away from a switching supply's edges or the readings should be averaged. At the crossings of the specification's ranges the least rejection is at least 23.6 dB (`doc/crossings.rst`).
+
+### Output shift under ripple
+
+Ripple also rectifies into a fixed shift of the output, which averaging does not remove. The ripple bench puts 100 mV peak-to-peak of sine on the supply behind the fixture's 10 Ohm, with the ADC's switch closed on the ADC's own quiet supply. It takes the mean of the held sample over the last 2 us of a 40 us run and subtracts the same mean from the run without ripple. The row ripple_shift holds the largest magnitude over the five frequencies at 0.9 mV (0.5 C) at every corner. The figures are the schematic blocks with tsm_core extracted, as signoff gives them, before trim at code 16, from the ripple run on commit ab1caa0.
+
+| Corner | 1 MHz | 3 MHz | 10 MHz | 20 MHz | 30 MHz | Run |
+|---|---|---|---|---|---|---|
+| tt | -0.070 mV | -0.137 mV | -0.206 mV | -0.239 mV | -0.248 mV | ripple, ripple |
+| ss_cold | -0.082 mV | -0.144 mV | -0.244 mV | -0.288 mV | -0.298 mV | ripple, ripple |
+| ff_hot | -0.074 mV | -0.168 mV | -0.212 mV | -0.232 mV | -0.238 mV | ripple, ripple |
+
+The shift reads as a lower temperature, at most 0.17 C. Nearly all of it is a fall of the core current, by 0.04 to 0.08 % at 30 MHz, since Q1's emitter and the op-amp still rectify a little of the ripple. The follower adds under 0.005 mV. In a scratch run of the same circuit at ss_cold and 20 MHz, the last two 2 us windows of the 40 us differ by 3 uV, so the figures are settled within about 0.01 mV. At ss, 125 C and 1.62 V with resistors high the shift is at most 0.11 mV (`doc/crossings.rst`). Before the ripple filters it reached -2.64 mV at ss_cold and 30 MHz (`doc/failures.rst`).
 
 ## Start-up
 
-The macro has its own start-up in the bias reference and in the core loop. With en tied high it runs from vdd alone. From vdd at 0 V on a 100 us ramp, the output is within 0.008 C of its final value 50 us after vdd reaches 1.62 V at every corner, and the core current is within 1 % by 14.6 us at ss_cold (main, startup). On a 1 us ramp the core current settles within 19.4 us at ss_cold, and the output error 50 us after 1.62 V is at most 0.018 C.
+The macro has its own start-up in the bias reference and in the core loop. With en tied high it runs from vdd alone. From vdd at 0 V on a 100 us ramp, the output is within 0.015 C of its final value 50 us after vdd reaches 1.62 V at every corner, and the core current is within 1 % by 14.9 us at ss_cold (ripple, startup). On a 1 us ramp the core current settles within 20.0 us at ss_cold, and the output error 50 us after 1.62 V is at most 0.035 C. The plot below is from the plots run, before the ripple filters.
 
 ![Start-up on the 100 us ramp](startup.png)
 
 | Corner | Bias settle, 100 us ramp | Core settle, 100 us ramp | Bias settle, 1 us ramp | Core settle, 1 us ramp | Run |
 |---|---|---|---|---|---|
-| tt | 0 us | 0 us | 7.4 us | 15.5 us | main, startup |
-| ss_cold | 2.8 us | 14.6 us | 9.5 us | 19.4 us | main, startup |
-| ff_hot | 0 us | 0 us | 4.1 us | 10.3 us | main, startup |
+| tt | 0 us | 0 us | 7.7 us | 13.4 us | ripple, startup |
+| ss_cold | 3.2 us | 14.9 us | 9.8 us | 20.0 us | ripple, startup |
+| ff_hot | 0 us | 0 us | 3.9 us | 10.7 us | ripple, startup |
 
 Settle times count from the moment vdd reaches 1.62 V, so 0 us means settled by then.
 
@@ -262,7 +276,7 @@ tsm_core holds the 5 x 5 pnp field (Q1 at the centre, Q8 around it, 16 dummies) 
 
 ## Not yet drawn
 
-- tsm_bias, tsm_ptat, tsm_amp, tsm_mirror and tsm_follower are schematics only, with estimated wire loads, so the macro's outline, area and pin positions are not known yet. The vtap capacitor is 70.6 x 70.6 um of MIM, planned over the string.
+- tsm_bias, tsm_ptat, tsm_amp, tsm_mirror and tsm_follower are schematics only, with estimated wire loads, so the macro's outline, area and pin positions are not known yet. The vtap capacitor is 70.6 x 70.6 um of MIM, planned over the string. The ripple filters add 9 pF of MIM, about 4500 um²: 2 pF on the follower's well, 2 pF on each op-amp input, 1 pF from dp to pgate and 2 pF on the string's top, with the well filter's 400 um resistor.
 - The top-level routing between the blocks is not drawn, so its capacitance and the vss return of the whole macro are estimates.
 - Every figure above that involves more than tsm_core therefore rests on schematic blocks.
 
