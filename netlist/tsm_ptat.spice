@@ -81,7 +81,7 @@ xr1d r1diff eb vss sky130_fd_pr__res_generic_nd w=2 l=6 $ 3 squares of n+, 1.3 %
 * The op-amp pair's gate-drain overlap couples dn's supply ripple into na, and Q1's junction
 * rectifies it, which lowers delta-VBE. Both inputs get the same capacitor, because 5 pF on na
 * alone made the branches charge apart at start-up and doubled the core's settling at ss_cold.
-xfiltera na vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF takes about 30 % off Q1's emitter-base ripple above 10 MHz
+xfiltera na vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF takes about a third off Q1's emitter-base ripple above 10 MHz
 xfilterb nb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ matched to xfiltera
 
 cw_na na vss 10f
