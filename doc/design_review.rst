@@ -190,6 +190,23 @@ The first release was reviewed once it had signed off, by a reviewer with no par
      - serious
      - The correction comes from the n+ diffusion segment, whose coefficients every set gives alike.
      - ``make descriptions``, as in finding 21, and the trim rows.
+
+The power-down release was reviewed once it had signed off, by a reviewer with no part in it, who read the netlists, benches and kit model files and ran ``signoff sim`` at the corners and crossings and scratch decks on a copy. Findings 29 to 32 changed the plan before any further block is drawn. The review's lesser notes that called for a bench or a change are the last two rows. Figures are from the schematic blocks with the extracted tsm_core, before trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - Supply rejection collapsed above 10 MHz, where the ADC's switch and 2 pF still pass clock ripple. At ss, 125 C, 1.62 V with resistors high the least was 18.7 dB at 10 MHz and 0.8 dB at 60 MHz, and psrr was never run at the crossings.
+     - serious
+     - The follower pair's well is fed from vdd through about 190 kOhm and 2 pF instead of sitting on vdd. Tying the body to the tail was also measured and rejected, since it left 48.5 degrees of loaded margin at tt and tripled the settling error (``doc/failures.rst``).
+     - Row supply_rejection_least over 100 Hz to 100 MHz, at least 20 dB at every corner, and supply_rejection_1mhz. psrr joins ``make crossings``, recorded in ``doc/crossings.rst``.
    * - 30
      - Ripple on vss against the ADC's own ground reaches the sample one to one, since the output is single-ended on vss, and no bench applied it. 1 mV of clock-locked ground bounce is 0.56 C of offset.
      - serious
@@ -205,3 +222,18 @@ The first release was reviewed once it had signed off, by a reviewer with no par
      - serious
      - The copy stack and its cascode moved into tsm_ptat beside stacks a and b, to be drawn as one common-centroid array with dummies. tsm_mirror takes the copy's drain as its port tap31.
      - The trim rows at every corner and ``make trim-200`` on the moved netlist (``doc/mismatch.rst``). LVS of tsm_ptat and its own row on the three stacks' currents come with its drawing.
+   * - 33
+     - 100 mV peak-to-peak of supply ripple at 1 to 30 MHz rectified into a fixed shift of the sample's mean, -2.5 mV at ss_cold and 20 MHz, which no averaging removes.
+     - serious
+     - Four rectifiers found by measurement and cut: the follower's well (the well filter of finding 29), Q1's emitter, fed ripple through the op-amp pair's overlap (2 pF on na and nb), the op-amp's second stage (1 pF from dp to pgate) and the trim tree (2 pF on the string's top). The sources' gates were not a path (``doc/failures.rst``).
+     - Row ripple_shift, the largest shift of the sample's mean over 1, 3, 10, 20 and 30 MHz, at most 0.9 mV at every corner. Each frequency's figure is recorded in ``doc/datasheet.md``.
+   * - lesser
+     - A 100 mV supply step in 100 ns rings the sample by up to 4.8 mV, 2.7 K, and the datasheet did not say so.
+     - minor
+     - The datasheet states the ring and the recovery, and asks that readings within 8 us of a supply step be discarded.
+     - Row supply_step_recovery, the sample back within 0.5 C of its settled value after a step towards the middle of the supply range and after the step back, at most 10 us at every corner.
+   * - lesser
+     - The output's noise is correlated, so the mean of 16 readings keeps about 150 uV rms, against the datasheet's claim of under 0.05 C. The trim procedure's noise figure sat just under ff_hot's and left out the converter's noise.
+     - minor
+     - The datasheet gives the noise of a mean of 16 and 64 readings from the noise bench's spectrum weighted by the sampling pattern, as an estimate from .noise. ``trim_code`` takes the macro's noise (0.35 mV rms, above every corner's and crossing's) and the converter's own noise, combined as a root sum of squares.
+     - The noise bench of ``make datasheet-runs`` at every corner. ``tests/test_measure.py`` for the weighting and ``tests/test_trim.py`` for a set that only the converter's noise lets pass.

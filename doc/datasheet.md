@@ -60,7 +60,7 @@ Benches that sweep temperature cover -40 to 125 C at every corner. Min and max a
 - **ripple**, `signoff sim signoff/sietempmonitor.toml BENCH --corner tt,ss_cold,ff_hot -j 3`, one bench at a time, for settle, follower_loop, psrr, startup, core_loop, ptat, powerdown and ripple, on commit ab1caa0.
 - **records**, the two `signoff sim` commands of `make datasheet-runs` limited to the noise and ground benches (own) and the step bench (main), at the three corners.
 
-The own, main and plots runs, and the runs outside CI named below, were made on the netlists and benches of commit 5bdc1f4. The ripple filters came after, so the rows of the benches that the ripple runs cover now quote those runs. Their ptat figures equal the main run's, since the filters change no DC level. The line, codes, noise, supply, code_step and trim benches, the model and the plots were not rerun on ab1caa0. The records runs were made on commit 81fdd6f, before the ripple filters, where the noise bench gives the own run's single-reading figures again. Every figure below is from the extracted tsm_core (capacitance only) with the other blocks on their schematics, which is what `signoff sim` simulates for this configuration.
+The own, main and plots runs, and the runs outside CI named below, were made on the netlists and benches of commit 5bdc1f4. The ripple filters came after, so the rows of the benches that the ripple runs cover now quote those runs. Their ptat figures equal the main run's, since the filters change no DC level. The line, codes, noise, supply, code_step and trim benches, the model and the plots were not rerun on ab1caa0. The records runs were made on commit 3f58f66, with the ripple filters. Every figure below is from the extracted tsm_core (capacitance only) with the other blocks on their schematics, which is what `signoff sim` simulates for this configuration.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Trim state | Run |
 |---|---|---|---|---|---|---|---|
@@ -87,12 +87,12 @@ The own, main and plots runs, and the runs outside CI named below, were made on 
 | Supply rejection | 1 MHz | 38.8 | 41.0 | 44.1 | dB | before trim | ripple, psrr |
 | Supply rejection | least over 100 Hz to 100 MHz | 25.7 | 27.0 | 27.0 | dB | before trim | ripple, psrr |
 | Output shift under supply ripple | 100 mV peak-to-peak at 1 to 30 MHz, largest magnitude of the sample's mean | 0.24 | 0.25 | 0.30 | mV | before trim | ripple, ripple |
-| Supply step recovery | 100 mV in 100 ns and back, sample within 0.5 C of its settled value, longer edge | 7.15 | 7.52 | 7.67 | us | before trim | records, step |
-| Supply step ring | largest excursion of the sample from its settled value | 3.54 | 3.76 | 4.80 | mV | before trim | records, step |
-| Ground ripple to the sample | vss against the ADC's ground, vdd quiet, 1 MHz | 0.00 | +0.20 | +0.42 | dB | before trim | records, ground |
-| Ground ripple to the sample | the same, largest over 100 Hz to 100 MHz | +1.02 | +1.31 | +1.63 | dB | before trim | records, ground |
-| Output noise | on the sampling capacitor, 1 Hz to 1 GHz, estimate from .noise | 233 | 263 | 303 | uV rms | before trim | own, noise |
-| Output noise | the same, at 1.8 mV/K | 129 | 146 | 168 | mK rms | before trim | own, noise |
+| Supply step recovery | 100 mV in 100 ns and back, sample within 0.5 C of its settled value, longer edge | 7.20 | 7.50 | 7.51 | us | before trim | records, step |
+| Supply step ring | largest excursion of the sample from its settled value | 2.17 | 2.17 | 2.51 | mV | before trim | records, step |
+| Ground ripple to the sample | vss against the ADC's ground, vdd quiet, 1 MHz | +0.25 | +0.44 | +0.65 | dB | before trim | records, ground |
+| Ground ripple to the sample | the same, largest over 100 Hz to 100 MHz | +1.11 | +1.39 | +1.71 | dB | before trim | records, ground |
+| Output noise | on the sampling capacitor, 1 Hz to 1 GHz, estimate from .noise | 231 | 260 | 299 | uV rms | before trim | records, noise |
+| Output noise | the same, at 1.8 mV/K | 128 | 145 | 166 | mK rms | before trim | records, noise |
 | Noise of a mean | 16 readings 2.2 us apart, estimate from .noise | 145 | 148 | 150 | uV rms | before trim | records, noise |
 | Noise of a mean | 64 readings 2.2 us apart, estimate from .noise | 115 | 118 | 118 | uV rms | before trim | records, noise |
 | Model against transistors | largest difference over -40 to 125 C at code 16 | | 0.154 | | mV | before trim | ci, model |
@@ -122,9 +122,9 @@ The production trim is `sietempmonitor.trim.trim_code`. The part runs at a known
 5. A mean that needs a code outside 0 to 31, a mean that is not positive, or a temperature outside -40 to 125 C is refused.
 6. The code goes on trim4 .. trim0 and stays there.
 
-One reading carries 0.23 to 0.30 mV rms of the macro's noise (own, noise), up to 0.14 of a trim step. A single reading would lock that in as a gain error of up to 0.17 C rms at the trim temperature. The noise is correlated from one reading to the next, so averaging helps less than the root of the count. At the ADC's rate of one reading every 2.2 us, the mean of 16 readings keeps 145 to 150 uV rms and the mean of 64 keeps 115 to 118 uV rms (records, noise). That is 83 and 66 mK rms at the trim temperature at worst, and 0.11 and 0.09 C rms at 125 C after trim, where a gain error grows as 398 / 300. The converter's own noise adds to these figures, divided by the root of the count where it is white.
+One reading carries 0.23 to 0.30 mV rms of the macro's noise (records, noise), up to 0.14 of a trim step. A single reading would lock that in as a gain error of up to 0.17 C rms at the trim temperature. The noise is correlated from one reading to the next, so averaging helps less than the root of the count. At the ADC's rate of one reading every 2.2 us, the mean of 16 readings keeps 145 to 150 uV rms and the mean of 64 keeps 115 to 118 uV rms (records, noise). That is 83 and 66 mK rms at the trim temperature at worst, and 0.11 and 0.09 C rms at 125 C after trim, where a gain error grows as 398 / 300. The converter's own noise adds to these figures, divided by the root of the count where it is white.
 
-The macro's figure of 0.35 mV rms in `trim_code` lies about 15 % above the largest corner's 0.303 mV (ff_hot). At the seven crossings of `bench/crossings.toml`, with the swept ones at -40 and 125 C, the noise bench gives at most 0.289 mV (scratch `signoff sim` runs on commit 81fdd6f). The converter's noise (`adc_noise_v`) adds to the macro's as a root sum of squares. The microcontroller's converter is not part of this design, so its default is zero, which keeps the refusal as tight as the macro's noise alone. Pass the converter's own figure with its quantisation (0.13 mV rms for 12 bits over 1.8 V), or a good part's set may be refused.
+The macro's figure of 0.35 mV rms in `trim_code` lies about 15 % above the largest corner's 0.303 mV (ff_hot, own run, before the ripple filters), and 17 % above the 0.299 mV of the records run. At the seven crossings of `bench/crossings.toml`, with the swept ones at -40 and 125 C, the noise bench gives at most 0.289 mV (scratch `signoff sim` runs on commit 81fdd6f). The converter's noise (`adc_noise_v`) adds to the macro's as a root sum of squares. The microcontroller's converter is not part of this design, so its default is zero, which keeps the refusal as tight as the macro's noise alone. Pass the converter's own figure with its quantisation (0.13 mV rms for 12 bits over 1.8 V), or a good part's set may be refused.
 
 A trim step is 0.4 % of the output, about 1.2 C at 300 K, so the quantisation alone leaves up to ±0.6 C at the trim temperature.
 
@@ -219,14 +219,14 @@ The ground bench drives the ADC's ground 1 V ac against the macro's vss, which s
 
 | Corner | Case | 1 kHz | 1 MHz | 10 MHz | Largest, 100 Hz to 100 MHz | Run |
 |---|---|---|---|---|---|---|
-| tt | vdd quiet | 0.00 dB | +0.20 dB | -6.08 dB | +1.31 dB at 2.8 MHz | records, ground |
-| ss_cold | vdd quiet | 0.00 dB | +0.42 dB | -8.31 dB | +1.02 dB at 2.0 MHz | records, ground |
-| ff_hot | vdd quiet | 0.00 dB | 0.00 dB | -4.03 dB | +1.63 dB at 4.0 MHz | records, ground |
-| tt | vdd with vss | 0.00 dB | +0.47 dB | -7.18 dB | +1.43 dB at 2.5 MHz | records, ground |
-| ss_cold | vdd with vss | 0.00 dB | +0.69 dB | -9.74 dB | +1.15 dB at 1.8 MHz | records, ground |
-| ff_hot | vdd with vss | 0.00 dB | +0.29 dB | -4.93 dB | +1.74 dB at 3.5 MHz | records, ground |
+| tt | vdd quiet | 0.00 dB | +0.44 dB | -7.15 dB | +1.39 dB at 2.5 MHz | records, ground |
+| ss_cold | vdd quiet | 0.00 dB | +0.65 dB | -9.70 dB | +1.11 dB at 1.8 MHz | records, ground |
+| ff_hot | vdd quiet | 0.00 dB | +0.25 dB | -4.91 dB | +1.71 dB at 3.5 MHz | records, ground |
+| tt | vdd with vss | 0.00 dB | +0.47 dB | -7.07 dB | +1.43 dB at 2.5 MHz | records, ground |
+| ss_cold | vdd with vss | 0.00 dB | +0.69 dB | -9.59 dB | +1.15 dB at 1.8 MHz | records, ground |
+| ff_hot | vdd with vss | 0.00 dB | +0.29 dB | -4.85 dB | +1.73 dB at 3.5 MHz | records, ground |
 
-Up to 100 kHz the sample follows vss within 0.01 dB when vdd moves with it, and within 0.32 dB with vdd quiet, where the macro's supply rejection adds its share (scratch runs of the same deck with 100 kHz added, on commit 81fdd6f). Near the follower's closed-loop bandwidth, 2 to 4 MHz, it follows with up to 1.7 dB of peaking, so 1 mV of ground ripple there puts up to 1.22 mV (0.68 C) on the sample. Above that the 2 pF holds the sample to the ADC's ground, 4 to 10 dB down at 10 MHz. The macro rejects no ground ripple below 10 MHz, so the joint above is the only remedy. The two cases differ by 0.3 dB or less at 1 MHz, which is the supply rejection of the 1 V that the first case also puts between vdd and vss.
+Up to 100 kHz the sample follows vss within 0.01 dB when vdd moves with it, and within 0.32 dB with vdd quiet, where the macro's supply rejection adds its share (scratch runs of the same deck with 100 kHz added, on commit 81fdd6f). Near the follower's closed-loop bandwidth, 2 to 4 MHz, it follows with up to 1.7 dB of peaking, so 1 mV of ground ripple there puts up to 1.22 mV (0.68 C) on the sample. Above that the 2 pF holds the sample to the ADC's ground, 4 to 10 dB down at 10 MHz. The macro rejects no ground ripple below 10 MHz, so the joint above is the only remedy. The two cases differ by 0.04 dB or less at 1 MHz, since the macro rejects the 1 V that the first case also puts between vdd and vss by 39 dB or more there.
 
 ## Supply rejection
 
@@ -260,11 +260,11 @@ A load step elsewhere on the microcontroller can move vdd faster than the macro'
 
 | Corner | Supply | Recovery, rise | Ring, rise | Recovery, fall | Ring, fall | Run |
 |---|---|---|---|---|---|---|
-| tt | 1.8 to 1.7 V and back | 7.52 us | +2.89 / -3.76 mV | 6.28 us | +1.91 / -2.93 mV | records, step |
-| ss_cold | 1.62 to 1.72 V and back | 7.67 us | +2.57 / -4.80 mV | 6.25 us | +1.83 / -2.59 mV | records, step |
-| ff_hot | 1.98 to 1.88 V and back | 7.15 us | +3.19 / -3.54 mV | 6.32 us | +2.44 / -3.23 mV | records, step |
+| tt | 1.8 to 1.7 V and back | 7.50 us | +1.43 / -2.17 mV | 6.95 us | +1.46 / -1.23 mV | records, step |
+| ss_cold | 1.62 to 1.72 V and back | 7.51 us | +1.80 / -2.51 mV | 7.13 us | +1.51 / -1.64 mV | records, step |
+| ff_hot | 1.98 to 1.88 V and back | 7.20 us | +1.32 / -2.31 mV | 6.68 us | +1.84 / -1.36 mV | records, step |
 
-The ring is the sample's largest excursion above and below its settled value after the edge, before trim at code 16. A 100 mV step therefore moves the sample by up to 4.8 mV (2.7 C) for a few microseconds. Readings taken within 8 us of such a step should be discarded. `trim_code` refuses a set of 16 readings 2.2 us apart that holds the ring's peak, but a set that holds only the tail can pass with its mean up to 0.33 mV (0.18 C) off, at ss_cold. That figure comes from the records step runs at the three corners, noiseless, with a set started every 0.1 us from 35 us before each edge, where the record allows, to 10 us after it.
+The ring is the sample's largest excursion above and below its settled value after the edge, before trim at code 16. A 100 mV step therefore moves the sample by up to 2.5 mV (1.4 C) for a few microseconds. Before the ripple filters, on commit 81fdd6f, the same bench gave up to 4.8 mV and 7.67 us. Readings taken within 8 us of such a step should be discarded. On those earlier records, `trim_code` refused a set of 16 readings 2.2 us apart that held the ring's peak, but a set that held only the tail could pass with its mean up to 0.33 mV (0.18 C) off, at ss_cold (noiseless sets started every 0.1 us from 35 us before each edge to 10 us after it). That scan was not repeated with the filters.
 
 ## Start-up
 
@@ -298,11 +298,11 @@ The noise bench runs `.noise` on the voltage of the closed 2 pF sampling capacit
 
 | Corner | Noise | At 1.8 mV/K | Switch's own share | Run |
 |---|---|---|---|---|
-| tt | 263 uV rms | 146 mK rms | 25 uV rms | own, noise |
-| ss_cold | 233 uV rms | 129 mK rms | 21 uV rms | own, noise |
-| ff_hot | 303 uV rms | 168 mK rms | 32 uV rms | own, noise |
+| tt | 260 uV rms | 145 mK rms | 25 uV rms | records, noise |
+| ss_cold | 231 uV rms | 128 mK rms | 21 uV rms | records, noise |
+| ff_hot | 299 uV rms | 166 mK rms | 32 uV rms | records, noise |
 
-The switch's own share is the thermal noise of the ADC's sampling switch, which the total includes.
+The switch's own share is the thermal noise of the ADC's sampling switch, which the total includes. Before the ripple filters (own run) the totals were 263, 233 and 303 uV rms.
 
 The spectrum at tt falls as 1/f from 38 uV/√Hz at 1 Hz to 1.4 uV/√Hz at 1 kHz, and from 0.8 uV/√Hz at 10 kHz it falls with the vtap capacitor's pole to 0.05 uV/√Hz at 1 MHz. About 66 % of the noise power comes from MOSFETs, 25 % from the pnp pair and 10 % from the poly resistors. The follower's devices and its zero resistor, which the vtap capacitor does not filter, give about 27 %. MOSFET flicker noise is about 3 % of the power in this band.
 
@@ -312,9 +312,9 @@ Most of the noise lies below the vtap pole near 50 kHz, so readings a few micros
 
 | Corner | One reading | Mean of 16 | Mean of 64 | Mean of 16 at 1.8 mV/K | Mean of 64 at 1.8 mV/K | Run |
 |---|---|---|---|---|---|---|
-| tt | 263 uV rms | 148 uV rms | 118 uV rms | 82 mK rms | 66 mK rms | records, noise |
-| ss_cold | 233 uV rms | 145 uV rms | 118 uV rms | 80 mK rms | 66 mK rms | records, noise |
-| ff_hot | 303 uV rms | 150 uV rms | 115 uV rms | 83 mK rms | 64 mK rms | records, noise |
+| tt | 260 uV rms | 148 uV rms | 118 uV rms | 82 mK rms | 66 mK rms | records, noise |
+| ss_cold | 231 uV rms | 145 uV rms | 118 uV rms | 80 mK rms | 66 mK rms | records, noise |
+| ff_hot | 299 uV rms | 150 uV rms | 115 uV rms | 83 mK rms | 64 mK rms | records, noise |
 
 The single reading from the weighted spectrum agrees with the bench's own integral within 0.1 uV. At tt about half of the mean of 16's variance lies below 1 kHz and three quarters of the mean of 64's, which no burst of readings a few hundred microseconds long removes. The band starts at 1 Hz, so flicker noise below 1 Hz is left out and shows as a slow wander between sets. At the crossings (scratch runs on commit 81fdd6f) the mean of 16 reaches 173 uV rms and the mean of 64 147 uV rms, both at ff, 1.98 V, -40 C with resistors high.
 
