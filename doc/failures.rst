@@ -276,3 +276,32 @@ The ripple bench puts 100 mV peak-to-peak on the supply behind the fixture's 10 
 
 - Fix, each step at ss_cold and 20 MHz: the well filter took the shift from -1.68 to -0.66 mV, 2 pF on na and on nb with 2 pF on the string's top to -0.58 mV, and 1 pF from dp to pgate to -0.29 mV. 5 pF on na alone slowed the core's start-up at ss_cold to 30.2 us against the 25 us row, and the same 1 pF from dp to vdd slowed the core's settling after en rises from 16.7 to 22.6 us, so both were placed as they now are.
 - The shift is now at most 0.25, 0.30 and 0.24 mV at tt, ss_cold and ff_hot, and 0.11 mV at ss, 125 C, 1.62 V with resistors high (ripple bench on commit ab1caa0).
+
+Settling at the slow, hot, low-supply crossing with high resistors
+------------------------------------------------------------------
+At ss, 125 C, 1.62 V with resistors and capacitors high (the crossing ss_hot_res_high), the sample is 0.554 mV off 1 us after the discharged 2 pF is connected, against the 0.3 mV of the specification's row. vout overshoots by 177 mV about 0.3 us after the switch closes and is still recovering at 1 us. It was 0.629 mV there before the well and ripple filters. The lock's three corners meet the row with at most 0.033 mV.
+
+- Cause: the output stage's 7 uA must recharge the 2 pF from the charge-sharing dip at the highest vout of the range (0.72 V), and at this crossing the reference's current is lowest. The sample at 1 us then sits on the recovery's tail, whose timing moves with Cc and with the output current.
+- Tries, each a scratch copy of commit 3f58f66 with the settle bench at the crossing, schematic with the extracted core, before trim:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Change
+     - At the crossing
+     - Cost
+   * - output stage xm7 at 32/8 (8 uA) in place of 28/8
+     - 0.198 mV
+     - about 1.6 uA more at ff_hot, where supply_current_corners has 1.8 uA left
+   * - output stage at 40/8 (10 uA)
+     - 0.022 mV
+     - about 4.7 uA more at ff_hot, over 40 uA
+   * - tail at 9/8 and 8.5/8 in place of 10/8
+     - 0.715 and 0.803 mV
+     - worse
+   * - Cc at 1.40, 1.50 and 1.60 pF in place of 1.25 pF
+     - 0.462, 0.268 and 0.031 mV
+     - ss_cold rises to 0.269 mV at 1.50 pF and 0.491 mV at 1.60 pF
+
+- Not fixed: the one change that holds at every corner and at the crossing is more output current, which the supply current at ff_hot does not allow without a cut elsewhere. The crossing stays in ``signoff/pending`` with its figure.
