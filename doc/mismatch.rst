@@ -544,3 +544,80 @@ CI's record of fd15ea0 keeps only its worst corner. Attempt 3 misses by 0.05 C, 
 The mean fell from +0.70 and +0.38 C to +0.18 and +0.02 C, and sigma from 0.97 and 1.06 C to 0.96 and 0.98 C. The 3.0 C goal is met at ss_cold and missed by 0.05 C at ff_hot, so it stays in ``signoff/pending``. One sample of 400 lies beyond 2.5 C. The load of twice the area is the next cut, once its start-up cost is paid for.
 
 R1's coefficient rests on the ngspice model of res_high_po, whose head has no temperature coefficient. Finding 17 of ``doc/design_review.rst`` records what the kit's generic model, which gives the head one, would do to the nominal error.
+
+The copy stack moved into tsm_ptat
+----------------------------------
+
+The copy's three 80/20 lvt sources and its 20/2 cascode moved from tsm_mirror into tsm_ptat, after stacks a and b, so that the three stacks can be drawn as one common-centroid array (finding 32 of ``doc/design_review.rst``). The circuit is the same. ptat and the nominal trim (``--samples 0``) at the three corners give the same figures to the last digit before and after the move (commit eeb82a8).
+
+What moved is the order of the mismatch draws. ngspice draws each device's mismatch in netlist order, and the copy now draws inside tsm_ptat, before the lift, R1, tsm_core and tsm_amp, so every device from the lift onwards takes other numbers at the same seed. Every sample at CI's seed is therefore a new part. The ripple filters that came after add MIM capacitors, which carry no mismatch, and one res_high_po at the end of tsm_follower, so they move only the follower's own draws.
+
+CI's 30 samples, on the extracted core, after trim (``signoff sim signoff/sietempmonitor.toml trim --corner tt,ss_cold,ff_hot --samples 30`` on commit eeb82a8, and CI itself on the earlier commit ca51eed):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Netlist
+     - tt
+     - ss_cold
+     - ff_hot
+   * - copy in tsm_mirror (ca51eed)
+     - +3.11 / -2.83 C
+     - +2.80 / -2.55 C
+     - +2.43 / -1.58 C
+   * - copy in tsm_ptat (eeb82a8)
+     - +3.09 / -2.94 C
+     - +3.05 / -2.23 C
+     - +3.54 / -2.98 C
+
+The worst corner moved from tt to ff_hot, and ff_hot's sigma rose from 0.67 to 1.09 C. With 30 samples a sigma carries about 13 % of its own sampling error, and the draws are new, so we took the groups apart again rather than read the change as the move's.
+
+``python3 -m bench.attribution attribute --groups pnp,sources,copy,pair,load,follower --corner ff_hot --samples 40 --full-samples 40 --seed 2`` on commit eeb82a8, and the pnp group again at seed 3, with R1 from the string's unit and the copy in tsm_ptat. The table sets the sigma of each group's share at 125 C after the ideal trim beside the same figure of the head of the design above (earlier R1, copy in tsm_mirror, seed 2), schematic throughout.
+
+.. list-table:: Sigma of each group's share at 125 C, ff_hot, schematic, after trim
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Group
+     - Earlier R1, seed 2
+     - R1 of string units, seed 2
+     - R1 of string units, seed 3
+   * - pnp pair
+     - 0.732
+     - 0.442
+     - 0.595
+   * - core sources with their cascodes
+     - 0.441, 0.157 with the base lift
+     - 0.134
+     - not run
+   * - copy stack
+     - 0.079
+     - 0.067
+     - not run
+   * - op-amp input pair
+     - 0.150
+     - 0.140
+     - not run
+   * - op-amp load
+     - 0.259
+     - 0.298
+     - not run
+   * - follower
+     - 0.198
+     - 0.251
+     - not run
+   * - trim quantisation
+     - 0.482
+     - 0.438
+     - 0.535
+   * - total after the ideal trim
+     - 0.800
+     - 0.766
+     - 0.727
+   * - total after the real trim
+     - 0.956
+     - 0.816
+     - 0.913
+
+Every share but the pnp pair's agrees with the earlier one within twice the sampling error of a sigma from 40 samples (11 %), once the base lift's cut of the sources is counted. The pnp pair's share came out lower at both seeds, 0.44 and 0.60 K against 0.73 K, where the kit's tie of XTI to the Is draw predicts about 0.62 K. Its two new figures differ by as much as either differs from the earlier one, so we read the spread as sampling and not as an effect of R1, which holds no pnp. The total after the ideal trim is 0.73 to 0.77 K against 0.80 K. The attribution of the earlier R1 therefore still holds: the pnp pair and the quantisation are the floor, the op-amp load and the follower come next, and the copy stack is worth under 0.1 K at 125 C.

@@ -112,7 +112,7 @@ What is not built yet, and every row not met, is listed in `signoff/pending`, wh
 | en | digital input, 1.8 V | high runs the macro, low powers it down |
 | trim4 .. trim0 | digital inputs, 1.8 V | binary gain trim code, trim4 the MSB, 16 is the untrimmed default |
 
-The port order is `vdd vss vout en trim4 trim3 trim2 trim1 trim0`. en goes through a kit inverter in tsm_bias and another in tsm_amp, and the trim pins steer the tap mux directly through five kit inverters, so no pin draws static current. Take no reading for 40 us after en rises (`doc/datasheet.md`).
+The port order is `vdd vss vout en trim4 trim3 trim2 trim1 trim0`. en goes through a kit inverter in tsm_bias and another in tsm_amp, and the trim pins steer the tap mux directly through five kit inverters, so no pin draws static current. Take no reading for 45 us after en rises (`doc/datasheet.md`).
 
 ## Use
 

@@ -166,16 +166,16 @@ en low powers the macro down. The reference's bias lines are parked (nbias at vs
 | ss_cold | 2.1 nA | 5.5 uV | 27.8 us | 16.7 us | 39.6 us | ripple, powerdown |
 | ff_hot | 55 nA | 26 uV | 21.0 us | 12.3 us | 20.7 us | ripple, powerdown |
 
-The wake-up time runs from en rising to vout staying within 0.5 C of its final value, and the core settles when its current stays within 1 %. After an en low pulse, the core's nodes have not all discharged, and the loop overshoots before it settles. `make enable-pulse` sweeps the pulse from 50 ns to 20 us. The ss_cold row below is its bench on commit ab1caa0 (`signoff sim bench/powerdown.toml powerdown_record --corner ss_cold --at width=50n,200n,1u,5u,20u`). The ff_hot row is from 5bdc1f4, before the ripple filters, and was not rerun.
+The wake-up time runs from en rising to vout staying within 0.5 C of its final value, and the core settles when its current stays within 1 %. After an en low pulse, the core's nodes have not all discharged, and the loop overshoots before it settles. `make enable-pulse` sweeps the pulse from 50 ns to 20 us. The table below is that target on commit 3f58f66, with the ripple filters.
 
 | Corner | 50 ns | 200 ns | 1 us | 5 us | 20 us |
 |---|---|---|---|---|---|
 | ss_cold | 24.5 us | 39.6 us | 39.6 us | 29.4 us | 28.5 us |
-| ff_hot | 17.6 us | 20.1 us | 19.4 us | 19.3 us | 19.8 us |
+| ff_hot | 17.9 us | 20.7 us | 19.6 us | 20.6 us | 21.1 us |
 
-At ss_cold the core settles within 24.0 us in every case, and every run ends within 0.0002 C of the live operating point. At the 125 C crossings (`make off-current-crossings` on 5bdc1f4, not rerun) the off current is 28 nA at ss and 1.62 V, 54 nA at ff and 1.62 V, and 28 nA at ss, 1.62 V with low resistors, and the steady wake-up takes up to 31.5 us.
+The core settles within 24.0 us in every case, and every run ends within 0.0002 C of the live operating point. At the 125 C crossings (`make off-current-crossings` on 5bdc1f4, not rerun) the off current is 28 nA at ss and 1.62 V, 54 nA at ff and 1.62 V, and 28 nA at ss, 1.62 V with low resistors, and the steady wake-up takes up to 31.5 us.
 
-**Take no reading for 40 us after en rises.** The longest wake-up recorded is 39.6 us, at ss_cold after a 1 us pulse, which leaves little margin. It was 38.2 us before the ripple filters. A reading taken earlier is plausible and wrong, since vout passes through the valid range while it settles. The trim procedure refuses a set that still drifts, but the microcontroller's own readings rely on the wait.
+**Take no reading for 45 us after en rises.** The longest wake-up recorded is 39.6 us, at ss_cold after a 200 ns or 1 us pulse. It was 38.2 us before the ripple filters, when the datasheet asked for 40 us, and the wait now keeps 5 us of margin within the 50 us that the wake_error row holds. A reading taken earlier is plausible and wrong, since vout passes through the valid range while it settles. The trim procedure refuses a set that still drifts, but the microcontroller's own readings rely on the wait.
 
 en may change during the supply ramp. With en low from 50 to 80 us of a 100 us ramp, the output ends within 0.0002 C of the live operating point at every corner (ci, powerdown).
 
