@@ -1,7 +1,7 @@
 Mismatch and the trimmed error
 ==============================
 
-This note takes the trimmed error apart. It covers the spread over mismatch samples, block by block, the error that a nominal part keeps after trim, and the cuts that we measured against both. Every figure is from the schematic netlists and is after the one-point trim at 27 C. The head of the design is commit 408526d with the trim bench of this note, and the cuts are scratch copies of it. R1 has since been rebuilt from the string's own unit with an n+ diffusion segment, and only ``make trim-200`` was repeated on it (``README.md``), so the attribution below is of the earlier R1.
+This note takes the trimmed error apart. It covers the spread over mismatch samples, block by block, the error that a nominal part keeps after trim, and the cuts that we measured against both. Every figure is from the schematic netlists and is after the one-point trim at 27 C. The head of the design is commit 408526d with the trim bench of this note, and the cuts are scratch copies of it. R1 has since been rebuilt from the string's own unit with an n+ diffusion segment, and the copy stack has moved into tsm_ptat. The attribution below is of the earlier R1, and the last section repeats its main groups at ff_hot on the netlist built now, with ``make trim-200``.
 
 How the runs work
 -----------------
@@ -621,3 +621,27 @@ The worst corner moved from tt to ff_hot, and ff_hot's sigma rose from 0.67 to 1
      - 0.913
 
 Every share but the pnp pair's agrees with the earlier one within twice the sampling error of a sigma from 40 samples (11 %), once the base lift's cut of the sources is counted. The pnp pair's share came out lower at both seeds, 0.44 and 0.60 K against 0.73 K, where the kit's tie of XTI to the Is draw predicts about 0.62 K. Its two new figures differ by as much as either differs from the earlier one, so we read the spread as sampling and not as an effect of R1, which holds no pnp. The total after the ideal trim is 0.73 to 0.77 K against 0.80 K. The attribution of the earlier R1 therefore still holds: the pnp pair and the quantisation are the floor, the op-amp load and the follower come next, and the copy stack is worth under 0.1 K at 125 C.
+
+``make trim-200`` on commit 3f58f66, with the copy in tsm_ptat and the ripple filters (200 samples at seed 2, extracted core, after trim), took 41 min on four cores while CI ran beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 18
+
+   * - Corner
+     - Mean
+     - Sigma
+     - Mean + 3 sigma
+     - Mean - 3 sigma
+   * - ff_hot
+     - +0.225 C
+     - 0.979 C
+     - +3.160 C
+     - -2.711 C
+   * - ss_cold
+     - +0.201 C
+     - 1.002 C
+     - +3.208 C
+     - -2.806 C
+
+Against the same run on commit 5bdc1f4 (+3.05 / -2.70 C at ff_hot, +3.15 / -2.98 C at ss_cold) the extremes moved by 0.17 C or less and sigma by under 0.03 C. Three samples of 400 lie beyond 2.5 C. So neither the move nor the new draws changed the population, and the 3.0 C goal stays missed by 0.16 to 0.21 C.

@@ -33,7 +33,7 @@ en low powers the macro down: the bias lines and the core op-amp's nodes are par
 
 ## Results
 
-All figures below come from `signoff run signoff/sietempmonitor.toml` and `signoff run signoff/tsm_core.toml` in `bash .ci/run` on a clean clone of commit ca51eed with an empty HOME, which ended SIGNOFF PASS on both in 478 s. CI on commit 9922444, before the benches' checks were shared between scripts, gave the same figures. tsm_core is simulated from its extracted layout (capacitance only) in every bench, and the other blocks from their schematics. The slope, linearity, supply, settling, start-up, stability and power-down rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
+All figures below come from `signoff run signoff/sietempmonitor.toml` and `signoff run signoff/tsm_core.toml` in `bash .ci/run` on a clean clone of commit e1c6037 with an empty HOME, which ended SIGNOFF PASS on both in 14 min 13 s while `make trim-200` shared the machine's cores. tsm_core is simulated from its extracted layout (capacitance only) in every bench, and the other blocks from their schematics. The slope, linearity, supply, settling, start-up, stability, power-down, ripple and step rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
 
 | Row | Limit | Value | Corner | View, trim |
 |---|---|---|---|---|
@@ -41,17 +41,17 @@ All figures below come from `signoff run signoff/sietempmonitor.toml` and `signo
 | ptat_corners | 1.70 to 1.92 mV/K | 1.7995 to 1.8010 mV/K | all three | extracted core, before trim |
 | nonlinearity | at most 0.75 C, extracted core | 0.109 C | ss_cold | extracted core, before trim |
 | nonlinearity_stretch | at most 0.3 C | 0.109 C | ss_cold | extracted core, before trim |
-| trim_error | within ±4.0 C, mean ± 3 sigma | -2.83 / +3.11 C | tt | extracted core, after trim |
-| trim_error_stretch | within ±2.5 C | +3.11 C, missed | tt | extracted core, after trim |
-| span | at least 0.28 V | 0.2928 V | tt | extracted core, after trim |
+| trim_error | within ±4.0 C, mean ± 3 sigma | -3.12 / +3.37 C | tt | extracted core, after trim |
+| trim_error_stretch | within ±2.5 C | +3.37 C, missed | tt | extracted core, after trim |
+| span | at least 0.28 V | 0.2925 V | ss_cold | extracted core, after trim |
 | line_sensitivity | at most 2.5 mV/V | 0.050 mV/V | ff_hot, 27 C | extracted core, before trim |
 | supply_current | at most 40 uA | 24.9 uA | tt | extracted core |
-| settling | at most 0.3 mV | 0.017 mV | ff_hot | extracted core |
-| startup | at most 0.5 C | 0.008 C | ss_cold | extracted core |
-| bias_startup | at most 50 us | 2.8 us | ss_cold | extracted core |
-| core_startup | at most 50 us | 14.6 us | ss_cold | extracted core |
-| core_stability | at least 45 deg | 66.6 deg | ff_hot | extracted core |
-| follower_stability | at least 45 deg | 63.5 deg | ff_hot | extracted core |
+| settling | at most 0.3 mV | 0.033 mV | tt | extracted core |
+| startup | at most 0.5 C | 0.015 C | ss_cold | extracted core |
+| bias_startup | at most 50 us | 3.2 us | ss_cold | extracted core |
+| core_startup | at most 50 us | 14.9 us | ss_cold | extracted core |
+| core_stability | at least 45 deg | 63.2 deg | ff_hot | extracted core |
+| follower_stability | at least 45 deg | 60.6 deg | ff_hot | extracted core |
 | model_match | at most 0.5 mV | 0.154 mV | tt | model against the extracted core, before trim |
 
 The project adds rows of its own:
@@ -59,30 +59,30 @@ The project adds rows of its own:
 | Row | Limit | Value | Corner | View |
 |---|---|---|---|---|
 | startup_final, output at the end of the 100 us ramp's transient against the live DC operating point | at most 0.1 C | 0.0001 C | ss_cold | extracted core |
-| startup_fast_error, output error 50 us after 1.62 V on a 1 us ramp | at most 0.5 C | 0.018 C | ss_cold | extracted core |
-| startup_fast_final, the 1 us ramp's end against the live operating point | at most 0.1 C | 0.0004 C | ff_hot | extracted core |
-| core_settle, core current within 1 % after 1.62 V on the 100 us ramp | at most 25 us | 14.6 us | ss_cold | extracted core |
+| startup_fast_error, output error 50 us after 1.62 V on a 1 us ramp | at most 0.5 C | 0.035 C | ss_cold | extracted core |
+| startup_fast_final, the 1 us ramp's end against the live operating point | at most 0.1 C | 0.0001 C | tt | extracted core |
+| core_settle, core current within 1 % after 1.62 V on the 100 us ramp | at most 25 us | 14.9 us | ss_cold | extracted core |
 | supply_current_corners, supply current from the start-up bench's transient | at most 40 uA | 38.2 uA | ff_hot | extracted core |
-| supply_rejection_1mhz, rejection at the closed 2 pF at 1 MHz | at least 26 dB | 29.0 dB | ff_hot | extracted core |
-| supply_rejection_least, least rejection over 100 Hz to 10 MHz | at least 20 dB | 22.8 dB | ss_cold | extracted core |
+| supply_rejection_1mhz, rejection at the closed 2 pF at 1 MHz | at least 26 dB | 38.8 dB | ff_hot | extracted core |
+| supply_rejection_least, least rejection over 100 Hz to 100 MHz | at least 20 dB | 25.7 dB | ss_cold | extracted core |
+| ripple_shift, largest shift of the sample's mean under 100 mV peak-to-peak of supply ripple at 1 to 30 MHz | at most 0.9 mV | 0.298 mV | ss_cold | extracted core |
 | opamp_margin, smallest Vds - Vdsat of the core op-amp over -40 to 125 C | at least 50 mV | 150.3 mV | ff_hot | extracted core |
 | trim_law, every code's output over code 16's against 1 + 0.004 (code - 16) | at most 0.5 step | 0.011 step | ss_cold | extracted core |
 | model_slope, the model's S at vtap from its block runs | 1.791 to 1.809 mV/K | 1.7992 to 1.8003 mV/K | all three | extracted core, before trim |
 | off_current, supply current with en low | at most 1 uA | 0.055 uA | ff_hot | extracted core |
-| off_output, vout with en low | at most 10 mV | 0.025 mV | ff_hot | extracted core |
-| wake_error, output error 50 us after en rises | at most 0.5 C | 0.0034 C | ss_cold | extracted core |
-| wake_core_settle, core current within 1 % after en rises | at most 25 us | 14.7 us | ss_cold | extracted core |
-| wake_pulse_final, output 150 us after a 200 ns en low pulse against the live operating point | at most 0.1 C | 0.0002 C | ss_cold | extracted core |
+| off_output, vout with en low | at most 10 mV | 0.026 mV | ff_hot | extracted core |
+| wake_error, output error 50 us after en rises | at most 0.5 C | 0.0078 C | ss_cold | extracted core |
+| wake_core_settle, core current within 1 % after en rises | at most 25 us | 16.7 us | ss_cold | extracted core |
+| wake_pulse_final, output 150 us after a 200 ns en low pulse against the live operating point | at most 0.1 C | 0.0002 C | tt | extracted core |
 | wake_ramp_final, en low from 50 to 80 us of the 100 us supply ramp, the end against the live operating point | at most 0.1 C | 0.0002 C | ss_cold | extracted core |
+| supply_step_recovery, the sample within 0.5 C after a 100 mV supply step in 100 ns and after the step back | at most 10 us | 7.51 us | ss_cold | extracted core |
 | core_dvbe_slope, tsm_core alone, delta-VBE at 2 uA a branch over -40 to 125 C | 175 to 187 uV/K | 182.43 to 182.46 uV/K | all three | extracted layout (signoff/tsm_core.toml) |
-
-The row supply_step_recovery, the sample within 0.5 C after a 100 mV supply step in 100 ns and after the step back, at most 10 us, came after that CI run. `signoff sim` of its bench on commit 81fdd6f gives 7.67 us at ss_cold, the worst corner (extracted core, before trim), and CI has not run it yet.
 
 tsm_core passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction, with SIGNOFF PASS on its own configuration. Its planted fault, one Q8 unit drawn as a dummy, is caught by LVS and by core_dvbe_slope. The main configuration's planted faults are caught as follows:
 
 | Fault | Caught by | Figure |
 |---|---|---|
-| core_startup_removed, the core loop's start-up left out | core_startup | 77.4 us at ss_cold |
+| core_startup_removed, the core loop's start-up left out | core_startup | 102.6 us at ss_cold |
 | trim_pair_swapped, two trim bits' switches swapped | trim_law | 4.0 steps at every corner |
 | r1_unit_short, one unit of R1's series string shorted | model_slope | 1.874 to 1.875 mV/K at every corner |
 | bias_startup_ungated, the reference start-up's power-down devices left out | off_current | 54.0 to 72.2 uA at every corner |
@@ -91,10 +91,11 @@ The error after trim on more samples, all on the extracted core after trim:
 
 | Run | ff_hot | ss_cold | tt |
 |---|---|---|---|
-| CI, 30 samples | +2.43 / -1.58 C | +2.80 / -2.55 C | +3.11 / -2.83 C |
-| `make trim-200`, 200 samples at seed 2, commit 5bdc1f4 | +3.05 / -2.70 C | +3.15 / -2.98 C | not run |
+| CI, 30 samples, commit e1c6037 | +2.86 / -2.29 C | +3.32 / -2.86 C | +3.37 / -3.12 C |
+| `make trim-200`, 200 samples at seed 2, commit 3f58f66 | +3.16 / -2.71 C | +3.21 / -2.81 C | not run |
+| `make trim-200`, 200 samples at seed 2, commit 5bdc1f4, copy stack in tsm_mirror | +3.05 / -2.70 C | +3.15 / -2.98 C | not run |
 
-A nominal part trims to code 16 at every corner and keeps +0.18, +0.61 and -0.45 C at tt, ss_cold and ff_hot (`make descriptions`, the trim bench at `--samples 0`), most of it the trim's quantisation: after an ideal trim it keeps at most 0.23 C. `make descriptions` gives the same figures under the kit's two other descriptions of res_high_po within 0.1 C after an ideal trim (`doc/datasheet.md`). `doc/mismatch.rst` takes the spread apart on the earlier R1 and records three attempts at the 2.5 C stretch row, which stays out of reach because the pnp pair's XTI mismatch and the trim quantisation alone leave 0.87 K of sigma at 125 C. `doc/model.rst` compares the model's prediction with the transistors on the earlier R1. Neither was rerun on the R1 built here.
+A nominal part trims to code 16 at every corner and keeps +0.18, +0.61 and -0.45 C at tt, ss_cold and ff_hot (`make descriptions`, the trim bench at `--samples 0`), most of it the trim's quantisation: after an ideal trim it keeps at most 0.23 C. `make descriptions` gives the same figures under the kit's two other descriptions of res_high_po within 0.1 C after an ideal trim (`doc/datasheet.md`). The copy stack's move into tsm_ptat changed the order of the mismatch draws, so every sample at a given seed is a new part, and 200 samples give the same figures within 0.17 C. `doc/mismatch.rst` takes the spread apart on the earlier R1 and again at ff_hot on the R1 and netlist built here, where the shares agree, and records three attempts at the 2.5 C stretch row, which stays out of reach because the pnp pair's XTI mismatch and the trim quantisation alone leave about 0.87 K of sigma at 125 C. `doc/model.rst` compares the model's prediction with the transistors on the earlier R1, and was not rerun.
 
 The supply current stays within 40 uA at every corner of the lock, and reaches 41.5 uA at the crossing of slow devices, 1.62 V and 125 C with low resistors (`doc/crossings.rst`).
 

@@ -53,22 +53,22 @@ The three corners are those of the specification:
 
 Benches that sweep temperature cover -40 to 125 C at every corner. Min and max are over the three corners and Typ is tt, at code 16 and with en high unless the row says otherwise. The runs are:
 
-- **ci**, `bash .ci/run` on a clean clone of commit ca51eed (the same figures as on 9922444), the rows of `signoff/sietempmonitor.toml` at their corners.
+- **ci**, `bash .ci/run` on a clean clone of commit e1c6037, the rows of `signoff/sietempmonitor.toml` at their corners.
 - **own**, `make datasheet-runs`, the noise, supply and code_step benches of `bench/datasheet.toml` at the three corners.
 - **main**, `make datasheet-runs`, the main configuration's benches other than trim and powerdown, at their rows' corners.
 - **plots**, `make plots`, the runs behind the plots, at tt.
 - **ripple**, `signoff sim signoff/sietempmonitor.toml BENCH --corner tt,ss_cold,ff_hot -j 3`, one bench at a time, for settle, follower_loop, psrr, startup, core_loop, ptat, powerdown and ripple, on commit ab1caa0.
 - **records**, the two `signoff sim` commands of `make datasheet-runs` limited to the noise and ground benches (own) and the step bench (main), at the three corners.
 
-The own, main and plots runs, and the runs outside CI named below, were made on the netlists and benches of commit 5bdc1f4. The ripple filters came after, so the rows of the benches that the ripple runs cover now quote those runs. Their ptat figures equal the main run's, since the filters change no DC level. The line, codes, noise, supply, code_step and trim benches, the model and the plots were not rerun on ab1caa0. The records runs were made on commit 3f58f66, with the ripple filters. Every figure below is from the extracted tsm_core (capacitance only) with the other blocks on their schematics, which is what `signoff sim` simulates for this configuration.
+The own, main and plots runs, and the runs outside CI named below unless they name a later commit, were made on the netlists and benches of commit 5bdc1f4. The ripple filters came after, so the rows of the benches that the ripple runs cover now quote those runs. Their ptat figures equal the main run's, since the filters change no DC level. The line, codes, noise, supply, code_step and trim benches, the model and the plots were not rerun on ab1caa0. The records runs were made on commit 3f58f66, with the ripple filters. Every figure below is from the extracted tsm_core (capacitance only) with the other blocks on their schematics, which is what `signoff sim` simulates for this configuration.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Trim state | Run |
 |---|---|---|---|---|---|---|---|
 | Output slope | best fit over -40 to 125 C | 1.7995 | 1.8009 | 1.8010 | mV/K | before trim | main, ptat |
 | Output at 27 C | | 539.5 | 540.3 | 541.1 | mV | before trim | main, ptat |
 | Nonlinearity | largest deviation from the best-fit line | 0.089 | 0.107 | 0.109 | C | before trim | main, ptat |
-| Error after trim | mean ± 3 sigma of 30 mismatch samples, -40 to 125 C | -2.83 | -2.83 / +3.11 | +3.11 | C | after trim | ci, trim |
-| Span, -40 to 125 C | smallest of 30 samples | 0.2928 | 0.2928 | | V | after trim | ci, trim |
+| Error after trim | mean ± 3 sigma of 30 mismatch samples, -40 to 125 C | -3.12 | -3.12 / +3.37 | +3.37 | C | after trim | ci, trim |
+| Span, -40 to 125 C | smallest of 30 samples | 0.2925 | 0.2925 | | V | after trim | ci, trim |
 | Trim law error | each code's output over code 16's against the law | 0.0086 | 0.0094 | 0.0112 | steps | all 32 codes | main, codes |
 | Line sensitivity | 1.62 to 1.98 V at 27 C | 0.017 | 0.030 | 0.050 | mV/V | before trim | main, line |
 | Supply current | 27 C | 21.5 | 24.9 | 30.4 | uA | | own, supply |
@@ -132,11 +132,11 @@ A trim step is 0.4 % of the output, about 1.2 C at 300 K, so the quantisation al
 
 | Corner | Mean - 3 sigma | Mean + 3 sigma | Smallest span | Run |
 |---|---|---|---|---|
-| tt | -2.83 C | +3.11 C | 0.2928 V | ci, trim |
-| ss_cold | -2.55 C | +2.80 C | 0.2929 V | ci, trim |
-| ff_hot | -1.58 C | +2.43 C | 0.2936 V | ci, trim |
+| tt | -3.12 C | +3.37 C | 0.2925 V | ci, trim |
+| ss_cold | -2.86 C | +3.32 C | 0.2925 V | ci, trim |
+| ff_hot | -2.29 C | +2.86 C | 0.2935 V | ci, trim |
 
-All are after the one-point trim at 27 C, over 30 mismatch samples at CI's seed, with the extracted core. The specification asks for ±4.0 C and sets a stretch goal of ±2.5 C, which these samples meet at ff_hot and miss by 0.3 to 0.6 C at tt and ss_cold. On 200 samples at seed 2 (`make trim-200`) the same circuit gives +3.05 / -2.70 C at ff_hot and +3.15 / -2.98 C at ss_cold. `doc/mismatch.rst` attributes the spread by block on the earlier R1, and the model's yield prediction in `doc/model.rst` was not rerun on the R1 built here (`signoff/pending`).
+All are after the one-point trim at 27 C, over 30 mismatch samples at CI's seed, with the extracted core. The specification asks for ±4.0 C and sets a stretch goal of ±2.5 C, which these samples miss by 0.4 to 0.9 C at every corner. On 200 samples at seed 2 (`make trim-200` on commit 3f58f66) the same circuit gives +3.16 / -2.71 C at ff_hot and +3.21 / -2.81 C at ss_cold. `doc/mismatch.rst` attributes the spread by block on the earlier R1 and again at ff_hot on the circuit built now, and the model's yield prediction in `doc/model.rst` was not rerun on the R1 built here (`signoff/pending`).
 
 ### Under each description of the resistor
 
