@@ -15,7 +15,7 @@ sietempmonitor is a trimmed die-temperature sensor, a hard macro on SKY130 for a
                            core loop start-up, parks ──► pgate
 ```
 
-The op-amp holds Q1's emitter (ea) equal to the top of R1 (nb), so the core current is delta-VBE of the 1:8 pnp pair over R1. The pnp bases share one node, lifted by one pbias unit and the base currents through about 130 kOhm, which sets the op-amp's input near 0.7 V at 125 C without putting a resistor in either branch. The copy stack, the third of tsm_ptat's source stacks, drives the same current into the R2 string, and the selected tap gives vtap = (R_tap / R1) delta-VBE. Tap k is 234 + k string units, so code k sets a gain of 1 + 0.004 (k - 16) of code 16's. R1 is 24.875 of the string's own units, so the tap ratio has no temperature coefficient under any of the kit's descriptions of the resistor, with a 3-square n+ diffusion segment in series. The segment makes R1 rise about 13 ppm/K faster than the string, which cancels most of delta-VBE's growth beyond PTAT. A 10 pF MIM capacitor from vtap to vss keeps supply ripple off the output.
+The op-amp holds Q1's emitter (ea) equal to the top of R1 (nb), so the core current is delta-VBE of the 1:8 pnp pair over R1. The pnp bases share one node, lifted by one pbias unit and the base currents through about 130 kOhm, which sets the op-amp's input near 0.7 V at 125 C without putting a resistor in either branch. The copy stack, the third of tsm_ptat's source stacks, drives the same current into the R2 string, and the selected tap gives vtap = (R_tap / R1) delta-VBE. Tap k is 234 + k string units, so code k sets a gain of 1 + 0.004 (k - 16) of code 16's. R1 is 24.875 of the string's own units, so the tap ratio has no temperature coefficient under any of the kit's descriptions of the resistor, with a 3-square n+ diffusion segment in series. The segment makes R1 rise about 13 ppm/K faster than the string, which cancels most of delta-VBE's growth beyond PTAT. A 10 pF MIM capacitor from vtap to vss keeps supply ripple off the output. The follower's input pair sits in a well fed from vdd through about 190 kOhm and 2 pF, and four smaller MIM capacitors (2 pF on each op-amp input, 1 pF from the op-amp's first-stage output to pgate, 2 pF on the string's top) keep ripple up to 30 MHz from rectifying into a shift of the output (`doc/failures.rst`).
 
 The specification's five blocks map onto six cells:
 
