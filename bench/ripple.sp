@@ -1,16 +1,7 @@
 * sietempmonitor shift of the sample's mean under supply ripple, sampling switch closed, code 16
 .include ../netlist/sietempmonitor.spice
 .include fixture.spice
-.include adc_input.spice
-
-* ADC SAMPLING INPUT
-* The ADC keeps its own quiet supply, so the ripple reaches the sample only through the macro.
-vadc adc_vdd 0 {vdd}
-vsample sample_drive 0 dc {vdd}
-rsample sample_drive sample 100
-vdischarge discharge_drive 0 dc 0
-rdischarge discharge_drive discharge 100
-xadc adc_vdd 0 vout sample discharge held adc_input
+.include adc_closed.spice
 
 * The shift builds up with vtap's time constant of 3 to 5 us, so each run lasts 40 us and the
 * mean is taken over its last 2 us, a whole number of periods at every frequency.

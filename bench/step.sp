@@ -1,22 +1,13 @@
 * sietempmonitor sample through a 100 mV supply step in 100 ns and back, switch closed, code 16
 .include ../netlist/sietempmonitor.spice
 .include fixture.spice
-.include adc_input.spice
+.include adc_closed.spice
 
 * The supply steps towards the middle of the range and back, so that every corner sees a rise and a
 * fall without leaving 1.62 to 1.98 V. At 1.8 V it falls first.
 .param step_v={vdd < 1.79 ? 0.1 : -0.1}
 .csparam supply_v={vdd}
 .csparam stepped_v={vdd + step_v}
-
-* ADC SAMPLING INPUT
-* The ADC keeps its own quiet supply, so the step reaches the sample only through the macro.
-vadc adc_vdd 0 {vdd}
-vsample sample_drive 0 dc {vdd}
-rsample sample_drive sample 100
-vdischarge discharge_drive 0 dc 0
-rdischarge discharge_drive discharge 100
-xadc adc_vdd 0 vout sample discharge held adc_input
 
 .save v(supply) v(held) v(sample) v(vdd)
 
