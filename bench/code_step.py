@@ -5,7 +5,7 @@ import numpy as np
 
 from sietempmonitor import measure
 
-SLOPE_V_PER_K = 1.8e-3
+SLOPE_V_PER_K = measure.TARGET_SLOPE_V_PER_K
 STEP_S = 10e-6
 BANDS = (("settle_03mv_us", 0.3e-3), ("settle_05c_us", 0.5 * SLOPE_V_PER_K))
 

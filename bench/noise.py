@@ -3,7 +3,7 @@ import sys
 
 from sietempmonitor import measure
 
-SLOPE_V_PER_K = 1.8e-3
+SLOPE_V_PER_K = measure.TARGET_SLOPE_V_PER_K
 
 # The ADC converts every 2.2 us, about 455 thousand readings a second.
 READING_SPACING_S = 2.2e-6

@@ -6,7 +6,7 @@ import numpy as np
 from bench import startup
 from sietempmonitor import measure
 
-SLOPE_V_PER_K = 1.8e-3
+SLOPE_V_PER_K = measure.TARGET_SLOPE_V_PER_K
 AFTER_WAKE_S = 50e-6
 WAKE_BAND_C = 0.5
 

@@ -5,7 +5,7 @@ import numpy as np
 
 from sietempmonitor import measure
 
-SLOPE_V_PER_K = 1.8e-3
+SLOPE_V_PER_K = measure.TARGET_SLOPE_V_PER_K
 BAND_V = 0.5 * SLOPE_V_PER_K
 SUPPLY_RANGE_V = (1.62, 1.98)
 STEP_V = 0.1
