@@ -34,10 +34,13 @@ build/veriloga/sietempmonitor.osdi: veriloga/sietempmonitor.va
 model: build/veriloga/sietempmonitor.osdi
 
 # LAYOUT
-build/gds/tsm_core.gds: layout/tsm_core.py $(VENV)/bin/activate
-	$(VENV)/bin/python layout/tsm_core.py
+# Every script in layout/ but the shared drawing module writes build/gds/CELL.gds.
+LAYOUT_SCRIPTS := $(filter-out layout/drawing.py,$(wildcard layout/*.py))
 
-gds: build/gds/tsm_core.gds
+build/gds/%.gds: layout/%.py layout/drawing.py $(VENV)/bin/activate
+	$(VENV)/bin/python layout/$*.py
+
+gds: $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
 
 # CHECKS
 pytest: venv

@@ -1,6 +1,7 @@
-import os
-
 import klayout.db as db
+
+from drawing import (DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, POLY, PRIMITIVES_GDS, PSDM, TAP, VIA1,
+                     VIA2, Drawing, grid, ring_sides)
 
 # INPUT PAIR SIZE
 # One side of the schematic pair is two devices of PAIR_W / PAIR_L, one in each row, each drawn
@@ -10,66 +11,11 @@ PAIR_L = 3.0
 PAIR_FINGERS = 20
 
 OUTPUT = "build/gds/tsm_core.gds"
-KIT_GDS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds")
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
-DIFF, TAP, POLY, LICON, LI = (65, 20), (65, 44), (66, 20), (66, 44), (67, 20)
-MCON, MET1, VIA1, MET2, VIA2, MET3 = (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
-NSDM, PSDM, NPC, BOUNDARY = (93, 44), (94, 20), (95, 20), (235, 4)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-
-# size, spacing and the enclosure that each cut keeps from the edge of the box it fills
-CUT = {LICON: (0.17, 0.17, 0.08), MCON: (0.17, 0.19, 0.06), VIA1: (0.15, 0.17, 0.085), VIA2: (0.2, 0.2, 0.085)}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("tsm_core")
-
-
-def grid(value):
-    return int(round(value * 200)) * 5
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*layer)).insert(db.Box(grid(x1), grid(y1), grid(x2), grid(y2)))
-
-
-def cuts(layer, x1, y1, x2, y2):
-    size, space, enclosure = [grid(value) for value in CUT[layer]]
-    pitch = size + space
-    spans = []
-    for low, high in ((grid(x1), grid(x2)), (grid(y1), grid(y2))):
-        count = max(1, (high - low - 2 * enclosure - size) // pitch + 1)
-        start = (low + high - count * size - (count - 1) * space) // 10 * 5
-        spans.append([start + index * pitch for index in range(count)])
-    shapes = top.shapes(layout.layer(*layer))
-    for x in spans[0]:
-        for y in spans[1]:
-            shapes.insert(db.Box(x, y, x + size, y + size))
-
-
-def label(layer, text, x, y):
-    top.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(grid(x), grid(y))))
-
-
-def ring_sides(x1, y1, x2, y2, width):
-    return [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
-            (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)]
-
-
-def ptap(x1, y1, x2, y2, cut_box=None):
-    rect(TAP, x1, y1, x2, y2)
-    rect(PSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    rect(LI, x1, y1, x2, y2)
-    rect(MET1, x1, y1, x2, y2)
-    cuts(LICON, *(cut_box or (x1, y1, x2, y2)))
-    cuts(MCON, *(cut_box or (x1, y1, x2, y2)))
-
-
-def guard_ring(x1, y1, x2, y2, width):
-    # side pieces keep their cuts clear of those of the top and bottom pieces
-    for index, (a, b, c, d) in enumerate(ring_sides(x1, y1, x2, y2, width)):
-        ptap(a, b, c, d, None if index < 2 else (a, b + 0.2, c, d - 0.2))
+drawing = Drawing("tsm_core")
+layout, top = drawing.layout, drawing.top
+rect, cuts, label, ptap, guard_ring = drawing.rect, drawing.cuts, drawing.label, drawing.ptap, drawing.guard_ring
 
 
 # PNP FIELD
@@ -86,13 +32,9 @@ def unit_box(column, row, inset):
     return (column * PITCH + inset, row * PITCH + inset, (column + 1) * PITCH - inset, (row + 1) * PITCH - inset)
 
 
-kit = db.Layout()
-kit.read(KIT_GDS)
-pnp = layout.create_cell(PNP_CELL)
-pnp.copy_tree(kit.cell(PNP_CELL))
 for column in range(5):
     for row in range(5):
-        top.insert(db.CellInstArray(pnp.cell_index(), db.Trans(grid(column * PITCH), grid(row * PITCH))))
+        drawing.place(PRIMITIVES_GDS, PNP_CELL, column * PITCH, row * PITCH)
 
 # collector grid
 # Neighbouring units' collector rings stand 0.26 um apart, closer than tap spacing, so tap and li1
@@ -299,8 +241,4 @@ rect(MET2, *BASE_PAD)
 rect(MET2, STAR[0], BASE_PAD[1], STAR[2], STAR[3])
 label(MET2, "base", (BASE_PAD[0] + BASE_PAD[2]) / 2, (BASE_PAD[1] + BASE_PAD[3]) / 2)
 
-outline = top.dbbox()
-rect(BOUNDARY, outline.left, outline.bottom, outline.right, outline.top)
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
-print(f"{OUTPUT}: {outline.width():.3f} x {outline.height():.3f} um")
+drawing.write(OUTPUT)
