@@ -3,8 +3,22 @@
 .include fixture.spice
 
 .save v(vout) v(xdut.nb) v(xdut.eb) i(vunit)
-.save @m.xdut.xptat.xsc3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xptat.xsc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xdut.xptat.xcc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xptat.xcc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xreplica_copy.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xreplica_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+* copy stack replicas
+* tsm_ptat's devices are renumbered once it is extracted, so the copy's lowest device and its
+* cascode each have a replica of the schematic's size, driven by ideal copies of their terminal
+* voltages, and their Vdsat is read there.
+ecopy_d copy_d 0 xdut.xptat.sc3 0 1
+ecopy_g copy_g 0 xdut.pgate 0 1
+ecopy_s copy_s 0 xdut.xptat.sc2 0 1
+ecopy_b copy_b 0 vdd 0 1
+xreplica_copy copy_d copy_g copy_s copy_b sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+ecascode_d cascode_d 0 xdut.copy 0 1
+ecascode_g cascode_g 0 xdut.pcas 0 1
+ecascode_s cascode_s 0 xdut.xptat.sc3 0 1
+xreplica_cascode cascode_d cascode_g cascode_s copy_b sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .control
 set num_threads=1
@@ -23,8 +37,8 @@ while k < 32
     * The upper two of the copy's stack sit in triode as parts of one long device, so only
     * its lowest device and the cascode are held to saturation.
     let margins = vector(2)
-    let margins[0] = abs(@m.xdut.xptat.xsc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xptat.xsc3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let margins[1] = abs(@m.xdut.xptat.xcc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xptat.xcc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let margins[0] = abs(@m.xreplica_copy.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreplica_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let margins[1] = abs(@m.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let at16[1] = vecmin(margins)
   end
   let reading = readings[k]

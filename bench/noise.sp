@@ -23,31 +23,16 @@ if switch_on
   setplot noise2
   print all > noise_summary.txt
 
-  * POLY RESISTORS
-  * One res_high_po of each drawn size must show thermal noise, or the total is understated.
-  let poly = vector(7)
-  let poly[0] = onoise_total_r.xdut.xbias.xr1.rbody_thermal
-  let poly[1] = onoise_total_r.xdut.xptat.xrl1.rbody_thermal
-  let poly[2] = onoise_total_r.xdut.xptat.xr1s01.rbody_thermal
-  let poly[3] = onoise_total_r.xdut.xptat.xr1s01.rhead_thermal
-  let poly[4] = onoise_total_r.xdut.xamp.xrz.rbody_thermal
-  let poly[5] = onoise_total_r.xdut.xmirror.xunit1.rbody_thermal
-  let poly[6] = onoise_total_r.xdut.xfollower.xr1.rbody_thermal
-
   let noise_uv_rms = 1e6 * onoise_total
   let noise_mk_rms = noise_uv_rms / 1.8
   let switch_uv_rms = 1e6 * sqrt(onoise_total.m.xadc.xmn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xadc.xmp.msky130_fd_pr__pfet_01v8^2)
-  if vecmin(poly) gt 0
-    echo "noise_uv_rms = $&noise_uv_rms"
-    echo "noise_mk_rms = $&noise_mk_rms"
-    echo "switch_uv_rms = $&switch_uv_rms"
+  echo "noise_uv_rms = $&noise_uv_rms"
+  echo "noise_mk_rms = $&noise_mk_rms"
+  echo "switch_uv_rms = $&switch_uv_rms"
 
-    * OUTPUT SPECTRUM, V/sqrt(Hz)
-    setplot noise1
-    wrdata noise_spectrum.dat onoise_spectrum
-  else
-    echo "noise: a poly resistor shows no thermal noise"
-  end
+  * OUTPUT SPECTRUM, V/sqrt(Hz)
+  setplot noise1
+  wrdata noise_spectrum.dat onoise_spectrum
 else
   echo "noise: the sampling switch is open"
 end

@@ -5,10 +5,10 @@
 let pair_saturation = 4 * 8.617e-5 * v(kelvin)
 let margin_pair_p = v(xdut.dp) - v(xdut.tail) - pair_saturation
 let margin_pair_n = v(xdut.dn) - v(xdut.tail) - pair_saturation
-let margin_tail = abs(@m.xdut.xamp.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmt.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_load = abs(@m.xdut.xamp.xml2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xml2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_stage2 = abs(@m.xdut.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_sink2 = abs(@m.xdut.xamp.xm2s.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xm2s.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_tail = abs(@m.xreplica_tail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_tail.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_load = abs(@m.xreplica_load.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreplica_load.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_stage2 = abs(@m.xreplica_stage2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreplica_stage2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_sink2 = abs(@m.xreplica_sink2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_sink2.msky130_fd_pr__nfet_01v8[vdsat])
 
 * elementwise minimum, as (a + b - |a - b|) / 2
 let opamp_margin = margin_pair_p
