@@ -94,12 +94,7 @@ def main():
         "$ 2 pF, a pole near 0.3 MHz on the string, and under 1 us more to charge at start-up",
     ]
 
-    lines += [
-        "",
-        f"cw_top tap{TAPS - 1} vss 10f",
-        "cw_vtap vtap vss 20f",
-        ".ends tsm_mirror",
-    ]
+    lines += ["", ".ends tsm_mirror"]
     output = Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT
     output.write_text("\n".join(lines) + "\n")
 
