@@ -79,6 +79,75 @@ The schematic gives the same core_dvbe_slope at each corner (`signoff sim signof
 
 With the extracted core in every bench of `signoff/sietempmonitor.toml`, the ptat bench at tt gives 1.7876 mV/K and 0.1474 C of nonlinearity before trim, against 1.7875 mV/K and 0.1430 C with the schematic core (`signoff sim signoff/sietempmonitor.toml ptat --corner tt`, with and without `--schematic`). Most of the difference comes from the junction areas and perimeters that Magic gives the pair's shared diffusions.
 
+## tsm_mirror
+
+`tsm_mirror.py` draws tsm_mirror with klayout.db and writes `build/gds/tsm_mirror.gds`. It draws the string's units and the switches from shapes and places the kit's `sky130_fd_sc_hd__inv_1` for each complement. `signoff/tsm_mirror.toml` checks the drawing.
+
+The cell is 107.45 x 75.0 um (8,059 um²), with the string across the top, the switch tree below its right half and the inverters at the bottom left. The bottom plate of the two MIMs covers all of it.
+
+### Drawing
+
+- The string is five rows of 53 units of res_high_po 1.41/3.5 at a 1.9 um pitch, with rows 9 um apart. Every unit is drawn alike, with the POLYRES marker over the 3.5 um body only.
+- Neighbouring units are joined head to head by met1 jumpers, at the top and the bottom in turn, and short met1 links join the rows at alternate ends. The string therefore reads in order from unit 1 at the top left, left to right in the top row, right to left in the next, and ends with unit 265 at the bottom right.
+- Each row has a dummy unit at both ends. Its two heads are shorted by met1 and joined to the row's end node, which is vss for the first dummy of the top row and tap31 for the last of the bottom row, so LVS drops it as a shorted device.
+- Taps 0 to 31 are the nodes after units 234 to 265, the last 32 jumpers of the bottom row. Each comes down on met2, in order on the 1.9 um pitch, to the tree just below.
+- The tree is five rows of switch pairs (16, 8, 4, 2 and 1 pairs), trim0's under the taps and trim4's at the bottom. A pair shares its drain, with the trimN_b gate on the left. Each row has its trimN_b line above and its trimN line below on met1, and the tree nodes run down on met2 to a jog above the next row's sources. A p-tap strip runs under each row.
+- The five kit inverters stand in one row, trim0's on the left, with an n-tap and a p-tap of their own at the row's end. Each input runs down to its port and up to its bit's trimN line, and each output up to the trimN_b line.
+- Both MIMs sit on one met3 bottom plate at vss, which covers the string and the tree and shields them from the top plates, so the string's wiring stays on li1, met1 and met2. The 10 pF vtap MIM (70.6 x 70.6) covers the left two thirds of the cell, and the 2 pF tap31 MIM (31.6 x 31.6) the bottom right. via2 may not stand under a MIM, so each top plate leaves on met4 to a met3 island below the bottom plate.
+
+| Port | Metal | Place |
+|---|---|---|
+| trim0 to trim4 | met2 | bottom edge, x = 4.1 to 9.6 um, in order from the left |
+| vdd | met2 | bottom edge, x = 11.2 um |
+| vtap | met2 | bottom edge, x = 74.8 um, below the last switch pair |
+| tap31 | met2 | bottom edge at the right corner, x = 107.2 um |
+| vss | met2 | pad at the top left corner |
+
+### Returns to vss
+
+Three returns meet only at the vss pad.
+
+- The string's bottom. Unit 1's free head and the dummy beside it go straight up to the pad on a met1 strap 3.21 um wide, which carries the string's current and nothing else.
+- The bottom plate of both MIMs, by via2 from a tab at its top left corner, beyond the MIM's edge.
+- The switches' p-tap strips and the inverters' ground, by a met2 strap up the left edge.
+
+### Straps
+
+The string carries 2 to 2.9 uA. Sheet and contact resistances are those of the table under "Straps between the blocks", with via3 (3.41 ohm) and met4 (0.047 ohm/sq) from the same tech file. The unit's own head contacts are left out, since every unit has the same.
+
+| Strap | Drawn | Resistance |
+|---|---|---|
+| string's return, met1 | 3.21 um wide, 4.95 um from unit 1's head to the vias, 1.5 sq | 0.19 ohm |
+| string's return, vias onto the pad | 24 via in parallel | 0.19 ohm |
+| string's return, total | | 0.38 ohm |
+| vtap MIM's return, met3 plate | spreading from the plate's far corner, about 100 um away, to the 3.3 um tab | about 0.1 ohm |
+| vtap MIM's return, vias onto the pad | 12 via2 in parallel | 0.28 ohm |
+| vtap MIM's return, total | | 0.4 ohm |
+| tap31 feed, from the port to unit 265's jumper | met2 0.6 um wide and 28.3 um long, 6 via, 1.1 sq of met1 | 6.8 ohm |
+
+- The string's return is the largest drop that a figure sees. At 2.9 uA it lifts the string by 1.1 uV, under 2e-6 of vtap, under 0.0005 of a trim step and 0.0006 K at the output. It is proportional to the string's current, like vtap, so the trim takes it out with the gain.
+- The vtap MIM's return carries only the capacitor's current. With 10 pF its 0.4 ohm puts a zero near 40 GHz, far above the 1 MHz of the ripple rows, and at DC it carries nothing.
+- The tap31 feed is in series with the copy source, so its 20 uV at 2.9 uA costs the source headroom and moves no figure. The tree's tap 31 is taken from the jumper itself, not from the feed.
+- The taps and the tree carry only the switches' junction leakage and the follower's gate current.
+
+### Results
+
+From `signoff run signoff/tsm_mirror.toml` on the drawn block. The mirror_law bench drives 2 uA into tap31, sets the trim pins from the code and reads vtap at each of the 32 codes.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS, netgen | 339 devices and 9 ports match, the ten dummies dropped |
+| wiring capacitance, C only | 1,192 fF |
+| mirror_law, at most 0.25 steps | 0.00021 steps at ss_cold, 0.00022 at tt, 0.0030 at ff_hot |
+| planted fault `tap7_one_unit_low` | caught by LVS (31 merged string resistors and 74 nets drawn, 32 and 75 in the schematic) and by mirror_law (1.0002 to 1.0014 steps) |
+
+The schematic gives the same figure at tt and ss_cold, and 0.0041 steps at ff_hot (`signoff sim signoff/tsm_mirror.toml mirror_law --schematic`). What is left at ff_hot comes from the switches' junctions at 125 C, and the drawing's shared drains give them less area than the schematic's.
+
+Of the wiring capacitance, 418 fF lies between vtap and vss and 95 fF between tap31 and vss. Magic counts the overlap of each top plate's met4 on the met3 bottom plate, 84 aF/um², on top of the MIM itself, although the MIM's own top plate lies between them. The extracted filters are therefore about 4 % and 5 % larger than drawn.
+
+With the extracted tsm_mirror in a scratch copy of `signoff/sietempmonitor.toml`, and the other blocks but tsm_core from their schematics, the codes bench at tt gives 0.0094 steps and 0.540329 V at code 16 with either view of tsm_mirror. The startup bench at ss_cold on the 1 us ramp gives an error of 0.0448 C against 0.0345 C with the schematic mirror, within the row's 0.5 C.
+
 ## Straps between the blocks
 
 Extraction is capacitance only, so no bench sees a strap's resistance. The straps that carry the core's signal current are therefore budgeted here by hand, from the sheet and contact resistances of Magic's sky130A tech file and the temperature coefficients of the kit's combined models.
