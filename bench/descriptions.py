@@ -35,11 +35,13 @@ def classic(name):
 # DESCRIPTIONS
 # The combined set that signoff loads already defines every name below, and ngspice keeps the
 # first definition of a subcircuit, so the classic models are renamed in copies in the run's
-# folder and the netlists' instances follow them.
+# folder and the netlists' instances follow them. Magic names a drawn unit by its width
+# (sky130_fd_pr__res_high_po_1p41) and its instances with a capital X, so both forms are renamed
+# and searched for.
 def scalable():
     models = [(classic(f"{DEVICE}.model.spice"), rf"\b{DEVICE}\b", "scalable_res_high_po")]
     plain = [kit_path("libs.tech", "ngspice", "parasitics", "sky130_fd_pr__model__parasitic__res_po.model.spice")]
-    instances = [(rf"\b{DEVICE} ", "scalable_res_high_po ")]
+    instances = [(rf"\b{DEVICE} ", "scalable_res_high_po "), (rf"\b{DEVICE}_1p41 ", "scalable_res_high_po w=1.41 ")]
     return models, plain, instances
 
 
@@ -51,6 +53,7 @@ def fixed():
     instances = [
         (rf"\b{DEVICE} w=1\.41 ", "fixed_res_high_po_1p41 "),
         (rf"\b{DEVICE} w=0\.69 ", "fixed_res_high_po_0p69 "),
+        (rf"\b{DEVICE}_1p41 ", "fixed_res_high_po_1p41 "),
     ]
     return models, [], instances
 
@@ -113,7 +116,7 @@ def circuit(description):
     for source in (os.environ["SIGNOFF_NETLIST"], f"{ROOT}/netlist/sietempmonitor.spice", f"{ROOT}/bench/fixture.spice"):
         copy = os.path.join(directory, f"{description}_{os.path.basename(source)}")
         text = substitute(source, copy, instances)
-        left = re.search(rf"^x\S*\s.*\b{DEVICE}\b.*$", text, re.MULTILINE)
+        left = re.search(rf"^x\S*\s.*\b{DEVICE}(_\w+)?\b.*$", text, re.MULTILINE | re.IGNORECASE)
         if left:
             raise SystemExit(f"{source} keeps an instance that the {description} description does not cover: {left.group(0)}")
         files.append(copy)
