@@ -20,8 +20,16 @@ xm2s pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.5
 * pgate carries about 80 pF of source gate area, so the Miller capacitor is large (15.5 pF)
 * and holds the crossover near 50 kHz. rz, about 140 kOhm, puts a left-half-plane zero below
 * the pgate pole and buys back some 10 degrees.
+* rz is drawn as eight straight units of 75 um, and each unit brings its own heads.
 xcc dp cz sky130_fd_pr__cap_mim_m3_1 w=88 l=88
-xrz cz pgate vss sky130_fd_pr__res_high_po w=1.41 l=600
+xrz1 cz rz1 vss sky130_fd_pr__res_high_po w=1.41 l=75
+xrz2 rz1 rz2 vss sky130_fd_pr__res_high_po w=1.41 l=75
+xrz3 rz2 rz3 vss sky130_fd_pr__res_high_po w=1.41 l=75
+xrz4 rz3 rz4 vss sky130_fd_pr__res_high_po w=1.41 l=75
+xrz5 rz4 rz5 vss sky130_fd_pr__res_high_po w=1.41 l=75
+xrz6 rz5 rz6 vss sky130_fd_pr__res_high_po w=1.41 l=75
+xrz7 rz6 rz7 vss sky130_fd_pr__res_high_po w=1.41 l=75
+xrz8 rz7 pgate vss sky130_fd_pr__res_high_po w=1.41 l=75
 
 * START-UP
 * While the sources are dark, dark is high. It sinks 2.5 bias units from dn, which the load
@@ -62,7 +70,4 @@ xparksense sense en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12
 * vdd, makes dp follow too. One to vdd did as much for the ripple, but it must swing with dp's whole
 * fall from its park at every wake-up, and the core then took 22.6 us instead of 16.7 us at ss_cold.
 xfilter dp pgate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, which halved the shift of the output under 20 MHz ripple at ss_cold
-
-cw_dp dp vss 10f
-cw_pgate pgate vss 40f
 .ends tsm_amp
