@@ -79,6 +79,77 @@ The schematic gives the same core_dvbe_slope at each corner (`signoff sim signof
 
 With the extracted core in every bench of `signoff/sietempmonitor.toml`, the ptat bench at tt gives 1.7876 mV/K and 0.1474 C of nonlinearity before trim, against 1.7875 mV/K and 0.1430 C with the schematic core (`signoff sim signoff/sietempmonitor.toml ptat --corner tt`, with and without `--schematic`). Most of the difference comes from the junction areas and perimeters that Magic gives the pair's shared diffusions.
 
+## tsm_amp
+
+`tsm_amp.py` draws tsm_amp with klayout.db and writes `build/gds/tsm_amp.gds`, which is not committed. It draws the MOSFETs, both MIMs and rz from shapes, and places the kit's `sky130_fd_sc_hd__inv_1` for the local en_b. `signoff/tsm_amp.toml` checks the drawing.
+
+The cell is 220.2 x 93.2 um (20,527 um²). The Miller MIM, with rz under it, fills the left 90 um. On the right, from the bottom edge up, lie the load quad, a row of PMOS, a channel of met2 tracks and the NMOS row with the start-up.
+
+### Drawing
+
+- The lvt load is a cross-coupled quad in two rows, as tsm_core's pair is. Each side of 75/20 is four fingers of 18.75/20, two in each row, drawn A A B B in the top row and B B A A in the bottom one, so that both sides share the quad's centroid. A finger pair shares its drain, and each row ends in a dummy gate at both ends with every terminal on vdd.
+- The quad has its own n-well, an n-tap ring and a tap strip between the rows, all on vdd. The gates face the strip and meet on a dn track beside it.
+- The PMOS row above the quad holds xm2 as six fingers of 10/2, the pgate park, the tail park and the two parks on dp and dn. Those two are the same 4/0.5 device side by side with equal drains, so that their leakage at 125 C cancels through the mirror. Every source in the row lands on the quad ring's top side.
+- The NMOS row lies beyond the channel, about 30 um from the quad, with the tail, the second stage's sink, the boost and the start-up. The start-up's inverter PMOS and the copy share a small n-well at the row's right end, so that the start-up's leakage and heat stay off the load.
+- The kit inverter is placed upside down from the kit's GDS, so that VGND meets the row's p-tap rail. A and Y cross its VPWR rail on met2, and an n-tap under VPWR's extension ties its n-well, which it shares with the start-up's.
+- The Miller MIM is one plate of 88 x 88, dp on the top plate (met4) and cz on the bottom plate (met3), as the netlist has it. The bottom plate's parasitic reaches what lies below, which is only rz and the substrate, and cz is the low-impedance side.
+- rz is eight straight units of 1.41 x 75 um in one RPM at a 1.89 um pitch, joined by met1 at alternate ends, each drawn as the kit's PCell draws a unit. Unit 1 comes up to a met3 strip of the plate beyond the capacitor's edge, and unit 8 goes down to the pgate track. The schematic has the same eight units in series.
+- The ripple filter's MIM (22.4 x 22.4) sits over the channel's left end, dp on met4 and pgate on met3. dp comes up from its track through a met3 pad to met4, which runs on to the Miller MIM's top plate.
+- Each row's gate heads face the channel and reach only the tracks on their own side of it. A net that both rows use has a track on each side, joined by a met3 riser (dn, tail, pgate, en). The NMOS row's vdd track comes down from the quad ring on a met1 jumper.
+
+The quad's rows are the strings `DAABBD` and `DBBAAD` at the top of the load's section of the script, and the end columns and shared drains follow from them.
+
+| Port | Metal | Place |
+|---|---|---|
+| dp, tail, dn | met3 | bottom edge, below the quad's centre, 3 um apart |
+| vdd | met1 | bottom edge, the quad ring's bottom side, labelled at its left corner |
+| vss | met1 | top edge, the NMOS row's p-tap rail, labelled above the tail and the second stage's sink |
+| en, pgate, nbias | met2 | right edge, on their channel tracks |
+
+### Straps
+
+Extraction is capacitance only, so the straps below are calculated from the drawn widths with the sheet and via resistances of the last section's table. met4 (0.047 ohm/sq) and via3 (3.41 ohm each) come from the same tech file.
+
+The load's two sides share one vdd strap, the n-tap ring. Each row's sources land on the ring side beyond it, A at the first and third vdd columns of the top row and B at the third and fifth, mirrored in the bottom row. The ring's met1 is 0.8 um wide, 0.156 ohm per um. The only sizeable current on it is xm2's 4 uA, which leaves the top side between 119.5 and 135.6 um. From the vdd pin at the bottom left corner about 3 uA of it climbs the left side and 1 uA goes round by the right. Solving the ring as a loop of resistors with that current and the load's own 1 uA puts the mean source of A 4.8 uV below that of B. With the load's gm/I of 12.6 to 18.6 /V and the pair's of 21 to 35 /V (amp_offset's operating point on the schematic at the three corners), that is 2.6 to 2.9 uV at the op-amp's input.
+
+dp and pgate reach the MIMs on met2 tracks.
+
+| Piece | Drawn | Resistance |
+|---|---|---|
+| dp track from its riser to the pad | met2, 33.7 um at 0.6 um | 7.0 ohm |
+| via2 at the riser, and at the pad | 3, and 2 | 1.1 and 1.7 ohm |
+| via3 at the pad | 6 | 0.57 ohm |
+| met4 to the filter's top plate, then on to the Miller's | 4.3 um at 1.2 um, then about 1.2 squares | 0.22 ohm |
+| dp, riser to the Miller MIM | | 10.7 ohm |
+| pgate track from xm2's nearest drain to rz's unit 8 | met2, 45.5 um at 0.6 um | 9.5 ohm |
+| up to unit 8's head | met2, 18.6 um at 1.31 um | 1.8 ohm |
+| via1 and mcon on the head | 24 of each | 0.58 ohm |
+| pgate, xm2 to rz | | 11.8 ohm |
+| pgate, xm2 to the filter's bottom plate | 6.5 um of the same track and 3 via2 | 2.5 ohm |
+| cz, unit 1's head to the Miller's bottom plate | 24 mcon, 24 via1, 15 via2 | 0.8 ohm |
+
+dp's 10.7 ohm in series with 15.5 pF puts a zero near 1 GHz, and pgate's 11.8 ohm adds 0.01 % to rz's 140 kOhm. rz's seven met1 joints each pass through two heads' mcon arrays and about one square of met1, some 0.9 ohm a joint.
+
+The largest drop in the block is the 48 uV that xm2's 4 uA leaves along the ring between the vdd pin and xm2's sources. The offset row sees it only through dp's level, which follows xm2's source and so moves xml2's drain. Through the load's output conductance that is less than 0.3 uV at the input. The largest drop that a figure sees directly is the 4.8 uV between the load's two sides, 2.9 uV at most at the input, about 1 % of amp_systematic_offset's window. The tail and the second stage's sink return to the vss pin within 10 um of rail, with under 3 uV.
+
+### Results
+
+From `signoff run signoff/tsm_amp.toml` on the drawn block:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS, netgen | 32 devices and 8 ports match |
+| wiring capacitance, C only | 2189 fF |
+| amp_systematic_offset, -250 to +250 uV | -58.1 uV at ss_cold, -6.7 at tt, +112.4 at ff_hot |
+| planted fault `load_dummy_on_dp` | caught by LVS (xml2 W=93.75 in the layout, 75 in the schematic) and by amp_systematic_offset (-6.5 to -10.7 mV) |
+
+The bench `bench/amp_offset.sp` holds tsm_core's schematic pair on the extracted block, with nbias from one bias unit into a diode of 2/8. The inputs sit at 0.9 V and a level shift in the feedback holds pgate 0.9 V below vdd, so that the copy source runs and the start-up stays released at every corner. The schematic gives -52.1 uV at ss_cold, -3.6 at tt and +113.4 at ff_hot (`signoff sim signoff/tsm_amp.toml amp_offset --schematic`).
+
+Of the wiring capacitance, 660 fF lies between dp and cz. It is Magic's met4-to-met3 overlap over the Miller plate (84 aF/um² on 7,744 um²), which the capacitor's top plate shields in the part, so the extracted Miller capacitance reads 4 % high.
+
+rz in eight units raises the core loop's phase margin at tt from 70.39 to 70.66 degrees, and dropping the `cw_*` loads takes it to 70.69 (`signoff sim signoff/sietempmonitor.toml core_loop --corner tt`, schematic of tsm_amp, extracted tsm_core). With the extracted tsm_amp in a scratch copy of that configuration it reads 72.08 degrees at 54.4 kHz, against 55.99 kHz on the schematic.
+
 ## Straps between the blocks
 
 Extraction is capacitance only, so no bench sees a strap's resistance. The straps that carry the core's signal current are therefore budgeted here by hand, from the sheet and contact resistances of Magic's sky130A tech file and the temperature coefficients of the kit's combined models.
