@@ -1,6 +1,10 @@
 # Layout
 
-tsm_core is the only block drawn so far. The last section gives the budgets of the straps between blocks, which the drawing of tsm_ptat, tsm_mirror and the top cell follows.
+Four blocks are drawn: tsm_core, tsm_ptat, tsm_amp and tsm_mirror. Each is one klayout.db script here, which writes `build/gds/CELL.gds` (`make gds`), and each has its own configuration, `signoff/CELL.toml`, with DRC, LVS, extraction, one row on the block alone and a planted layout fault. `drawing.py` holds what the scripts share: the layer numbers, the cut arrays, taps and guard rings, and the placing of the kit's fixed cells. tsm_bias, tsm_follower and the top cell are not drawn yet.
+
+The kit's KLayout PCells do not load on this machine, so the scripts draw MOSFETs, resistors and MIM capacitors from shapes, on the dimensions of Magic's own sky130A PCells. Magic names a drawn 1.41 um res_high_po unit `sky130_fd_pr__res_high_po_1p41`, which the kit's combined models define as the generic model at w=1.41, so it simulates the same as the schematic's unit.
+
+The last section gives the budgets of the straps between blocks, which the drawing of the blocks and the top cell follows.
 
 ## tsm_core
 
