@@ -83,10 +83,4 @@ xr1d r1diff eb vss sky130_fd_pr__res_generic_nd w=2 l=6 $ 3 squares of n+, 1.3 %
 * alone made the branches charge apart at start-up and doubled the core's settling at ss_cold.
 xfiltera na vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF takes about a third off Q1's emitter-base ripple above 10 MHz
 xfilterb nb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ matched to xfiltera
-
-cw_na na vss 10f
-cw_nb nb vss 10f
-cw_base base vss 10f
-cw_pcas pcas vss 20f
-cw_copy copy vss 10f
 .ends tsm_ptat
