@@ -79,6 +79,88 @@ The schematic gives the same core_dvbe_slope at each corner (`signoff sim signof
 
 With the extracted core in every bench of `signoff/sietempmonitor.toml`, the ptat bench at tt gives 1.7876 mV/K and 0.1474 C of nonlinearity before trim, against 1.7875 mV/K and 0.1430 C with the schematic core (`signoff sim signoff/sietempmonitor.toml ptat --corner tt`, with and without `--schematic`). Most of the difference comes from the junction areas and perimeters that Magic gives the pair's shared diffusions.
 
+## tsm_ptat
+
+`tsm_ptat.py` draws tsm_ptat with klayout.db and writes `build/gds/tsm_ptat.gds`, which is not committed. It draws every device from shapes, the poly resistors and the n+ segment as Magic's PCells draw them. `signoff/tsm_ptat.toml` checks the drawing.
+
+The cell is 306.3 x 130.2 um (39,875 um²). The source array fills the top in one n-well, and R1, the lift and the two MIMs lie along the bottom edge, which faces tsm_core.
+
+### Drawing
+
+- The three source stacks (a into Q1, b into R1, and the copy c) and their cascodes form one array of four rows, one for each series level and one for the cascodes. Each 80/20 source is four 20/20 fingers in two units of two that share their drain, and each 20/2 cascode is four 5/2 fingers the same way.
+- Every row holds its units in the order a b c c b a, so a, b and the copy share one centroid at every level. Each unit is an island of its own, since from the second level on no two stacks share a source net, and each row ends in a dummy gate at both ends with every terminal on vdd.
+- The array sits in one n-well with an n-tap ring, and n-tap strips between the rows keep every point of the 20 um fingers within 11 um of a tap. The first level's sources end on the ring's top side, under the vdd strap that all three stacks share.
+- Each net between two levels has one met2 track, which the met1 columns of both rows cross, and each row's gates have one more. The cascode row sits at the array's centre with its gate heads facing down, so that only its sources run up, between the third level's drain columns.
+- The lift source xlift sits at the cascode row's left end, in the same well.
+- R1 is one row of 34 units of the string's 1.41/3.5 unit, joined by met1 at alternate ends, with a dummy on vss at each end. xr1s01 to xr1s24 run from R1's top at the row's right end, and the parallel part (xr1p beside xr1q1 to xr1q7) ends at the left end, beside the n+ segment.
+- The n+ segment stands at the left end with its eb contacts towards the bottom edge, 2.2 um right of na, as tsm_core's eb is 2.2 um right of its ea.
+- The lift's eight 71 um units lie above R1, joined by met1 at alternate ends, inside the same substrate ring. xrl1 takes base from the lift source above, and xrl8 returns to the ring.
+- The two MIMs are alike. They stand side by side, each top plate reached by a met4 tab from its own track above, and both bottom plates sit on one met3 vss bar along the bottom edge.
+
+The order of each row is a string at the top of the script, and an assertion there stops a finger too wide for the tap strips.
+
+| Port | Metal | Place |
+|---|---|---|
+| base | met3 | bottom edge, x = 11.97 um |
+| na, eb | met3 | bottom edge, x = 17.08 and 19.28 um, as tsm_core's ea and eb from its left edge |
+| nb | met3 | bottom edge, x = 82.68 um, the end of the sense wire from R1's top |
+| vss | met3 | bottom edge, x = 88.2 to 90.4 um, the substrate ring's corner and the MIMs' bar |
+| copy | met3 | bottom edge, x = 161.0 um |
+| pbias | met3 | top edge, x = 0.4 um, left of the n-well |
+| vdd | met3 | top edge, the 3 um strap from x = 1.2 to 303.4 um, labelled at its centre |
+| pgate, pcas | met3 | top edge, x = 304.5 and 305.9 um, right of the n-well |
+
+### nb
+
+The feed from xcb's drains ends on R1's top head, and the nb port leaves the same head by a sense wire of its own, straight down to the bottom edge. LVS sees both as net nb, so the separation is in the drawing only. The feed is about 17 ohm (on average 69 um of 0.6 um met2 from xcb's two drain columns, 27 um of met3 and the via stacks) and carries source b's current, so its 35 uV and its metal coefficient stay out of delta-VBE. The sense wire carries only the op-amp's gate current. The nb MIM hangs on the feed's track, as the na MIM hangs on na's.
+
+### eb strap
+
+The strap runs from the n+ segment's eb contacts straight down to the bottom edge and carries R1's current, 1.4 to 2.9 uA over the corners and temperatures of the ptat bench (schematic). The sheet and contact resistances here are those of the table in "Straps between the blocks".
+
+| Piece | Drawn | Resistance |
+|---|---|---|
+| mcon stacked on the segment's five licons | 5 in parallel | 1.86 ohm |
+| met1 plate from the contacts to the via arrays | 2.6 um wide, at most 1.6 um long | 0.08 ohm |
+| via | 56 in parallel | 0.08 ohm |
+| via2 | 36 in parallel | 0.09 ohm |
+| met3 to the edge | 2.4 um wide, at most 5.1 um long | 0.10 ohm |
+| total | | 2.2 ohm |
+
+That leaves 2.8 ohm of the 5 ohm budget for the top cell's strap to tsm_core's eb pin, about 60 squares of met3. The pieces' coefficients add 3.0e-3 ohm/K, 0.8 % of R1's correction of 0.36 ohm/K. By the scratch run in the eb note below, where 5 ohm of met1 (0.016 ohm/K) moved the error at 125 C by -0.019 K, this strap moves it by about -0.004 K.
+
+### The n+ segment's contacts
+
+The segment's model, rsh l / w, leaves out its contacts. Magic's tech file gives 185 ohm for each n+ licon and the kit's combined models 182 ohm with tc1 = 2.25e-4, so the five at each end add about 73 ohm, 0.27 % of R1, that neither the schematic nor the extraction holds. The untrimmed slope is that much lower than the benches show, which the trim takes back. Their coefficient lies below R1's own 0.41e-3, so they take about 0.014 ohm/K off the correction, a move of about +0.016 K at 125 C. Magic's PCell has six licons at each end (61 ohm in all). We keep five so that an mcon stacks on each.
+
+### Returns to vss
+
+- R1 has no return in this block. Its current leaves by eb into the Q8 emitters and comes back through the pnp collectors in tsm_core, and its dummies and the resistors' substrate terminal carry no current.
+- xrl8 returns on met1 to the substrate ring and along the ring's left and bottom sides to the vss corner. 8 squares of head extension, 13 of the left side, 72 of the bottom side and the corner's 36 vias and 25 via2 make 11.8 ohm. The lift carries one pbias unit and the pnp base currents, under 2 uA (1.58 uA in xlift at ff_hot and 125 C, in an operating point of the ptat bench's circuit, schematic), so the drop is under 24 uV. It lifts all nine pnp bases together and leaves delta-VBE alone.
+- The MIMs' bottom plates reach the same corner by the met3 bar and carry only their charging current.
+
+### The stacks' vdd
+
+The strap is the n-tap ring's top side, with met2 and 3 um of met3 over it, joined by 2832 vias and 2265 via2, about 0.012 ohm per um along the row. Each first-level source column takes 0.5 uA, and xlift's 1 uA leaves at the strap's left end. Fed at its centre label, the strap holds the first-level sources of a 2.0 uV and those of b 1.3 uV below those of the copy, since the order puts a at the ends, and a and b differ by 0.8 uV. Fed at either end instead, no two stacks differ by more than 1.6 uV. 2 uV on the copy's sources acts as 2 uV of threshold, about 0.0014 K at 125 C after trim at 0.7 K/mV, and 0.8 uV between a and b is a current error of 6e-6 at the stacks' gm/I of 6 to 9 /V.
+
+Of these drops, the one that moves a figure most is the 0.15 mV on the n+ segment's contacts at 2 uA, which nothing simulated holds. Every drawn strap moves the error at 125 C by less than 0.005 K.
+
+### Results
+
+From `signoff run signoff/tsm_ptat.toml` on the drawn block:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS, netgen | 56 devices and 10 ports match |
+| wiring capacitance, C only | 4484 fF, of which 3364 fF lies between vdd and vss, mostly the n-well on the substrate, and 95 fF on na and 96 fF on nb |
+| ptat_source_match, at most 0.01 % | 5.7e-7 % at tt, 4.9e-7 % at ss_cold, 1.2e-4 % at ff_hot |
+| planted fault `copy_unit_on_b` | caught by LVS (xsb1 drawn 120/20 and xsc1 40/20) and by ptat_source_match (33.2 to 33.5 %) |
+
+The schematic gives the same ptat_source_match at each corner (`signoff sim signoff/tsm_ptat.toml ptat_sources --schematic`), as it should with capacitance-only extraction. The bench sets pgate so that source b carries 2 uA, at a source-gate voltage of 0.734 V at tt, 0.895 V at ss_cold and 0.534 V at ff_hot.
+
+With the extracted block and the extracted core in a scratch copy of `signoff/sietempmonitor.toml`, the ptat bench gives 1.8010 / 1.8011 / 1.7995 mV/K and 0.105 / 0.107 / 0.088 C of nonlinearity at tt / ss_cold / ff_hot, against 1.8009 / 1.8010 / 1.7995 mV/K and 0.107 / 0.109 / 0.089 C with the block's schematic (`signoff sim` of ptat at each corner, with and without the block's layout key). core_loop at tt gives 70.1 degrees of phase margin against 70.4.
+
 ## Straps between the blocks
 
 Extraction is capacitance only, so no bench sees a strap's resistance. The straps that carry the core's signal current are therefore budgeted here by hand, from the sheet and contact resistances of Magic's sky130A tech file and the temperature coefficients of the kit's combined models.
