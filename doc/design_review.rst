@@ -93,7 +93,7 @@ The first whole circuit was reviewed again once it met every binding row on the 
      - A nominal part kept 0.73 C of error at 125 C after trim at tt.
      - serious
      - The profile and the model's terms in ``doc/mismatch.rst`` show that it is not an output offset but delta-VBE growing faster than PTAT, which puts the line 2.2 mV below 0 V at 0 K and bends it upwards. R1 is built from longer units than the string, so it rises faster with temperature and the gain falls. A nominal part now keeps +0.17, +0.30 and +0.18 C at tt, ss_cold and ff_hot after trim, most of it the quantisation at 27 C.
-     - trim at ``--samples 0`` at every corner and the model bench's V0, S and C at every corner, recorded in ``doc/mismatch.rst``. Project row ``model_slope`` with planted fault ``r1_unit_short``.
+     - trim at ``--samples 0`` at every corner and the model bench's V0, S and C at every corner, recorded in ``doc/mismatch.rst``. Project row ``model_slope`` with planted fault ``r1_branch_joint_off`` in tsm_ptat's layout.
    * - 15
      - The pnp collectors inject into the substrate under the input pair, a base-to-base drop of 100 uV moves the output by 0.54 K, and the netlisted pair had dummies on one axis only.
      - serious

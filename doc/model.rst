@@ -82,7 +82,7 @@ The residual is the quadratic's. In a check at tt before the cuts, the block run
 The model's slope as a row
 --------------------------
 
-The project row ``model_slope`` holds the model's S within half a percent of 1.80 mV/K, which centres a nominal part on code 16. Its planted fault ``r1_unit_short`` ends the second-last unit of R1's series string on the string's far end, so that string holds 23 units in place of 24 and R1 falls by 4 %, which moves the model's slope outside the row at every corner.
+The project row ``model_slope`` holds the model's S within half a percent of 1.80 mV/K, which centres a nominal part on code 16. Its planted fault ``r1_branch_joint_off`` draws the first bottom joint of R1's seven-unit branch one unit to the right in tsm_ptat's layout, so that the branch beside xr1p falls from 7/8 of a unit to 1/2 and R1 by 1.5 %, which moves the model's slope outside the row at every corner. Before tsm_ptat was drawn, the same row caught a netlist slip that shortened R1's series string by one unit.
 
 Trim yield
 ----------
