@@ -216,12 +216,12 @@ The power-down release was reviewed once it had signed off, by a reviewer with n
      - The eb strap from R1 to the Q8 emitters sits in series with R1, and metal's coefficient rivals the n+ segment's correction. 100 ohm of met1 moves the error at 125 C after an ideal trim by -0.33 to -0.43 K.
      - serious
      - Budget of 5 ohm with vias counted, R1's eb end facing tsm_core, nb and ea sensed by their own wires (``layout/README.md``).
-     - A scratch ptat and nominal trim run with 5 ohm of res_generic_m1 in eb at every corner: -0.018 to -0.020 K at 125 C after an ideal trim, recorded in ``layout/README.md``. The drawn strap's figure is added there when tsm_ptat and the top cell are drawn.
+     - A scratch ptat and nominal trim run with 5 ohm of res_generic_m1 in eb at every corner: -0.018 to -0.020 K at 125 C after an ideal trim, recorded in ``layout/README.md``. tsm_ptat's drawn part of the strap is 2.2 ohm by hand calculation from its drawing, about -0.004 K at 125 C, which leaves 2.8 ohm for the top cell's part, still to be drawn.
    * - 32
      - The copy stack sat in tsm_mirror and the core stacks in tsm_ptat, so two scripts could match them only in orientation. 1 mV of copy-to-core threshold moves the error at 125 C after an ideal trim by +0.61 to +0.74 K.
      - serious
      - The copy stack and its cascode moved into tsm_ptat beside stacks a and b, to be drawn as one common-centroid array with dummies. tsm_mirror takes the copy's drain as its port tap31.
-     - The trim rows at every corner and ``make trim-200`` on the moved netlist (``doc/mismatch.rst``). LVS of tsm_ptat and its own row on the three stacks' currents come with its drawing.
+     - The trim rows at every corner and ``make trim-200`` on the moved netlist (``doc/mismatch.rst``). tsm_ptat is drawn with the three stacks in one array, a b c c b a at every level. ``signoff/tsm_ptat.toml`` matches it by LVS and holds a's and the copy's currents to b's within 0.01 % in row ptat_source_match, and its planted fault, one copy unit's drain on b's, is caught by both.
    * - 33
      - 100 mV peak-to-peak of supply ripple at 1 to 30 MHz rectified into a fixed shift of the sample's mean, -2.5 mV at ss_cold and 20 MHz, which no averaging removes.
      - serious

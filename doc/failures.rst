@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note is a failure met while the first whole circuit was brought up at tt and checked at ss_cold and ff_hot, or later while its review findings were mended, tsm_core was drawn and the model was built, with its cause and the fix that is now in the netlists or the layout script. Every figure here comes from the schematic, unless a note names the extracted core, either from ``signoff sim`` on one bench at one corner or from a scratch ngspice deck of one block. Figures are before trim, except the trim error, which is after the one-point trim over 30 mismatch samples.
+Each note is a failure met while the first whole circuit was brought up at tt and checked at ss_cold and ff_hot, or later while its review findings were mended, tsm_core was drawn, the model was built and tsm_ptat, tsm_amp and tsm_mirror were drawn, with its cause and the fix that is now in the netlists or the layout script. Every figure here comes from the schematic, unless a note names the extracted core, either from ``signoff sim`` on one bench at one corner or from a scratch ngspice deck of one block. Figures are before trim, except the trim error, which is after the one-point trim over 30 mismatch samples.
 
 Slope at code 16 on the edge of its row
 ---------------------------------------
@@ -305,3 +305,22 @@ At ss, 125 C, 1.62 V with resistors and capacitors high (the crossing ss_hot_res
      - ss_cold rises to 0.269 mV at 1.50 pF and 0.491 mV at 1.60 pF
 
 - Not fixed: the one change that holds at every corner and at the crossing is more output current, which the supply current at ff_hot does not allow without a cut elsewhere. The crossing stays in ``signoff/pending`` with its figure.
+
+Planted faults that no bench reached once their blocks were drawn
+-----------------------------------------------------------------
+Three of the main configuration's planted faults, core_startup_removed, trim_pair_swapped and r1_unit_short, patched the schematics of tsm_amp, tsm_mirror and tsm_ptat.
+
+- Cause: once a block has its layout key in ``signoff/sietempmonitor.toml``, every bench simulates its extraction, so a patch to its schematic reaches no bench and the fault can no longer be caught.
+- Fix: each fault is now planted in the block's layout script, as a slip of the drawing.
+
+  - core_startup_removed leaves the clamp and the boost out of tsm_amp's NMOS row. core_startup reads 63.0 us at tt against 50 us (startup bench on a scratch copy with the patch).
+  - trim_pair_swapped turns the gate heads of one trim2 switch pair of tsm_mirror the other way. trim_law reads 4.006 steps at tt (codes bench on a scratch copy).
+  - r1_unit_short had no one-line counterpart in the drawn serpentine, where moving one joint by a unit removes two units or opens the chain. It is replaced by r1_branch_joint_off, the first bottom joint of R1's seven-unit branch drawn one unit to the right, which leaves unit 7 beside xr1p and units 6 to 1 open, so R1 falls by 1.5 % in place of 4 %. model_slope reads 1.8277 mV/K at tt against at most 1.809 (model bench on a scratch copy).
+
+Operating-point probes lost on extraction
+-----------------------------------------
+The opamp_margin row read Vds and Vdsat of tsm_amp's tail, load, second stage and sink, and the codes bench those of the copy's lowest source and its cascode in tsm_ptat, by their instance names. The noise bench checked one poly resistor of each size by name.
+
+- Cause: Magic renumbers the devices of an extracted block, so none of those names exists once the block is drawn.
+- Fix: each probed MOSFET has a replica of its schematic size in the bench, driven by ideal copies of its four terminal voltages, and Vdsat is read from the replica. The replicas draw their current from those copies alone. On the schematic blocks at tt the ptat and codes benches gave the same figures with the replicas as with the devices (opamp_margin 154.3 mV, the copy's margin 166.94 mV, supply current 24.944 uA). The noise bench's post-processing now asks that the poly resistors of each of the five blocks that hold them show thermal noise, found by their prefix in the noise summary.
+

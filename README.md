@@ -5,13 +5,13 @@ sietempmonitor is a trimmed die-temperature sensor, a hard macro on SKY130 for a
 ```
  vdd ──┬──────────────┬───────────────────────────┬──────────────────────┐
        │              │ pgate, pcas, pbias        │                      │ pbias
-   tsm_bias       tsm_ptat: three cascoded    tsm_mirror: R2 string,   tsm_follower:
-   beta           lvt stacks (a, b, copy)     32-tap tree mux, ──vtap─► lvt-input two-stage
-   multiplier,    in one array, base ──copy─► 10 pF on vtap            buffer, class-A ──► vout ──► ADC input
-   en inverter    lift, R1                    trim4..trim0             output, pull-down
+   tsm_bias       tsm_ptat (drawn): three     tsm_mirror (drawn): R2   tsm_follower:
+   beta           cascoded lvt stacks (a, b,  string, 32 taps,  ──vtap─► lvt-input two-stage
+   multiplier,    copy) in one array ──copy─► 10 pF on vtap            buffer, class-A ──► vout ──► ADC input
+   en inverter    base lift, R1               trim4..trim0             output, pull-down
  en ──┤               ea │   base │   │ nb
        │ nbias        tsm_core (drawn): Q1 (centre unit), Q8 (eight around it), 16 dummies, op-amp NMOS input pair
-       └────────► tsm_amp: op-amp tail, lvt load, second stage, Miller cap,
+       └────────► tsm_amp (drawn): op-amp tail, lvt load, second stage, Miller cap,
                            core loop start-up, parks ──► pgate
 ```
 
@@ -22,9 +22,11 @@ The specification's five blocks map onto six cells:
 | Specification's block | Cells |
 |---|---|
 | beta-multiplier reference with its start-up | tsm_bias |
-| 1:8 pnp core in a 3x3 common-centroid array | tsm_core (drawn), with the base lift and R1 in tsm_ptat |
+| 1:8 pnp core in a 3x3 common-centroid array | tsm_core, with the base lift and R1 in tsm_ptat |
 | two-stage Miller op-amp with its own start-up | tsm_core (its NMOS input pair, drawn beside the pnp field) and tsm_amp (the rest) |
 | cascoded PMOS mirror into the trimmed string | tsm_ptat (the copy stack and its cascode) and tsm_mirror (the R2 string, the tap tree, the trim inverters and the vtap capacitor) |
+
+Four cells are drawn, tsm_core, tsm_ptat, tsm_amp and tsm_mirror, each by one script in `layout/` with its own configuration in `signoff/`. tsm_bias, tsm_follower and the top cell are not drawn yet (`signoff/pending`).
 | two-stage PMOS-input follower | tsm_follower |
 
 The mirror's copy stack sits in tsm_ptat beside the two core stacks, so that the three stacks are drawn as one common-centroid array. A threshold difference of 1 mV between the copy and the core stacks moves the trimmed error at 125 C by 0.6 to 0.7 K, and drawn in two cells by two scripts they could be matched only in orientation. tsm_mirror takes the copy's drain as its port tap31, the top of the string.
@@ -127,6 +129,10 @@ Every test, as CI runs it (builds the generated netlist and the Python environme
 
 CI itself is `bash .ci/run`, which installs what it uses and then calls `make test`.
 
+The drawn blocks' GDS, which is not committed, is written to `build/gds/` by:
+
+    make gds
+
 Runs too long for CI are make targets whose results are recorded in `doc/`:
 
 | Target | Run | Record |
@@ -148,8 +154,8 @@ Runs too long for CI are make targets whose results are recorded in `doc/`:
 - `signoff`, the project's sign-off command, must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 and the sky130A kit under `$PDK_ROOT`.
 - OpenVAF, which compiles `veriloga/sietempmonitor.va` into `build/veriloga/sietempmonitor.osdi`. Every simulation of the main configuration loads it.
-- Magic and netgen, which signoff runs for DRC, LVS and extraction of tsm_core.
-- Python 3.9 or later with NumPy, Matplotlib for the plots, pytest for the tests and the klayout module for the layout script and the layout picture. `make` creates a virtual environment in `build/venv` with all four. The benches run their scripts as modules from the project's root, so they import the package `sietempmonitor` from the tree. `pip install .` installs it elsewhere.
+- Magic and netgen, which signoff runs for DRC, LVS and extraction of the drawn blocks.
+- Python 3.9 or later with NumPy 2, Matplotlib for the plots, pytest for the tests and the klayout module for the layout scripts and the layout picture. `make` creates a virtual environment in `build/venv` with all four. The benches run their scripts as modules from the project's root, so they import the package `sietempmonitor` from the tree. `pip install .` installs it elsewhere.
 
 The kit has no transmission-gate cell, so the ADC's sampling switch in `bench/adc_input.spice` is built from nfet_01v8 and pfet_01v8 and driven by kit inverters. That cell is part of the benches, not of the macro.
 
@@ -158,10 +164,10 @@ The kit has no transmission-gate cell, so the ADC's sampling switch in `bench/ad
 | Path | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a block, and the top `sietempmonitor.spice`. `tsm_mirror.spice` is generated by `tsm_mirror.py`. |
-| `layout/` | `tsm_core.py`, which draws tsm_core into `build/gds/tsm_core.gds`, and its note with the base-drop calculation |
+| `layout/` | one klayout.db script a drawn block, writing `build/gds/CELL.gds`, the small module `drawing.py` that they share, and the layout note with each block's drawing, results and hand-calculated straps |
 | `bench/` | ngspice decks, their post-processing scripts and the shared fixture |
 | `veriloga/` | the macro's Verilog-A model |
 | `sietempmonitor/` | product Python: measurement code, the production trim procedure, the model's equation and the trim-yield prediction |
-| `signoff/` | the macro's configuration, tsm_core's drawn configuration, the locked limits and the pending list |
+| `signoff/` | the macro's configuration, one configuration for each drawn block, the locked limits and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table, the notes on design failures, crossings, mismatch and the model, and the datasheet's PNGs, generated by `plots.py` |

@@ -323,16 +323,19 @@ The single reading from the weighted spectrum agrees with the bench's own integr
 | Cell | Drawn size | Area | Source |
 |---|---|---|---|
 | tsm_core | 196.9 x 57.5 um | 11,314 um² | `layout/README.md` |
+| tsm_ptat | 306.3 x 130.2 um | 39,875 um² | `layout/README.md` |
+| tsm_amp | 220.2 x 93.2 um | 20,527 um² | `layout/README.md` |
+| tsm_mirror | 107.5 x 75.0 um | 8,059 um² | `layout/README.md` |
 
-tsm_core holds the 5 x 5 pnp field (Q1 at the centre, Q8 around it, 16 dummies) and the core op-amp's input pair in its own guard ring. It passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction.
+tsm_core holds the 5 x 5 pnp field (Q1 at the centre, Q8 around it, 16 dummies) and the core op-amp's input pair in its own guard ring. tsm_ptat holds the three source stacks in one common-centroid array, R1 with its n+ segment, the base lift and the 2 pF capacitors on the op-amp's inputs. tsm_amp holds the op-amp's load quad, second stage, start-up and power-down, and its Miller and ripple capacitors. tsm_mirror holds the serpentine string, the tap tree, the five trim inverters and the vtap and string-top capacitors over them. Each passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction in its own configuration (`layout/README.md`).
 
 ![tsm_core as drawn](tsm_core_layout.png)
 
 ## Not yet drawn
 
-- tsm_bias, tsm_ptat, tsm_amp, tsm_mirror and tsm_follower are schematics only, with estimated wire loads, so the macro's outline, area and pin positions are not known yet. The vtap capacitor is 70.6 x 70.6 um of MIM, planned over the string. The ripple filters add 9 pF of MIM, about 4500 um²: 2 pF on the follower's well, 2 pF on each op-amp input, 1 pF from dp to pgate and 2 pF on the string's top, with the well filter's 400 um resistor.
+- tsm_bias and tsm_follower are schematics only, with estimated wire loads, and the top cell is not drawn, so the macro's outline, area and pin positions are not known yet. The follower's well filter adds 2 pF of MIM and a 400 um resistor.
 - The top-level routing between the blocks is not drawn, so its capacitance and the vss return of the whole macro are estimates.
-- Every figure above that involves more than tsm_core therefore rests on schematic blocks.
+- Every figure above that involves tsm_bias or tsm_follower therefore rests on their schematics.
 
 Open rows and unbuilt parts are listed in `signoff/pending`.
 

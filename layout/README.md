@@ -340,7 +340,7 @@ A scratch copy of the main configuration with 5 ohm of the kit's res_generic_m1 
 | ss_cold | 1.8010 / 1.8003 mV/K | 0.109 / 0.107 C | -0.038 / -0.058 C | -0.020 K |
 | ff_hot | 1.7995 / 1.7989 mV/K | 0.089 / 0.087 C | +0.136 / +0.118 C | -0.018 K |
 
-The error at -40 C moves by +0.008 to +0.009 K. At 5 ohm the strap costs about a twentieth of the 100 ohm case, as the linear estimate predicts, and no row moves by a visible amount. The budget is met by drawing, not by a bench, so the drawn strap's figure goes into this note when tsm_ptat and the top cell are drawn.
+The error at -40 C moves by +0.008 to +0.009 K. At 5 ohm the strap costs about a twentieth of the 100 ohm case, as the linear estimate predicts, and no row moves by a visible amount. The budget is met by drawing, not by a bench. tsm_ptat's part, from the segment's contacts to its bottom edge, is 2.2 ohm (section tsm_ptat), which leaves 2.8 ohm for the top cell's strap to tsm_core's eb pin, still to be drawn.
 
 ### nb and ea
 
