@@ -645,3 +645,27 @@ Every share but the pnp pair's agrees with the earlier one within twice the samp
      - -2.806 C
 
 Against the same run on commit 5bdc1f4 (+3.05 / -2.70 C at ff_hot, +3.15 / -2.98 C at ss_cold) the extremes moved by 0.17 C or less and sigma by under 0.03 C. Three samples of 400 lie beyond 2.5 C. So neither the move nor the new draws changed the population, and the 3.0 C goal stays missed by 0.16 to 0.21 C.
+
+``make trim-200`` on commit 7b6ba3e, with tsm_ptat, tsm_amp and tsm_mirror drawn and simulated from their extraction beside tsm_core (200 samples at seed 2, after trim), took 57 min on six cores, while CI ran beside it for its last 37 min.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 18
+
+   * - Corner
+     - Mean
+     - Sigma
+     - Mean + 3 sigma
+     - Mean - 3 sigma
+   * - ff_hot
+     - +0.275 C
+     - 0.932 C
+     - +3.072 C
+     - -2.521 C
+   * - ss_cold
+     - +0.047 C
+     - 0.963 C
+     - +2.935 C
+     - -2.841 C
+
+An extracted block holds every finger as a device of its own with its own mismatch draw, so every sample at the seed is a new part again. Against the schematic blocks of commit 3f58f66 the sigma fell by 0.04 to 0.05 C, about the sampling error of a sigma from 200 samples (5 %), and the means moved by 0.05 and 0.15 C. No sample of the 400 lies beyond 2.4 C. We read the drawing as leaving the population where it was. ss_cold now meets the 3.0 C goal, and ff_hot misses it by 0.07 C.

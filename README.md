@@ -35,73 +35,86 @@ en low powers the macro down: the bias lines and the core op-amp's nodes are par
 
 ## Results
 
-All figures below come from `signoff run signoff/sietempmonitor.toml` and `signoff run signoff/tsm_core.toml` in `bash .ci/run` on a clean clone of commit e1c6037 with an empty HOME, which ended SIGNOFF PASS on both in 14 min 13 s while `make trim-200` shared the machine's cores. CI on commit 14ec914, which only shares the benches' ADC input and slope constant, gave the same figures and ended SIGNOFF PASS on both in 10 min 18 s. tsm_core is simulated from its extracted layout (capacitance only) in every bench, and the other blocks from their schematics. The slope, linearity, supply, settling, start-up, stability, power-down, ripple and step rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
+All figures below come from `signoff run` of `signoff/sietempmonitor.toml` and of the four drawn blocks' configurations in `bash .ci/run` on a clean clone of commit b6befde with an empty HOME, which ended SIGNOFF PASS on all five. tsm_core, tsm_ptat, tsm_amp and tsm_mirror are simulated from their extracted layouts (capacitance only) in every bench, and tsm_bias and tsm_follower from their schematics. The slope, linearity, supply, settling, start-up, stability, power-down, ripple and step rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given, and the view "extracted" means these four blocks. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
 
 | Row | Limit | Value | Corner | View, trim |
 |---|---|---|---|---|
-| ptat_typical | 1.764 to 1.836 mV/K | 1.8009 mV/K | tt | extracted core, before trim |
-| ptat_corners | 1.70 to 1.92 mV/K | 1.7995 to 1.8010 mV/K | all three | extracted core, before trim |
-| nonlinearity | at most 0.75 C, extracted core | 0.109 C | ss_cold | extracted core, before trim |
-| nonlinearity_stretch | at most 0.3 C | 0.109 C | ss_cold | extracted core, before trim |
-| trim_error | within ±4.0 C, mean ± 3 sigma | -3.12 / +3.37 C | tt | extracted core, after trim |
-| trim_error_stretch | within ±2.5 C | +3.37 C, missed | tt | extracted core, after trim |
-| span | at least 0.28 V | 0.2925 V | ss_cold | extracted core, after trim |
-| line_sensitivity | at most 2.5 mV/V | 0.050 mV/V | ff_hot, 27 C | extracted core, before trim |
-| supply_current | at most 40 uA | 24.9 uA | tt | extracted core |
-| settling | at most 0.3 mV | 0.033 mV | tt | extracted core |
-| startup | at most 0.5 C | 0.015 C | ss_cold | extracted core |
-| bias_startup | at most 50 us | 3.2 us | ss_cold | extracted core |
-| core_startup | at most 50 us | 14.9 us | ss_cold | extracted core |
-| core_stability | at least 45 deg | 63.2 deg | ff_hot | extracted core |
-| follower_stability | at least 45 deg | 60.6 deg | ff_hot | extracted core |
-| model_match | at most 0.5 mV | 0.154 mV | tt | model against the extracted core, before trim |
+| ptat_typical | 1.764 to 1.836 mV/K | 1.8012 mV/K | tt | extracted, before trim |
+| ptat_corners | 1.70 to 1.92 mV/K | 1.7997 to 1.8014 mV/K | all three | extracted, before trim |
+| nonlinearity | at most 0.75 C, extracted core | 0.114 C | ss_cold | extracted, before trim |
+| nonlinearity_stretch | at most 0.3 C | 0.114 C | ss_cold | extracted, before trim |
+| trim_error | within ±4.0 C, mean ± 3 sigma | -2.89 / +3.44 C | ss_cold | extracted, after trim |
+| trim_error_stretch | within ±2.5 C | +3.44 C, missed | ss_cold | extracted, after trim |
+| span | at least 0.28 V | 0.2895 V | tt | extracted, after trim |
+| line_sensitivity | at most 2.5 mV/V | 0.041 mV/V | ff_hot, 27 C | extracted, before trim |
+| supply_current | at most 40 uA | 24.9 uA | tt | extracted |
+| settling | at most 0.3 mV | 0.031 mV | tt | extracted |
+| startup | at most 0.5 C | 0.012 C | ss_cold | extracted |
+| bias_startup | at most 50 us | 3.9 us | ss_cold | extracted |
+| core_startup | at most 50 us | 6.7 us | ss_cold | extracted |
+| core_stability | at least 45 deg | 65.0 deg | ff_hot | extracted |
+| follower_stability | at least 45 deg | 60.6 deg | ff_hot | extracted |
+| model_match | at most 0.5 mV | 0.119 mV | tt | model against the extracted blocks, before trim |
 
 The project adds rows of its own:
 
 | Row | Limit | Value | Corner | View |
 |---|---|---|---|---|
-| startup_final, output at the end of the 100 us ramp's transient against the live DC operating point | at most 0.1 C | 0.0001 C | ss_cold | extracted core |
-| startup_fast_error, output error 50 us after 1.62 V on a 1 us ramp | at most 0.5 C | 0.035 C | ss_cold | extracted core |
-| startup_fast_final, the 1 us ramp's end against the live operating point | at most 0.1 C | 0.0001 C | tt | extracted core |
-| core_settle, core current within 1 % after 1.62 V on the 100 us ramp | at most 25 us | 14.9 us | ss_cold | extracted core |
-| supply_current_corners, supply current from the start-up bench's transient | at most 40 uA | 38.2 uA | ff_hot | extracted core |
-| supply_rejection_1mhz, rejection at the closed 2 pF at 1 MHz | at least 26 dB | 38.8 dB | ff_hot | extracted core |
-| supply_rejection_least, least rejection over 100 Hz to 100 MHz | at least 20 dB | 25.7 dB | ss_cold | extracted core |
-| ripple_shift, largest shift of the sample's mean under 100 mV peak-to-peak of supply ripple at 1 to 30 MHz | at most 0.9 mV | 0.298 mV | ss_cold | extracted core |
-| opamp_margin, smallest Vds - Vdsat of the core op-amp over -40 to 125 C | at least 50 mV | 150.3 mV | ff_hot | extracted core |
-| trim_law, every code's output over code 16's against 1 + 0.004 (code - 16) | at most 0.5 step | 0.011 step | ss_cold | extracted core |
-| model_slope, the model's S at vtap from its block runs | 1.791 to 1.809 mV/K | 1.7992 to 1.8003 mV/K | all three | extracted core, before trim |
-| off_current, supply current with en low | at most 1 uA | 0.055 uA | ff_hot | extracted core |
-| off_output, vout with en low | at most 10 mV | 0.026 mV | ff_hot | extracted core |
-| wake_error, output error 50 us after en rises | at most 0.5 C | 0.0078 C | ss_cold | extracted core |
-| wake_core_settle, core current within 1 % after en rises | at most 25 us | 16.7 us | ss_cold | extracted core |
-| wake_pulse_final, output 150 us after a 200 ns en low pulse against the live operating point | at most 0.1 C | 0.0002 C | tt | extracted core |
-| wake_ramp_final, en low from 50 to 80 us of the 100 us supply ramp, the end against the live operating point | at most 0.1 C | 0.0002 C | ss_cold | extracted core |
-| supply_step_recovery, the sample within 0.5 C after a 100 mV supply step in 100 ns and after the step back | at most 10 us | 7.51 us | ss_cold | extracted core |
+| startup_final, output at the end of the 100 us ramp's transient against the live DC operating point | at most 0.1 C | 0.0001 C | ss_cold | extracted |
+| startup_fast_error, output error 50 us after 1.62 V on a 1 us ramp | at most 0.5 C | 0.014 C | ss_cold | extracted |
+| startup_fast_final, the 1 us ramp's end against the live operating point | at most 0.1 C | 0.0001 C | tt | extracted |
+| core_settle, core current within 1 % after 1.62 V on the 100 us ramp | at most 25 us | 6.7 us | ss_cold | extracted |
+| supply_current_corners, supply current from the start-up bench's transient | at most 40 uA | 38.2 uA | ff_hot | extracted |
+| supply_rejection_1mhz, rejection at the closed 2 pF at 1 MHz | at least 26 dB | 39.1 dB | ff_hot | extracted |
+| supply_rejection_least, least rejection over 100 Hz to 100 MHz | at least 20 dB | 24.0 dB | ss_cold | extracted |
+| ripple_shift, largest shift of the sample's mean under 100 mV peak-to-peak of supply ripple at 1 to 30 MHz | at most 0.9 mV | 0.223 mV | ss_cold | extracted |
+| opamp_margin, smallest Vds - Vdsat of the core op-amp over -40 to 125 C | at least 50 mV | 150.3 mV | ff_hot | extracted |
+| trim_law, every code's output over code 16's against 1 + 0.004 (code - 16) | at most 0.5 step | 0.011 step | ss_cold | extracted |
+| model_slope, the model's S at vtap from its block runs | 1.791 to 1.809 mV/K | 1.7993 to 1.8006 mV/K | all three | extracted, before trim |
+| off_current, supply current with en low | at most 1 uA | 0.055 uA | ff_hot | extracted |
+| off_output, vout with en low | at most 10 mV | 0.029 mV | ff_hot | extracted |
+| wake_error, output error 50 us after en rises | at most 0.5 C | 0.0058 C | ss_cold | extracted |
+| wake_core_settle, core current within 1 % after en rises | at most 25 us | 18.4 us | ss_cold | extracted |
+| wake_pulse_final, output 150 us after a 200 ns en low pulse against the live operating point | at most 0.1 C | 0.0003 C | ss_cold | extracted |
+| wake_ramp_final, en low from 50 to 80 us of the 100 us supply ramp, the end against the live operating point | at most 0.1 C | 0.0002 C | ss_cold | extracted |
+| supply_step_recovery, the sample within 0.5 C after a 100 mV supply step in 100 ns and after the step back | at most 10 us | 8.20 us | tt | extracted |
 | core_dvbe_slope, tsm_core alone, delta-VBE at 2 uA a branch over -40 to 125 C | 175 to 187 uV/K | 182.43 to 182.46 uV/K | all three | extracted layout (signoff/tsm_core.toml) |
 
-tsm_core passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction, with SIGNOFF PASS on its own configuration. Its planted fault, one Q8 unit drawn as a dummy, is caught by LVS and by core_dvbe_slope. The main configuration's planted faults are caught as follows:
+Each drawn block passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction, and holds one row on the block alone, with SIGNOFF PASS on its own configuration in the same CI run. Each has a planted layout fault, caught by LVS and by its row (`layout/README.md`).
+
+| Block | Row | Limit | Value | Planted fault |
+|---|---|---|---|---|
+| tsm_core | core_dvbe_slope, delta-VBE at 2 uA a branch over -40 to 125 C | 175 to 187 uV/K | 182.43 to 182.46 uV/K | one Q8 unit drawn as a dummy |
+| tsm_ptat | ptat_source_match, a's and the copy's currents against b's at the core's bias | at most 0.01 % | 1.2e-4 % at ff_hot | one copy unit's drain on b's |
+| tsm_amp | amp_systematic_offset, the op-amp's input offset with tsm_core's pair | -250 to +250 uV | -58 to +112 uV | a load dummy wired to dp |
+| tsm_mirror | mirror_law, vtap at every code against 1 + 0.004 (code - 16) | at most 0.25 step | 0.003 step at ff_hot | tap 7 brought out one unit low |
+
+The main configuration's planted faults are caught as follows. The first three are slips in the layout scripts of the drawn blocks, since a patch to a drawn block's schematic no longer reaches any bench (`doc/failures.rst`).
 
 | Fault | Caught by | Figure |
 |---|---|---|
-| core_startup_removed, the core loop's start-up left out | core_startup | 102.6 us at ss_cold |
-| trim_pair_swapped, two trim bits' switches swapped | trim_law | 4.0 steps at every corner |
-| r1_unit_short, one unit of R1's series string shorted | model_slope | 1.874 to 1.875 mV/K at every corner |
+| core_startup_removed, the core loop's start-up clamp and boost left out of tsm_amp's drawing | core_startup | 98.6 us at ss_cold |
+| trim_pair_swapped, one trim2 switch pair of tsm_mirror drawn with its gates swapped | trim_law | 4.0 steps at every corner |
+| r1_branch_joint_off, a joint of R1's seven-unit branch in tsm_ptat drawn one unit to the right | model_slope | 1.827 to 1.828 mV/K at every corner |
 | bias_startup_ungated, the reference start-up's power-down devices left out | off_current | 54.0 to 72.2 uA at every corner |
 
-The error after trim on more samples, all on the extracted core after trim:
+The error after trim, with the three new blocks extracted and with their schematics. Extraction gives every finger a mismatch draw of its own, so every sample at a seed is a new part and the two views compare as populations.
 
-| Run | ff_hot | ss_cold | tt |
-|---|---|---|---|
-| CI, 30 samples, commit e1c6037 | +2.86 / -2.29 C | +3.32 / -2.86 C | +3.37 / -3.12 C |
-| `make trim-200`, 200 samples at seed 2, commit 3f58f66 | +3.16 / -2.71 C | +3.21 / -2.81 C | not run |
-| `make trim-200`, 200 samples at seed 2, commit 5bdc1f4, copy stack in tsm_mirror | +3.05 / -2.70 C | +3.15 / -2.98 C | not run |
+| Run | View | ff_hot | ss_cold | tt |
+|---|---|---|---|---|
+| CI, 30 samples, commit b6befde | extracted | +2.34 / -2.28 C | +3.44 / -2.89 C | +3.19 / -3.07 C |
+| CI, 30 samples, commit e1c6037 | tsm_core extracted, schematic tsm_ptat, tsm_amp, tsm_mirror | +2.86 / -2.29 C | +3.32 / -2.86 C | +3.37 / -3.12 C |
+| `make trim-200`, 200 samples at seed 2, commit 7b6ba3e | extracted | +3.07 / -2.52 C | +2.93 / -2.84 C | not run |
+| `make trim-200`, 200 samples at seed 2, commit 3f58f66 | tsm_core extracted, schematic tsm_ptat, tsm_amp, tsm_mirror | +3.16 / -2.71 C | +3.21 / -2.81 C | not run |
+| `make trim-200`, 200 samples at seed 2, commit 5bdc1f4, copy stack in tsm_mirror | tsm_core extracted | +3.05 / -2.70 C | +3.15 / -2.98 C | not run |
 
-A nominal part trims to code 16 at every corner and keeps +0.18, +0.61 and -0.45 C at tt, ss_cold and ff_hot (`make descriptions`, the trim bench at `--samples 0`), most of it the trim's quantisation: after an ideal trim it keeps at most 0.23 C. `make descriptions` gives the same figures under the kit's two other descriptions of res_high_po within 0.1 C after an ideal trim (`doc/datasheet.md`). The copy stack's move into tsm_ptat changed the order of the mismatch draws, so every sample at a given seed is a new part, and 200 samples give the same figures within 0.17 C. `doc/mismatch.rst` takes the spread apart on the earlier R1 and again at ff_hot on the R1 and netlist built here, where the shares agree, and records three attempts at the 2.5 C stretch row, which stays out of reach because the pnp pair's XTI mismatch and the trim quantisation alone leave about 0.87 K of sigma at 125 C. `doc/model.rst` compares the model's prediction with the transistors on the earlier R1, and was not rerun.
+Over 200 samples the sigma fell by 0.04 to 0.05 C, about the sampling error of a sigma from 200 samples, and no sample of the 400 lies beyond 2.4 C (`doc/mismatch.rst`). The worst corner of CI's 30 samples moved from tt to ss_cold, by 0.07 C.
+
+With tsm_ptat, tsm_amp and tsm_mirror from their schematics, a nominal part trims to code 16 at every corner and keeps +0.18, +0.61 and -0.45 C at tt, ss_cold and ff_hot (`make descriptions`, the trim bench at `--samples 0`, not rerun on the drawn blocks), most of it the trim's quantisation: after an ideal trim it keeps at most 0.23 C. `make descriptions` gives the same figures under the kit's two other descriptions of res_high_po within 0.1 C after an ideal trim (`doc/datasheet.md`). The copy stack's move into tsm_ptat changed the order of the mismatch draws, so every sample at a given seed is a new part, and 200 samples give the same figures within 0.17 C. `doc/mismatch.rst` takes the spread apart on the earlier R1 and again at ff_hot on the R1 and netlist built here, where the shares agree, and records three attempts at the 2.5 C stretch row, which stays out of reach because the pnp pair's XTI mismatch and the trim quantisation alone leave about 0.87 K of sigma at 125 C. `doc/model.rst` compares the model's prediction with the transistors on the earlier R1, and was not rerun.
 
 The supply current stays within 40 uA at every corner of the lock, and reaches 41.5 uA at the crossing of slow devices, 1.62 V and 125 C with low resistors (`doc/crossings.rst`).
 
-The outer codes at tt (`make plots`, the ptat bench at codes 0, 16 and 31, extracted core, before trim) give 1.6856, 1.8009 and 1.9090 mV/K, 0.936 and 1.060 of code 16's slope as the trim law asks, with nonlinearity of 0.107 C at each. `make ptat-codes` runs the same two outer codes alone.
+The outer codes at tt (`make plots`, the ptat bench at codes 0, 16 and 31, extracted core and schematic tsm_ptat, tsm_amp and tsm_mirror, before trim, not rerun on the drawn blocks) give 1.6856, 1.8009 and 1.9090 mV/K, 0.936 and 1.060 of code 16's slope as the trim law asks, with nonlinearity of 0.107 C at each. `make ptat-codes` runs the same two outer codes alone.
 
 What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
 

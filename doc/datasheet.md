@@ -4,7 +4,7 @@ sietempmonitor is a die-temperature sensor, a hard macro on SKY130 for a microco
 
 A 1:8 pair of substrate pnp transistors develops delta-VBE, which a two-stage op-amp forces across R1. A third cascoded source stack, drawn in one array with the core's two, copies the core current into a res_high_po string, the trim pins select one of its 32 taps, a 10 pF capacitor filters the tap, and a two-stage follower drives the tap voltage into the ADC's 2 pF sampling input. Smaller capacitors on the op-amp's inputs, its first stage's output, the string's top and the follower's filtered well keep supply ripple from shifting the output.
 
-Every figure here is a simulation in ngspice on the kit's models, with tsm_core extracted from its drawn layout (capacitance only) and the other blocks from their schematics with estimated wire loads. Each figure names its run and says whether it is before or after trim. A Verilog-A model of the macro is described in `doc/model.rst`.
+Every figure here is a simulation in ngspice on the kit's models. The ci run simulates tsm_core, tsm_ptat, tsm_amp and tsm_mirror extracted from their drawn layouts (capacitance only) and tsm_bias and tsm_follower from their schematics with estimated wire loads. The other runs were made before tsm_ptat, tsm_amp and tsm_mirror were drawn, with tsm_core extracted and the other blocks from their schematics. Each figure names its run and says whether it is before or after trim. A Verilog-A model of the macro is described in `doc/model.rst`.
 
 ## Block diagram
 
@@ -53,22 +53,22 @@ The three corners are those of the specification:
 
 Benches that sweep temperature cover -40 to 125 C at every corner. Min and max are over the three corners and Typ is tt, at code 16 and with en high unless the row says otherwise. The runs are:
 
-- **ci**, `bash .ci/run` on a clean clone of commit e1c6037, the rows of `signoff/sietempmonitor.toml` at their corners.
+- **ci**, `bash .ci/run` on a clean clone of commit b6befde, the rows of `signoff/sietempmonitor.toml` at their corners, with four blocks extracted.
 - **own**, `make datasheet-runs`, the noise, supply and code_step benches of `bench/datasheet.toml` at the three corners.
 - **main**, `make datasheet-runs`, the main configuration's benches other than trim and powerdown, at their rows' corners.
 - **plots**, `make plots`, the runs behind the plots, at tt.
 - **ripple**, `signoff sim signoff/sietempmonitor.toml BENCH --corner tt,ss_cold,ff_hot -j 3`, one bench at a time, for settle, follower_loop, psrr, startup, core_loop, ptat, powerdown and ripple, on commit ab1caa0.
 - **records**, the two `signoff sim` commands of `make datasheet-runs` limited to the noise and ground benches (own) and the step bench (main), at the three corners.
 
-The own, main and plots runs, and the runs outside CI named below unless they name a later commit, were made on the netlists and benches of commit 5bdc1f4. The ripple filters came after, so the rows of the benches that the ripple runs cover now quote those runs. Their ptat figures equal the main run's, since the filters change no DC level. The line, codes, noise, supply, code_step and trim benches, the model and the plots were not rerun on ab1caa0. The records runs were made on commit 3f58f66, with the ripple filters. Every figure below is from the extracted tsm_core (capacitance only) with the other blocks on their schematics, which is what `signoff sim` simulates for this configuration.
+The own, main and plots runs, and the runs outside CI named below unless they name a later commit, were made on the netlists and benches of commit 5bdc1f4. The ripple filters came after, so the rows of the benches that the ripple runs cover now quote those runs. Their ptat figures equal the main run's, since the filters change no DC level. The line, codes, noise, supply, code_step and trim benches, the model and the plots were not rerun on ab1caa0. The records runs were made on commit 3f58f66, with the ripple filters. Every figure below but those of the ci run is from the extracted tsm_core (capacitance only) with the other blocks on their schematics. The ci run's figures are with tsm_ptat, tsm_amp and tsm_mirror extracted too, as `signoff sim` now simulates this configuration.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Trim state | Run |
 |---|---|---|---|---|---|---|---|
 | Output slope | best fit over -40 to 125 C | 1.7995 | 1.8009 | 1.8010 | mV/K | before trim | main, ptat |
 | Output at 27 C | | 539.5 | 540.3 | 541.1 | mV | before trim | main, ptat |
 | Nonlinearity | largest deviation from the best-fit line | 0.089 | 0.107 | 0.109 | C | before trim | main, ptat |
-| Error after trim | mean ± 3 sigma of 30 mismatch samples, -40 to 125 C | -3.12 | -3.12 / +3.37 | +3.37 | C | after trim | ci, trim |
-| Span, -40 to 125 C | smallest of 30 samples | 0.2925 | 0.2925 | | V | after trim | ci, trim |
+| Error after trim | mean ± 3 sigma of 30 mismatch samples, -40 to 125 C | -3.07 | -3.07 / +3.19 | +3.44 | C | after trim | ci, trim |
+| Span, -40 to 125 C | smallest of 30 samples | 0.2895 | 0.2895 | | V | after trim | ci, trim |
 | Trim law error | each code's output over code 16's against the law | 0.0086 | 0.0094 | 0.0112 | steps | all 32 codes | main, codes |
 | Line sensitivity | 1.62 to 1.98 V at 27 C | 0.017 | 0.030 | 0.050 | mV/V | before trim | main, line |
 | Supply current | 27 C | 21.5 | 24.9 | 30.4 | uA | | own, supply |
@@ -95,7 +95,7 @@ The own, main and plots runs, and the runs outside CI named below unless they na
 | Output noise | the same, at 1.8 mV/K | 128 | 145 | 166 | mK rms | before trim | records, noise |
 | Noise of a mean | 16 readings 2.2 us apart, estimate from .noise | 145 | 148 | 150 | uV rms | before trim | records, noise |
 | Noise of a mean | 64 readings 2.2 us apart, estimate from .noise | 115 | 118 | 118 | uV rms | before trim | records, noise |
-| Model against transistors | largest difference over -40 to 125 C at code 16 | | 0.154 | | mV | before trim | ci, model |
+| Model against transistors | largest difference over -40 to 125 C at code 16 | | 0.119 | | mV | before trim | ci, model |
 
 The specification bounds the supply current at 40 uA, and the project holds it there at every corner from the start-up bench's transient (row supply_current_corners). At the crossing of slow devices, 1.62 V and 125 C with low resistors the macro draws 41.5 uA, and with typical devices at 1.8 V, 125 C and low resistors 39.8 uA (`doc/crossings.rst`).
 
@@ -132,11 +132,11 @@ A trim step is 0.4 % of the output, about 1.2 C at 300 K, so the quantisation al
 
 | Corner | Mean - 3 sigma | Mean + 3 sigma | Smallest span | Run |
 |---|---|---|---|---|
-| tt | -3.12 C | +3.37 C | 0.2925 V | ci, trim |
-| ss_cold | -2.86 C | +3.32 C | 0.2925 V | ci, trim |
-| ff_hot | -2.29 C | +2.86 C | 0.2935 V | ci, trim |
+| tt | -3.07 C | +3.19 C | 0.2895 V | ci, trim |
+| ss_cold | -2.89 C | +3.44 C | 0.2895 V | ci, trim |
+| ff_hot | -2.28 C | +2.34 C | 0.2903 V | ci, trim |
 
-All are after the one-point trim at 27 C, over 30 mismatch samples at CI's seed, with the extracted core. The specification asks for ±4.0 C and sets a stretch goal of ±2.5 C, which these samples miss by 0.4 to 0.9 C at every corner. On 200 samples at seed 2 (`make trim-200` on commit 3f58f66) the same circuit gives +3.16 / -2.71 C at ff_hot and +3.21 / -2.81 C at ss_cold. `doc/mismatch.rst` attributes the spread by block on the earlier R1 and again at ff_hot on the circuit built now, and the model's yield prediction in `doc/model.rst` was not rerun on the R1 built here (`signoff/pending`).
+All are after the one-point trim at 27 C, over 30 mismatch samples at CI's seed, with the four drawn blocks extracted. The specification asks for ±4.0 C and sets a stretch goal of ±2.5 C, which these samples miss at ff_hot by 0.16 C and at tt and ss_cold by 0.7 to 0.9 C. On 200 samples at seed 2 (`make trim-200` on commit 7b6ba3e, the same blocks extracted) the same circuit gives +3.07 / -2.52 C at ff_hot and +2.93 / -2.84 C at ss_cold, against +3.16 / -2.71 C and +3.21 / -2.81 C with the schematics of tsm_ptat, tsm_amp and tsm_mirror on commit 3f58f66. `doc/mismatch.rst` attributes the spread by block on the earlier R1 and again at ff_hot on the circuit built now, and the model's yield prediction in `doc/model.rst` was not rerun on the R1 built here (`signoff/pending`).
 
 ### Under each description of the resistor
 
@@ -279,6 +279,8 @@ The macro has its own start-up in the bias reference and in the core loop. With 
 | ff_hot | 0 us | 0 us | 3.9 us | 10.7 us | ripple, startup |
 
 Settle times count from the moment vdd reaches 1.62 V, so 0 us means settled by then.
+
+With tsm_ptat, tsm_amp and tsm_mirror extracted, the core settles by 6.7 us at ss_cold on the 100 us ramp (ci, startup) and by 15.0 us on the 1 us ramp (`signoff sim` of the startup bench at ss_cold on commit 7b6ba3e). With any one of the three extracted alone it took 12.9 to 14.8 us on the 100 us ramp, and with all six blocks from their schematics 15.0 us (scratch copies of the configuration, the same bench and corner). The figure moves by several microseconds with small changes of the loop's capacitances, so we design against the slowest of them, 15.0 us, under the 25 us of the project's row.
 
 ## Supply current over temperature
 

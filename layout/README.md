@@ -69,13 +69,13 @@ The emitter exits differ by 6.9 um of met3, about 0.27 ohm. At 2 uA that is 0.5 
 
 ### Results
 
-From `signoff run signoff/tsm_core.toml` on the drawn core, before trim:
+From `signoff run signoff/tsm_core.toml` on the drawn core, before trim, in CI on commit b6befde:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS, netgen | 33 devices and 8 ports match |
-| wiring capacitance, C only | 641 fF |
+| LVS, netgen | 33 devices and 9 ports match |
+| wiring capacitance, C only | 687 fF |
 | core_dvbe_slope, 175 to 187 uV/K | 182.43 uV/K at ss_cold, 182.44 at tt, 182.46 at ff_hot |
 | planted fault `q8_unit_dropped` | caught by LVS (8 Q8 units in the schematic, 7 drawn) and by core_dvbe_slope (170.75 uV/K) |
 
