@@ -35,7 +35,7 @@ en low powers the macro down: the bias lines and the core op-amp's nodes are par
 
 ## Results
 
-All figures below come from `signoff run` of `signoff/sietempmonitor.toml` and of the four drawn blocks' configurations in `bash .ci/run` on a clean clone of commit b6befde with an empty HOME, which ended SIGNOFF PASS on all five. tsm_core, tsm_ptat, tsm_amp and tsm_mirror are simulated from their extracted layouts (capacitance only) in every bench, and tsm_bias and tsm_follower from their schematics. The slope, linearity, supply, settling, start-up, stability, power-down, ripple and step rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given, and the view "extracted" means these four blocks. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
+All figures below come from `signoff run` of `signoff/sietempmonitor.toml` and of the four drawn blocks' configurations in `bash .ci/run` on a clean clone of commit b6befde with an empty HOME, which ended SIGNOFF PASS on all five in 31 min 41 s while `make trim-200` shared the machine's cores. CI on commit d5ffeb6, which changes only the documents, gave the same figures and ended SIGNOFF PASS on all five in 20 min 9 s on a quiet machine. tsm_core, tsm_ptat, tsm_amp and tsm_mirror are simulated from their extracted layouts (capacitance only) in every bench, and tsm_bias and tsm_follower from their schematics. The slope, linearity, supply, settling, start-up, stability, power-down, ripple and step rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given, and the view "extracted" means these four blocks. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
 
 | Row | Limit | Value | Corner | View, trim |
 |---|---|---|---|---|
