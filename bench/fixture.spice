@@ -7,11 +7,7 @@ vsupply supply 0 dc {vdd} pwl(0 {vdd*(1 - ramped)} {ramp} {vdd})
 vripple supply rippled dc 0 sin(0 0 1meg)
 rsupply rippled vdd 10
 
-.param bit4={floor(code/16) - 2*floor(code/32)}
-.param bit3={floor(code/8) - 2*floor(code/16)}
-.param bit2={floor(code/4) - 2*floor(code/8)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit0={code - 2*floor(code/2)}
+.include trim_bits.spice
 vtrim4 pin4 0 dc {vdd*bit4} pwl(0 {vdd*bit4*(1 - ramped)} {ramp} {vdd*bit4})
 vtrim3 pin3 0 dc {vdd*bit3} pwl(0 {vdd*bit3*(1 - ramped)} {ramp} {vdd*bit3})
 vtrim2 pin2 0 dc {vdd*bit2} pwl(0 {vdd*bit2*(1 - ramped)} {ramp} {vdd*bit2})

@@ -16,11 +16,7 @@ cw_vtap vtap 0 10f
 * WHOLE MACRO FOR VTAP
 * A second copy on its own supply, at this corner and code, gives the tap voltage.
 .param code=16
-.param bit4={floor(code/16) - 2*floor(code/32)}
-.param bit3={floor(code/8) - 2*floor(code/16)}
-.param bit2={floor(code/4) - 2*floor(code/8)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit0={code - 2*floor(code/2)}
+.include trim_bits.spice
 vmacro macro_vdd 0 {vdd}
 vmacro4 macro_trim4 0 {vdd*bit4}
 vmacro3 macro_trim3 0 {vdd*bit3}

@@ -2,11 +2,7 @@
 .include ../netlist/tsm_mirror.spice
 
 .param code=16
-.param bit4={floor(code/16) - 2*floor(code/32)}
-.param bit3={floor(code/8) - 2*floor(code/16)}
-.param bit2={floor(code/4) - 2*floor(code/8)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit0={code - 2*floor(code/2)}
+.include trim_bits.spice
 
 * 2 uA into the string's top, as the copy source gives at 27 C
 vsupply vdd 0 dc {vdd}

@@ -19,12 +19,7 @@ SUPPLY = """* SUPPLY AND TRIM PINS
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 10
 .param code=16
-.param bit4={floor(code/16) - 2*floor(code/32)}
-.param bit3={floor(code/8) - 2*floor(code/16)}
-.param bit2={floor(code/4) - 2*floor(code/8)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit0={code - 2*floor(code/2)}
-vtrim4 pin4 0 dc {vdd*bit4}
+""" + f".include {ROOT}/bench/trim_bits.spice\n" + """vtrim4 pin4 0 dc {vdd*bit4}
 vtrim3 pin3 0 dc {vdd*bit3}
 vtrim2 pin2 0 dc {vdd*bit2}
 vtrim1 pin1 0 dc {vdd*bit1}
