@@ -115,7 +115,10 @@ def circuit(description):
     files = [header]
     for source in (os.environ["SIGNOFF_NETLIST"], f"{ROOT}/netlist/sietempmonitor.spice", f"{ROOT}/bench/fixture.spice"):
         copy = os.path.join(directory, f"{description}_{os.path.basename(source)}")
-        text = substitute(source, copy, instances)
+        # The copy lives in the run's folder, where ngspice would look for the source's relative
+        # includes, so they are made absolute.
+        beside = [(r"(?m)^\.include\s+(?!/)(\S+)", rf".include {os.path.dirname(source)}/\1")]
+        text = substitute(source, copy, instances + beside)
         left = re.search(rf"^x\S*\s.*\b{DEVICE}(_\w+)?\b.*$", text, re.MULTILINE | re.IGNORECASE)
         if left:
             raise SystemExit(f"{source} keeps an instance that the {description} description does not cover: {left.group(0)}")
