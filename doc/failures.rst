@@ -313,14 +313,14 @@ Three of the main configuration's planted faults, core_startup_removed, trim_pai
 - Cause: once a block has its layout key in ``signoff/sietempmonitor.toml``, every bench simulates its extraction, so a patch to its schematic reaches no bench and the fault can no longer be caught.
 - Fix: each fault is now planted in the block's layout script, as a slip of the drawing.
 
-  - core_startup_removed leaves the clamp and the boost out of tsm_amp's NMOS row. core_startup reads 63.0 us at tt against 50 us (startup bench on a scratch copy with the patch).
-  - trim_pair_swapped turns the gate heads of one trim2 switch pair of tsm_mirror the other way. trim_law reads 4.006 steps at tt (codes bench on a scratch copy).
-  - r1_unit_short had no one-line counterpart in the drawn serpentine, where moving one joint by a unit removes two units or opens the chain. It is replaced by r1_branch_joint_off, the first bottom joint of R1's seven-unit branch drawn one unit to the right, which leaves unit 7 beside xr1p and units 6 to 1 open, so R1 falls by 1.5 % in place of 4 %. model_slope reads 1.8277 mV/K at tt against at most 1.809 (model bench on a scratch copy).
+  - core_startup_removed leaves the clamp and the boost out of tsm_amp's NMOS row. core_startup reads 63.0 us at tt against 50 us (startup bench on a scratch copy with the patch, tsm_core, tsm_amp and tsm_mirror extracted, before trim).
+  - trim_pair_swapped turns the gate heads of one trim2 switch pair of tsm_mirror the other way. trim_law reads 4.006 steps at tt (codes bench on a scratch copy with the patch, tsm_core and tsm_mirror extracted).
+  - r1_unit_short had no one-line counterpart in the drawn serpentine, where moving one joint by a unit removes two units or opens the chain. It is replaced by r1_branch_joint_off, the first bottom joint of R1's seven-unit branch drawn one unit to the right, which leaves unit 7 beside xr1p and units 6 to 1 open, so R1 falls by 1.5 % in place of 4 %. model_slope reads 1.8277 mV/K at tt against at most 1.809 (model bench on a scratch copy with the patch, tsm_core, tsm_ptat, tsm_amp and tsm_mirror extracted, before trim).
 
 Operating-point probes lost on extraction
 -----------------------------------------
 The opamp_margin row read Vds and Vdsat of tsm_amp's tail, load, second stage and sink, and the codes bench those of the copy's lowest source and its cascode in tsm_ptat, by their instance names. The noise bench checked one poly resistor of each size by name.
 
 - Cause: Magic renumbers the devices of an extracted block, so none of those names exists once the block is drawn.
-- Fix: each probed MOSFET has a replica of its schematic size in the bench, driven by ideal copies of its four terminal voltages, and Vdsat is read from the replica. The replicas draw their current from those copies alone. On the schematic blocks at tt the ptat and codes benches gave the same figures with the replicas as with the devices (opamp_margin 154.3 mV, the copy's margin 166.94 mV, supply current 24.944 uA). The noise bench's post-processing now asks that the poly resistors of each of the five blocks that hold them show thermal noise, found by their prefix in the noise summary.
+- Fix: each probed MOSFET has a replica of its schematic size in the bench, driven by ideal copies of its four terminal voltages, and Vdsat is read from the replica. The replicas draw their current from those copies alone. On the schematic blocks, with the extracted core, at tt before trim, the ptat and codes benches gave the same figures with the replicas as with the devices (opamp_margin 154.3 mV, the copy's margin 166.94 mV, supply current 24.944 uA). The noise bench's post-processing now asks that the poly resistors of each of the five blocks that hold them show thermal noise, found by their prefix in the noise summary.
 
