@@ -41,9 +41,4 @@ xms6 kick en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 xparkn nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nbias to vss turns off every sink
 xparkp pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pbias to vdd turns off every pbias source
 xparkc pcas en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pcas to vdd turns off the cascodes
-
-* WIRE LOADS
-cw_nbias nbias vss 30f
-cw_pbias pbias vss 30f
-cw_pcas pcas vss 20f
 .ends tsm_bias

@@ -305,6 +305,95 @@ Of the wiring capacitance, 418 fF lies between vtap and vss and 95 fF between ta
 
 With the extracted tsm_mirror in a scratch copy of `signoff/sietempmonitor.toml`, and the other blocks but tsm_core from their schematics, the codes bench at tt gives 0.0094 steps and 0.540329 V at code 16 with either view of tsm_mirror. The startup bench at ss_cold on the 1 us ramp gives an error of 0.0448 C against 0.0345 C with the schematic mirror, within the row's 0.5 C.
 
+## tsm_bias
+
+`tsm_bias.py` draws tsm_bias with klayout.db and writes `build/gds/tsm_bias.gds`, which is not committed. It draws the MOSFETs and the degeneration resistor from shapes, the resistor's 0.69 um units as Magic's PCell draws them, and places the kit's `sky130_fd_sc_hd__inv_1` for en_b. `signoff/tsm_bias.toml` checks the drawing.
+
+The cell is 147.6 x 42.5 um (6,267 um²). From the bottom edge up lie the degeneration resistor, the NMOS row on its p-tap rail, a channel of met2 tracks and the PMOS row in its n-well under the vdd rail, all inside one substrate ring.
+
+### Drawing
+
+- xmn1 and the four xmn2 units stand in one row of 2/8 units in the order 2a 2b 1 2c 2d, so that xmn1 and the four share one centroid, with a dummy on vss at each end. Each pair of xmn2 units shares its drain. xmn1 has a diffusion of its own between the pairs, since its source is vss and theirs is degen.
+- xmn3, the half unit that sets pcas, follows the right dummy on the same edge and the same nbias track. xms2 is also a unit on nbias, but it only has to outsink the start-up's pull-up of 10 to 70 nA, so it stands with the start-up at the row's far end, where its gradient does not matter.
+- The cascode xmnc is four fingers of 2/2, so that it keeps the row's 2 um height, and sits beside the array with xmn4.
+- xmp1 and xmp2 stand side by side in the PMOS row, each 4/8 with its source on the left, between two dummies with every terminal on vdd, under one LVTN. xmp4 and xmp3 follow them.
+- The degeneration resistor is four units of res_high_po 0.69 x 43 lying along x on a 1.2 um pitch in one RPM, with a dummy unit below and above. From the bottom they are a dummy, xr4, xr3, xr2, xr1 and a dummy, joined by met1 at alternate ends, so that degen and xr4's vss end are both at the left. Each dummy has its heads shorted by met1 on vss, so LVS drops it.
+- Each unit is drawn as Magic's PCell draws the 0.69 unit: one licon slot of 0.19 x 2.0 at each head, li1 0.69 wide, a 2 x 6 array of mcon, met1 0.59 wide, and RPM 0.29 beyond the poly's sides. The POLYRES marker covers the 43 um body only.
+- The start-up's NMOS (xms2, xms3 and xms4 on a shared pbias drain, xms6) and xparkn sit at the NMOS row's right end, 40 um or more from the array. The pull-up chain xms1a to xms1c is one diffusion of three 0.42/20 fingers at the PMOS row's right end, beside xms5 and the two park switches.
+- The kit inverter stands upright at the NMOS row's right end, with VGND on the p-tap rail. An n-tap on VPWR's extension ties its n-well, and vdd comes down to it on met3 from the PMOS row's rail.
+- Each row's gate heads face the channel and reach only the tracks on their own side of it. A net that both rows use has a track on each side, joined by a met3 riser. degen climbs from xr1's head to its track on met2.
+- Every NMOS lies within 4 um of the p-tap rail and every PMOS within 6 um of the n-tap rail.
+
+The array's columns are the dictionary `ARRAY` in the NMOS row's section of the script.
+
+Places are from the lower left corner of the cell's boundary.
+
+| Port | Metal | Place |
+|---|---|---|
+| nbias, pbias, en_b, en, pcas | met2 | right edge, on their 0.6 um tracks, centred at y = 18.33, 20.33, 22.33, 23.33 and 24.33 um |
+| vdd | met2 | top edge, 1.6 um wide from x = 21.75 to 23.35 um, above xmp2's source |
+| vss | met2 | bottom edge, 2.1 um wide from x = 2.36 to 4.46 um, on the ring below xr4's vss end |
+
+### Straps
+
+Extraction is capacitance only, so the straps below are calculated from the drawn widths with the sheet and via resistances of the table under "Straps between the blocks". The resistor's inner heads and joints belong to every unit alike and are left out.
+
+At tt the bias_current bench's operating point on the schematic gives xmn1 a gm of 10.3 uS at 1.01 uA and each xmn2 unit 4.23 uS at 0.25 uA. Against the 83 kohm of degeneration, a resistance dR in series with it therefore moves the current by about -dR / 45 kohm, and a lift dV of xmn1's source by about +dV / 45 mV, since 1/gm of xmn1 (97 kohm) less that of the four units together (59 kohm) takes 38 kohm off the 83 kohm.
+
+| Strap | Drawn | Resistance |
+|---|---|---|
+| xr4's vss head, mcon | 12 in parallel | 0.78 ohm |
+| met1 from the head to the ring | 2.1 um wide, 3.1 um long | 0.18 ohm |
+| via onto the vss pad | 12 in parallel | 0.38 ohm |
+| degeneration's return, total | | 1.3 ohm |
+| each xmn2 source column to the degen track | 5 mcon, 2.6 um of met1 at 0.4 um, 1 via | 7.2 ohm |
+| degen track to the riser | met2 at 0.6 um, 9.2 um carrying all four units, then 17.2, 11.7 and 17.2 um carrying three, two and one | 1.9, 3.6, 2.5 and 3.6 ohm |
+| the units' mean source above the riser | | 6.6 ohm |
+| degen riser down to xr1's head | met2 2.1 um wide, 8.7 um long | 0.52 ohm |
+| via and mcon on xr1's head | 6 and 12 in parallel | 0.75 and 0.78 ohm |
+| array's source strap, total | | 8.6 ohm |
+| xmn1's source column to the p-tap rail | 5 mcon, 2.8 um of met1 at 0.4 um | 2.7 ohm at 1.0 uA |
+| p-tap rail to the ring | met1 0.8 um wide, 30.4 um, carrying xmn1's, xmn3's and xmn4's 2.0 uA | 4.8 ohm |
+| ring to the vss pad | met1 0.8 um wide, 10.4 um down the left side and 1.8 um along the bottom | 1.9 ohm |
+| xmn1's source above the pad | | 16 uV |
+
+- The degeneration's return and the array's source strap add 9.9 ohm to the 83 kohm, which takes 2.2e-4 off the current.
+- xmn1's source sits 16 uV above the vss pad, since the p-tap rail also returns xmn3 and xmn4. That adds 3.6e-4 to the current.
+- Together they raise bias_current_tt by about 1.4e-4, 0.14 nA, which the extraction cannot show. The metal's temperature coefficient of 3.2e-3 on 10 ohm is 0.03 ohm/K against the resistor's 43 ohm/K.
+- The units' sources differ by up to 4.8 uV along the degen track, unit 2d's highest. The mean enters the figures above.
+
+The pbias mirror's vdd comes from the top edge on a met2 strap 1.6 um wide and 2.6 um long (0.2 ohm) and 10 vias in parallel (0.45 ohm), which carry the block's 3.0 uA and lift every source alike by 2 uV. From there the n-tap rail's met1, 0.8 um wide, runs 8.6 um to xmp1's source column (1.3 ohm), while xmp2's source column stands under the strap. xmp1's source therefore sits 1.3 uV below xmp2's. With xmp1's gm/I of 6.6 /V at tt that is 9e-6 between the two branches, and about 2e-5 of the current.
+
+### Results
+
+From `signoff run signoff/tsm_bias.toml` on the drawn block. The bias_current bench runs the block alone, enabled, and reads the reference current through a bench copy of xmn1 (2/8) whose drain is held at 0.9 V.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS, netgen | 29 devices and 7 ports match, the four dummy MOSFETs and two dummy resistors dropped |
+| wiring capacitance, C only | 357 fF, of which 133 fF lies between vdd and vss, and 108 fF on nbias, 39 fF on pbias and 34 fF on pcas |
+| bias_current_tt, 0.91 to 1.11 uA | 1.0093 uA |
+| bias_current_ss_cold, 0.63 to 0.77 uA | 0.6950 uA |
+| bias_current_ff_hot, 1.42 to 1.74 uA | 1.5797 uA |
+| planted fault `array_source_left_off` | caught by LVS (12 nfet_01v8 in the layout, 11 in the schematic, parallel ones as one) and by each corner's row (0.7499, 0.5200 and 1.1597 uA) |
+
+The schematic gives 1.0099, 0.6959 and 1.5803 uA (`signoff sim signoff/tsm_bias.toml bias_current --schematic`). The current moves by a factor of 2.3 over the corners, so each corner's row holds it within 10 % of its own schematic value, and a 3:1 array, 25 to 27 % low, fails at every corner.
+
+The extracted nbias, pbias and pcas carry 108, 39 and 34 fF on the block alone, where the schematic's wire loads had 30, 30 and 20 fF, since nbias runs the whole width of the block on a track in each half of the channel.
+
+With the extracted block in a scratch copy of `signoff/sietempmonitor.toml`, and tsm_follower from its schematic, the powerdown bench at tt gives 16.74 us for the core to settle after en rises and 0.0036 uA with en low, against 16.65 us and 0.0037 uA with the block's schematic (`signoff sim ... powerdown --corner tt`). The startup bench gives these core settling times, drawn against schematic:
+
+| Corner | 100 us ramp | 1 us ramp |
+|---|---|---|
+| tt | 0 / 0 us | 11.94 / 12.28 us |
+| ss_cold | 11.67 / 6.97 us | 15.23 / 15.02 us |
+| ff_hot | 0 / 0 us | 10.66 / 10.72 us |
+
+At ss_cold on the 100 us ramp both views overshoot to 1.008 of the final core current at 8 us and dip near 12 us, the drawn block's to 0.9907 and the schematic's to 0.9913. Only the first crosses the 1 % line, so the settling time jumps by 4.7 us while the waveforms differ by less than 0.1 %. core_settle keeps 13 us of margin to its 25 us. A time of 0 means that the core had settled when the supply reached 1.62 V.
+
+degen is labelled on its riser although it is no port, since the startup and powerdown benches probe it and a planted layout fault keeps only labelled names.
+
 ## Straps between the blocks
 
 Extraction is capacitance only, so no bench sees a strap's resistance. The straps that carry the core's signal current are therefore budgeted here by hand, from the sheet and contact resistances of Magic's sky130A tech file and the temperature coefficients of the kit's combined models.
