@@ -380,6 +380,8 @@ From `signoff run signoff/tsm_bias.toml` on the drawn block. The bias_current be
 
 The schematic gives 1.0099, 0.6959 and 1.5803 uA (`signoff sim signoff/tsm_bias.toml bias_current --schematic`). The current moves by a factor of 2.3 over the corners, so each corner's row holds it within 10 % of its own schematic value, and a 3:1 array, 25 to 27 % low, fails at every corner.
 
+At the eight crossings of `bench/crossings.toml`, where the current runs from 0.658 to 1.716 uA, the drawn block gives 0.05 to 0.12 % less than its schematic (`signoff sim` of bias_current with a scratch configuration that adds those corners to `signoff/tsm_bias.toml`). The drawing's shared diffusions give its junctions other areas than the schematic's ad and as, which is the whole of the difference at DC.
+
 The extracted nbias, pbias and pcas carry 108, 39 and 34 fF on the block alone, where the schematic's wire loads had 30, 30 and 20 fF, since nbias runs the whole width of the block on a track in each half of the channel.
 
 With the extracted block in a scratch copy of `signoff/sietempmonitor.toml`, and tsm_follower from its schematic, the powerdown bench at tt gives 16.74 us for the core to settle after en rises and 0.0036 uA with en low, against 16.65 us and 0.0037 uA with the block's schematic (`signoff sim ... powerdown --corner tt`). The startup bench gives these core settling times, drawn against schematic:
