@@ -380,7 +380,7 @@ From `signoff run signoff/tsm_bias.toml` on the drawn block. The bias_current be
 
 The schematic gives 1.0099, 0.6959 and 1.5803 uA (`signoff sim signoff/tsm_bias.toml bias_current --schematic`). The current moves by a factor of 2.3 over the corners, so each corner's row holds it within 10 % of its own schematic value, and a 3:1 array, 25 to 27 % low, fails at every corner.
 
-At the eight crossings of `bench/crossings.toml`, where the current runs from 0.658 to 1.716 uA, the drawn block gives 0.05 to 0.12 % less than its schematic (`signoff sim` of bias_current with a scratch configuration that adds those corners to `signoff/tsm_bias.toml`). The drawing's shared diffusions give its junctions other areas than the schematic's ad and as, which is the whole of the difference at DC.
+At the eight crossings of `bench/crossings.toml`, where the current runs from 0.658 to 1.716 uA, the drawn block gives 0.05 to 0.12 % less than its schematic (`signoff sim` of bias_current with a scratch configuration that adds those corners to `signoff/tsm_bias.toml`). At DC the drawing differs from the schematic only in its junction areas, which its shared diffusions make other than the schematic's ad and as, and in xmnc, which is simulated as four devices of 2/2 in place of one of 8/2.
 
 The extracted nbias, pbias and pcas carry 108, 39 and 34 fF on the block alone, where the schematic's wire loads had 30, 30 and 20 fF, since nbias runs the whole width of the block on a track in each half of the channel.
 
