@@ -21,7 +21,11 @@ xm7 vout pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=5
 
 * COMPENSATION
 xc1 d2 cz sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, for 1.8 to 3.3 MHz of loop bandwidth on the 2.5 uA tail and 2 V/us of slew
-xr1 cz vout vss sky130_fd_pr__res_high_po w=0.69 l=89 $ 42 kOhm puts the zero near the output pole with the 2 pF sample connected
+* xr1 is drawn as four straight units of 22.25 um, and each unit brings its own head.
+xr1a cz rz1 vss sky130_fd_pr__res_high_po w=0.69 l=22.25 $ 42 kOhm puts the zero near the output pole with the 2 pF sample connected
+xr1b rz1 rz2 vss sky130_fd_pr__res_high_po w=0.69 l=22.25
+xr1c rz2 rz3 vss sky130_fd_pr__res_high_po w=0.69 l=22.25
+xr1d rz3 vout vss sky130_fd_pr__res_high_po w=0.69 l=22.25
 
 * POWER-DOWN
 * pbias is parked at vdd, so the tail and xm7 are off. vtap gets no switch, since it is fed from
@@ -33,8 +37,4 @@ xparktail tail en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 p
 * WELL FILTER
 xwellr vdd well vss sky130_fd_pr__res_high_po w=0.69 l=400 $ about 190 kOhm, a corner near 0.4 MHz with xwellc, and the well draws only leakage
 xwellc well vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, several times the pair's junctions, so the tail and d2 barely move the well. 1 pF cost 3 degrees of loaded margin
-
-* WIRE LOADS
-cw_d2 d2 vss 5f
-cw_tail tail vss 5f
 .ends tsm_follower
