@@ -22,7 +22,7 @@ def span(a, b):
 # well filter's MIM with its resistor under it, the input pair in its own n-well, and the Miller
 # MIM with xr1 under it.
 N_X = 2.0
-N_EDGE = RING + 0.6 + 4.0
+N_EDGE = RING + 0.6 + 7.47
 CHANNEL_BASE = N_EDGE + 1.3
 N_TRACKS = ["vout", "d2", "d1", "en_b", "tail"]
 P_TRACKS = ["tail", "vout", "pbias"]
@@ -93,10 +93,11 @@ def device(x, edge, toward, width, length, columns, gates, side, rail, implant=N
 # The mirror load stands at the row's left end as two diffusions side by side, xm3 and xm4 with
 # their drains facing each other across the gap and a dummy on vss at each outer end.
 x = device(N_X, N_EDGE, +1, 4, 12, ["vss", "vss", "d1"], ["vss", "d1"], "N", "vss")
-LOAD_MIDDLE = x + 0.5
 x = device(x + 1.0, N_EDGE, +1, 4, 12, ["d2", "vss", "vss"], ["d1", "vss"], "N", "vss")
 XM6_X = x + 1.5
-x = device(XM6_X, N_EDGE, +1, 3.735, 4, ["vout", "vss", "vout"], ["d2", "d2"], "N", "vss")
+# xm6 is one finger of 7.47/4, as in the schematic, since two fingers of 3.735 have a higher
+# threshold and lift the systematic offset by 0.1 to 0.3 mV.
+x = device(XM6_X, N_EDGE, +1, 7.47, 4, ["vout", "vss"], ["d2"], "N", "vss")
 x = device(x + 1.0, N_EDGE, +1, 1, 0.5, ["vout", "vss"], ["en_b"], "N", "vss")
 x = device(x + 1.0, N_EDGE, +1, 0.42, 4, ["d2", "vss"], ["en_b"], "N", "vss")
 N_END = device(x + 1.0, N_EDGE, +1, 0.42, 1, ["tail", "vss"], ["en_b"], "N", "vss")
@@ -133,7 +134,8 @@ SD_TRACK = {"d1": (0.4, 1.0), "tail": (1.4, 2.0), "d2": (2.4, 3.0)}  # d1 and d2
 GATE_TRACK = {"vfb": (0.9, 1.5), "vtap": (1.9, 2.5)}
 HALF = MIDDLE + FINGER + CHANNEL + 0.5 + GUARD
 
-# Magic's LU.3 wants every point of p-diffusion within 15 um of an n-tap.
+# Magic's latch-up rules want every point of p-diffusion within 15 um of an n-tap, so a wider
+# finger needs narrower channels or another tap strip.
 assert FINGER / 2 + max(MIDDLE - 0.4, CHANNEL + 0.5) < 14.5, "fingers too wide for the taps"
 
 
@@ -264,7 +266,7 @@ def head(x, y_end, end):
 
 def resistor(x0, y0, units, length):
     # Straight units from x0 rightwards, body from y0 to y0 + length, joined by met1 at alternate
-    # ends, the first at the top. Returns the met1 of the first unit's free bottom head and of the
+    # ends, the first joint at the top. Returns the met1 of the first unit's free bottom head and of the
     # last unit's free head.
     xs = [x0 + index * RES_PITCH for index in range(units)]
     y1, y2 = y0 - HEAD, y0 + length + HEAD
@@ -391,11 +393,11 @@ label(MET3, "vout", VOUT_X, EXIT / 2)
 
 
 # SUBSTRATE RING AND PORTS
-# The ring's bottom side is the NMOS row's vss rail. vss is taken there beside xm6, whose 7 uA is
+# The ring's bottom side is the NMOS row's vss rail. vss is taken there below xm6, whose 7 uA is
 # nearly all of the rail's current, and vdd at the left end of the PMOS row's rail, which a met2
 # strap doubles along its length.
 guard_ring(0.0, 0.0, WIDTH, HEIGHT, RING)
-VSS_PAD = (XM6_X + 2.0, 0.0, XM6_X + 5.0, RING)
+VSS_PAD = (XM6_X + 3.5, 0.0, XM6_X + 6.5, RING)
 rect(MET2, *VSS_PAD)
 cuts(VIA1, *VSS_PAD)
 label(MET2, "vss", sum(VSS_PAD[::2]) / 2, RING / 2)

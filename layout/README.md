@@ -305,6 +305,84 @@ Of the wiring capacitance, 418 fF lies between vtap and vss and 95 fF between ta
 
 With the extracted tsm_mirror in a scratch copy of `signoff/sietempmonitor.toml`, and the other blocks but tsm_core from their schematics, the codes bench at tt gives 0.0094 steps and 0.540329 V at code 16 with either view of tsm_mirror. The startup bench at ss_cold on the 1 us ramp gives an error of 0.0448 C against 0.0345 C with the schematic mirror, within the row's 0.5 C.
 
+## tsm_follower
+
+`tsm_follower.py` draws tsm_follower with klayout.db and writes `build/gds/tsm_follower.gds`, which is not committed. It draws the MOSFETs, both MIMs and the poly resistors from shapes, the 0.69 um res_high_po units as Magic's PCell draws them. `signoff/tsm_follower.toml` checks the drawing.
+
+The cell is 102.0 x 67.9 um (6,930 um²). The bottom band holds the NMOS row on the substrate ring's bottom side, a channel of met2 tracks and the PMOS row. The top band holds, from the left, the well filter's MIM, the input pair in its own n-well and the Miller MIM.
+
+### Drawing
+
+- The lvt input pair is two rows of fingers of 10/1, each side sixteen fingers, eight in each row. Fingers come in pairs that share a drain, A B B A A B B A in the top row and B A A B B A A B in the bottom one, so that xm1 (A) and xm2 (B) share the pair's centroid in x and in y. Every other column is the tail.
+- Each row ends in a dummy finger at both ends, on a diffusion of its own with every terminal on well, so LVS drops it.
+- The pair has its own n-well on net well, with an n-tap ring and a tap strip between the rows. The gate heads face the strip and meet on vfb and vtap tracks beside it, and d1, tail and d2 run on tracks beyond each row's outer edge.
+- The mirror load stands at the NMOS row's left end as two diffusions side by side, xm3 and xm4 with their drains facing each other across the gap and a dummy on vss at each outer end.
+- xm6 is one finger of 7.47/4, as in the schematic. Two fingers of 3.735 have a higher threshold, and a scratch run of the schematic with xm6 split that way gave 0.1 to 0.3 mV more systematic offset. The pull-down and the two park switches stand beside it.
+- xm5 (two fingers of 5/8) and xm7 (four of 7/8) share an n-well on vdd above the channel. Its n-tap rail takes every source and carries a met2 strap out to the vdd port.
+- Each row's gate heads face the channel and reach only the tracks on their own side of it. tail and vout have a track on each side, joined by met3 risers. tail, d1 and d2 come down from the pair on met3 risers that land on every track of their net.
+- The well filter's MIM is one plate of 31.6 x 31.6, well on the top plate and vss on the bottom plate, with xwellr under it as sixteen straight units of 0.69 x 25 um joined by met1 at alternate ends. The bottom plate shields the units from the top plate. The first unit's free head goes down to the vdd rail on met2 and the last unit's across to the pair's ring. The top plate reaches the ring by a met4 tab and a via stack on the ring's left side, and the bottom plate drops to the substrate ring's left side.
+- The Miller MIM is one plate of 25 x 25, d2 on the top plate (met4) and cz on the bottom plate (met3), as the netlist has it. xr1 lies under it as four straight units of 0.69 x 22.25 um, and the schematic has the same four units in series. A met3 tongue of the bottom plate takes the first unit's head outside the capacitor, the last unit's head goes up to met3 and down to the vout track, and the top plate comes down to the d2 track by a met4 tab.
+- A p-tap ring on vss closes the cell. met4 is used only for the two top plates and their tabs.
+
+The pair's rows are the strings `DAABBBBAAAABBBBAAD` and `DBBAAAABBBBAAAABBD` at the top of the pair's section of the script, and the columns follow from them.
+
+Places are offsets from the lower left corner of the cell's outline, which lies 0.125 um outside the substrate ring.
+
+| Port | Metal | Place |
+|---|---|---|
+| vout | met3, 1.2 um | bottom edge, x = 44.8 to 46.0 um |
+| vfb | met3, 1.2 um | bottom edge, x = 47.8 to 49.0 um, 3 um right of vout |
+| vss | met2, 3.0 um | bottom edge, x = 59.6 to 62.6 um, on the substrate ring below xm6's source |
+| vtap | met3, 1.2 um | top edge, x = 59.8 to 61.0 um |
+| vdd | met2, 1.2 um | left edge, y = 26.6 to 27.8 um |
+| en_b | met2, 0.6 um | right edge, y = 13.3 to 13.9 um |
+| pbias | met2, 0.6 um | right edge, y = 17.3 to 17.9 um |
+| nbias | met2, 0.6 um | right edge, y = 21.2 to 21.8 um, a stub that no device uses |
+
+netgen matches nbias as a port with nothing on it.
+
+### Straps
+
+Extraction is capacitance only, so the straps below are calculated from the drawn widths with the sheet and via resistances of the table under "Straps between the blocks". via3 (3.41 ohm each) and met4 (0.047 ohm/sq) come from the same tech file. A column that collects current along a diffusion is counted at a third of its length, the mean drop of a uniformly fed line.
+
+| Strap | Drawn | Resistance |
+|---|---|---|
+| vout, xm6's drain column | 20 mcon, met1 0.4 um wide along 7.47 um of diffusion and 1.6 um on to the track | 1.7 ohm |
+| vout, via onto the track | 1 | 4.5 ohm |
+| vout, N track to the riser | met2, 11.0 um at 0.6 um | 2.3 ohm |
+| vout, via2 and riser to the edge | 3 via2, met3 10.5 um at 1.2 um | 1.6 ohm |
+| vout, xm6 to the port | | 10.1 ohm |
+| xm6's source to the vss port | 20 mcon, the source column (1.0 ohm), 18 vias on the pad below it | 1.7 ohm |
+| load sources, xm3's column to xm4's along the ring | met1 0.8 um wide, 26.7 um | 4.2 ohm |
+| load sources, xm4's column to the vss pad | the same ring, 17.9 um | 2.8 ohm |
+| well ring, from the pad to its far side | met1 0.8 um wide, 140 um round, two halves in parallel | 5.5 ohm |
+| well MIM's top plate to the ring | met4 tab, 15 via3, 10 via2, 12 vias | 1.0 ohm |
+
+- vout. The sense leaves none of the block's output path out. vfb has its own riser from the pair's gate tracks to the bottom edge and carries no current, so the top cell can join it to vout at the pin, and then the 10.1 ohm here and the top cell's strap to the pin all lie inside the loop. At DC no current leaves by the vout port. xm7's 7 uA comes down the vout riser from the P track to the N track and returns through xm6, which puts about 60 uV on xm6's drain, inside the loop. The sampling kick does pass through the path, but 10 ohm against the 2 pF is a time constant of 20 ps.
+- The output stage's vss return. xm6's source column lands on the ring right above the vss pad, so its 7 uA (11 uA at ff_hot, 125 C) lifts xm6's source by 12 to 19 uV. d2 follows it, and through the first stage's gain of a hundred or more that is under 0.2 uV at the input. None of it reaches the load's sources, which join the ring to the left of the pad.
+- The load's sources. xm3's and xm4's currents share the ring on their way to the pad, so xm3's source sits 1.25 uA x 4.2 ohm = 5.2 uV above xm4's at tt, and 8 uV with the larger tail current at ff_hot. The load's gm/I lies below the pair's in weak inversion, so this is less than 8 uV at the input, under 2 % of follower_systematic_offset's window.
+- The well's ring carries only the leakage of the pair's junctions and n-well, which xwellr also carries, so its drop is far under a microvolt and common to both sides of the pair. In the filter its 6.5 ohm at most is 3e-5 of xwellr's 190 kOhm and, with the 2 pF, puts a zero near 12 GHz.
+
+The d2 track from the pair's riser to the Miller MIM's tab (18.3 um of met2, 3 via2, 9 via3 and 23 um of met4 at 1.2 um) is about 6 ohm, and the vout track's run from xm6 on to xr1's last head is about 13 ohm, 0.03 % of xr1.
+
+### Results
+
+From `signoff run signoff/tsm_follower.toml` on the drawn block. The follower_offset bench holds the extracted block in unity gain, with vfb on vout, pbias from one bias unit into the unit's diode of 4/8, en_b at vss and 2 pF on vout. vtap sits at 1.8 mV/K times the corner's temperature, where the trimmed output sits.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS, netgen | 17 devices and 8 ports match |
+| wiring capacitance, C only | 654 fF |
+| follower_systematic_offset, -500 to +500 uV | +35.9 uV at ss_cold, +52.1 at tt, +64.4 at ff_hot |
+| planted fault `pair_dummy_on_vfb` | caught by LVS (xm1 W=170 in the layout, 160 in the schematic) and by follower_systematic_offset (+2.82 to +3.39 mV) |
+
+The schematic gives +156.6 uV at ss_cold, +147.2 at tt and +147.4 at ff_hot (`signoff sim signoff/tsm_follower.toml follower_offset --schematic`). The drawing's xm5 and xm7 are fingers of 5 and 7 um, and a scratch run of the schematic with the same fingers gives +35.9, +52.2 and +63.3 uV, so the difference is the narrow-width threshold of those fingers.
+
+Of the wiring capacitance, 256 fF lies between well and vss, mostly the pair's n-well on the substrate, and 54 fF between d2 and cz. That is Magic's met4-to-met3 overlap over the Miller plate, which the top plate shields in the part, so the extracted Miller capacitance reads 4 % high.
+
+Each 0.69 um unit brings a head of about 409 ohm in the kit's combined model, 1 % of xr1's 42 kOhm, so the schematic has the same four units in series as the drawing. That raises follower_loop's loaded phase margin at tt from 67.66 to 68.71 degrees, and dropping the `cw_*` loads takes it to 68.87 (`signoff sim signoff/sietempmonitor.toml follower_loop --corner tt`, schematic of tsm_follower). With the extracted tsm_follower in a scratch copy of that configuration it reads 65.86 degrees at 2.34 MHz, against 2.49 MHz on the schematic.
+
 ## Straps between the blocks
 
 Extraction is capacitance only, so no bench sees a strap's resistance. The straps that carry the core's signal current are therefore budgeted here by hand, from the sheet and contact resistances of Magic's sky130A tech file and the temperature coefficients of the kit's combined models.
