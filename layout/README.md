@@ -381,7 +381,9 @@ The schematic gives +156.6 uV at ss_cold, +147.2 at tt and +147.4 at ff_hot (`si
 
 Of the wiring capacitance, 256 fF lies between well and vss, mostly the pair's n-well on the substrate, and 54 fF between d2 and cz. That is Magic's met4-to-met3 overlap over the Miller plate, which the top plate shields in the part, so the extracted Miller capacitance reads 4 % high.
 
-Each 0.69 um unit brings a head of about 409 ohm in the kit's combined model, 1 % of xr1's 42 kOhm, so the schematic has the same four units in series as the drawing. That raises follower_loop's loaded phase margin at tt from 67.66 to 68.71 degrees, and dropping the `cw_*` loads takes it to 68.87 (`signoff sim signoff/sietempmonitor.toml follower_loop --corner tt`, schematic of tsm_follower). With the extracted tsm_follower in a scratch copy of that configuration it reads 65.86 degrees at 2.34 MHz, against 2.49 MHz on the schematic.
+Each 0.69 um unit brings a head of about 409 ohm in the kit's combined model, 1 % of xr1's 42 kOhm, so the schematic has the same four units in series as the drawing. That raises follower_loop's loaded phase margin at tt from 67.66 to 68.71 degrees, and dropping the `cw_*` loads takes it to 68.87 (`signoff sim signoff/sietempmonitor.toml follower_loop --corner tt`, schematic of tsm_follower). With the extracted tsm_follower in a scratch copy of that configuration, follower_loop's loaded margin reads 71.27 degrees at ss_cold, 65.86 at tt and 59.56 at ff_hot, against 74.67, 68.87 and 61.80 on the schematic, and the loaded crossover moves from 2.49 to 2.34 MHz at tt.
+
+At the crossings the extracted block's offset reads +36.4 uV at ss, 125 C and 1.62 V, +74.9 uV at ff, 125 C and 1.62 V, and +78.7 uV at ff, -40 C and 1.98 V (`signoff sim signoff/tsm_follower.toml follower_offset` with `--at`). tt with the resistors high and low was not run, since no resistor carries the follower's DC current.
 
 ## Straps between the blocks
 
