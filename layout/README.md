@@ -383,7 +383,7 @@ Of the wiring capacitance, 256 fF lies between well and vss, mostly the pair's n
 
 Each 0.69 um unit brings a head of about 409 ohm in the kit's combined model, 1 % of xr1's 42 kOhm, so the schematic has the same four units in series as the drawing. That raises follower_loop's loaded phase margin at tt from 67.66 to 68.71 degrees, and dropping the `cw_*` loads takes it to 68.87 (`signoff sim signoff/sietempmonitor.toml follower_loop --corner tt`, schematic of tsm_follower). With the extracted tsm_follower in a scratch copy of that configuration, follower_loop's loaded margin reads 71.27 degrees at ss_cold, 65.86 at tt and 59.56 at ff_hot, against 74.67, 68.87 and 61.80 on the schematic, and the loaded crossover moves from 2.49 to 2.34 MHz at tt.
 
-In the same scratch configuration, settle gives 0.069 / 0.064 / 0.061 mV at ss_cold / tt / ff_hot against 0.036 / 0.032 / 0.029 mV with the schematic follower, and psrr gives a least rejection of 24.4 / 25.7 / 25.3 dB against 24.0 / 25.3 / 24.8 dB and 46.2 / 43.9 / 40.7 dB at 1 MHz against 44.6 / 41.4 / 39.0 dB. The extracted follower rejects 2.8 to 3.3 dB less at 10 MHz and 5 to 7 dB less at 100 MHz, still 35.6 dB or more. The ripple bench at ss_cold gives a shift of 0.249 mV, of which 0.241 mV is already on vtap. Each is a `signoff sim` of one bench at each corner, with and without the follower's layout key, and the ripple bench ran with the layout key only.
+In the same scratch configuration, settle gives 0.069 / 0.064 / 0.061 mV at ss_cold / tt / ff_hot against 0.036 / 0.032 / 0.029 mV with the schematic follower, and psrr gives a least rejection of 24.4 / 25.7 / 25.3 dB against 24.0 / 25.3 / 24.8 dB and 46.2 / 43.9 / 40.7 dB at 1 MHz against 44.6 / 41.4 / 39.0 dB. The extracted follower rejects 2.8 dB less at 10 MHz and 4.8 to 6.5 dB less at 100 MHz, still 35.6 dB or more. The ripple bench at ss_cold gives a shift of 0.249 mV, of which 0.241 mV is already on vtap. Each is a `signoff sim` of one bench at each corner, with and without the follower's layout key, and the ripple bench ran with the layout key only.
 
 At the crossings the extracted block's offset reads +36.4 uV at ss, 125 C and 1.62 V, +74.9 uV at ff, 125 C and 1.62 V, and +78.7 uV at ff, -40 C and 1.98 V (`signoff sim signoff/tsm_follower.toml follower_offset` with `--at`). tt with the resistors high and low was not run, since no resistor carries the follower's DC current.
 
