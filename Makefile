@@ -3,10 +3,10 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/sietempmonitor.toml
 
-.PHONY: all venv netlist model gds pytest signoff test ptat ptat-codes crossings ramp-1ms startup-forced trim-200 \
-	trim-yield datasheet-runs plots enable-pulse off-current-crossings descriptions pending clean
+.PHONY: all venv netlist model gds lef pytest signoff test ptat ptat-codes crossings ramp-1ms startup-forced trim-200 \
+	trim-yield datasheet-runs plots layout-plot enable-pulse off-current-crossings descriptions pending clean
 
-all: netlist gds model
+all: netlist gds lef model
 
 # PYTHON ENVIRONMENT
 # The benches run their scripts as modules from the project's root, so the package is
@@ -42,11 +42,21 @@ build/gds/%.gds: layout/%.py layout/drawing.py $(VENV)/bin/activate
 
 gds: $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
 
+# The top cell reads every block's GDS.
+BLOCK_GDS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/sietempmonitor.py,$(LAYOUT_SCRIPTS)))
+build/gds/sietempmonitor.gds: $(BLOCK_GDS)
+
+# The LEF abstract, written by Magic from the top cell's GDS
+build/lef/sietempmonitor.lef: build/gds/sietempmonitor.gds layout/sietempmonitor_lef.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sietempmonitor_lef.tcl
+
+lef: build/lef/sietempmonitor.lef
+
 # CHECKS
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv netlist gds model
+signoff: venv netlist gds lef model
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
 	done; exit $$status
@@ -153,6 +163,10 @@ plots: venv netlist gds model
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN_CONFIG) startup settle --corner tt \
 		-j $(PLOT_JOBS) --out build/plots/transient
 	$(VENV)/bin/python -m doc.plots build/plots
+
+# the drawn macro's picture alone, which needs no run
+layout-plot: venv gds
+	$(VENV)/bin/python -m doc.plots build/plots layout
 
 clean:
 	rm -rf build

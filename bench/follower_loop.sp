@@ -4,14 +4,17 @@
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 vdd nbias pbias pcas en_b tsm_bias
-cw_nbias nbias 0 30f
-cw_pbias pbias 0 20f
+
+* TOP-LEVEL STRAPS
+* The drawn top cell's own capacitance on these nets, its extraction less the blocks' (layout/README.md).
+cw_nbias nbias 0 36f
+cw_pbias pbias 0 80f
 
 * TAP SEEN THROUGH THE STRING AND THE MUX
 * The source is set to the macro's own vtap below before any loop gain is taken.
 vtapsource tapsource 0 0.54
 rtap tapsource vtap 270k
-cw_vtap vtap 0 10f
+cw_vtap vtap 0 16f
 
 * WHOLE MACRO FOR VTAP
 * A second copy on its own supply, at this corner and code, gives the tap voltage.

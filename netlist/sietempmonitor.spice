@@ -14,11 +14,4 @@ xmirror vdd vss copy trim4 trim3 trim2 trim1 trim0 vtap tsm_mirror
 * OUTPUT
 xfollower vdd vss en_b nbias pbias vtap vout vout tsm_follower
 
-* routing between blocks
-cw_pgate pgate vss 30f
-cw_pcas pcas vss 20f
-cw_nbias nbias vss 30f
-cw_pbias pbias vss 20f
-cw_vtap vtap vss 10f
-cw_vout vout vss 20f
 .ends sietempmonitor
