@@ -65,7 +65,8 @@ def via(x, y, low, high, width, height=None):
 
 
 def pin(layer, name, x1, x2, height):
-    # Pin shapes and their text on the pin purpose make ports of them in Magic, for the LEF.
+    # Every pin stands on the bottom edge. Pin shapes and their text on the pin purpose make ports
+    # of them in Magic, for the LEF.
     for shape in (layer, PIN[layer]):
         rect(shape, x1, 0.0, x2, height)
     drawing.top.shapes(drawing.layout.layer(*PIN[layer])).insert(
@@ -219,7 +220,7 @@ wire(MET2, x, y, amp.left + 1.0, y, TRACK)
 # VSS
 # Three straps leave the vss pin: one to tsm_core's pad, so that no other block's return passes its
 # base star, one to the string's bottom in tsm_mirror, which sets the output's zero, and one for
-# the rest. Each pin is a met3 piece at the bottom edge, apart from the trim pins on met2.
+# the rest. The follower's return has a strap of its own on met4.
 VSS = (core.right + 4.0, mirror.left - 4.0)
 pin(MET3, "vss", VSS[0], VSS[1], 6.0)
 pad = port("tsm_core", "vss")[0]
@@ -234,6 +235,7 @@ RETURN = mirror.top + 7.5
 rect(MET3, VSS[0], 0.0, VSS[0] + 3.0, RETURN + 1.5)
 rect(MET4, port("tsm_ptat", "vss")[0] + 56.0, RETURN - 1.5, SIDE[1] - 1.0, RETURN + 1.5)
 cuts(VIA3, VSS[0], RETURN - 1.5, VSS[0] + 3.0, RETURN + 1.5)
+# tsm_ptat's vss bar runs 70 um along its bottom edge, and the stub meets it near the right end
 x = port("tsm_ptat", "vss")[0] + 57.5
 rect(MET3, x - 1.5, RETURN - 1.5, x + 1.5, ptat.bottom + 0.5)
 cuts(VIA3, x - 1.5, RETURN - 1.5, x + 1.5, RETURN + 1.5)
@@ -252,7 +254,7 @@ rect(MET3, x - 1.0, RETURN - 1.5, x + 1.0, BELOW[1])
 rect(MET2, x - 1.0, BELOW[0], pad + 1.05, BELOW[1])
 cuts(VIA2, x - 1.0, BELOW[0], x + 1.0, BELOW[1])
 rect(MET2, pad - 1.05, BELOW[0], pad + 1.05, edge + 0.5)
-# the follower's return runs on met4 under the bottom row
+# the follower's return runs under the bottom row
 pad = port("tsm_follower", "vss")[0]
 rect(MET4, VSS[1] - 3.0, 2.0, pad + 1.5, 5.0)
 cuts(VIA3, VSS[1] - 3.0, 2.0, VSS[1], 5.0)

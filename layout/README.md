@@ -1,8 +1,8 @@
 # Layout
 
-Four blocks are drawn: tsm_core, tsm_ptat, tsm_amp and tsm_mirror. Each is one klayout.db script here, which writes `build/gds/CELL.gds` (`make gds`), and each has its own configuration, `signoff/CELL.toml`, with DRC, LVS, extraction, one row on the block alone and a planted layout fault. `drawing.py` holds what the scripts share: the layer numbers, the cut arrays, taps and guard rings, and the placing of the kit's fixed cells. tsm_bias, tsm_follower and the top cell are not drawn yet.
+All six blocks and the top cell are drawn. Each block is one klayout.db script here, which writes `build/gds/CELL.gds` (`make gds`), and each has its own configuration, `signoff/CELL.toml`, with DRC, LVS, extraction, one row on the block alone and a planted layout fault. `drawing.py` holds what the scripts share: the layer numbers, the cut arrays, taps and guard rings, and the placing of the kit's fixed cells. `sietempmonitor.py` places the six blocks and joins them in the top cell, and `make lef` writes its LEF abstract (section "The top cell").
 
-The kit's KLayout PCells do not load on this machine, so the scripts draw MOSFETs, resistors and MIM capacitors from shapes, on the dimensions of Magic's own sky130A PCells. Magic names a drawn 1.41 um res_high_po unit `sky130_fd_pr__res_high_po_1p41`, which the kit's combined models define as the generic model at w=1.41, so it simulates the same as the schematic's unit.
+The kit's KLayout PCells do not load on this machine, so the scripts draw MOSFETs, resistors and MIM capacitors from shapes, on the dimensions of Magic's own sky130A PCells. Magic names a drawn 1.41 um res_high_po unit `sky130_fd_pr__res_high_po_1p41` and a 0.69 um unit `sky130_fd_pr__res_high_po_0p69`, which the kit's combined models define as the generic model at those widths, so each simulates the same as the schematic's unit.
 
 The last section gives the budgets of the straps between blocks, which the drawing of the blocks and the top cell follows.
 
@@ -478,6 +478,100 @@ In the same scratch configuration, settle gives 0.069 / 0.064 / 0.061 mV at ss_c
 
 At the crossings the extracted block's offset reads +36.4 uV at ss, 125 C and 1.62 V, +74.9 uV at ff, 125 C and 1.62 V, and +78.7 uV at ff, -40 C and 1.98 V (`signoff sim signoff/tsm_follower.toml follower_offset` with `--at`). tt with the resistors high and low was not run, since no resistor carries the follower's DC current.
 
+## The top cell
+
+`sietempmonitor.py` reads the six blocks' GDS from `build/gds/`, places them, and joins them with straps drawn by hand. It writes `build/gds/sietempmonitor.gds`, and `make lef` has Magic write the LEF abstract `build/lef/sietempmonitor.lef` from it (`sietempmonitor_lef.tcl`), with every inner shape hidden under obstructions. Neither file is committed. `signoff/sietempmonitor_macro.toml` checks the whole macro, and `make layout-plot` draws `doc/sietempmonitor_layout.png` from it.
+
+The macro is 543.0 x 253.7 um (137,760 um²), of which the six blocks take 92,970 um².
+
+### Floor plan
+
+- tsm_ptat stands over tsm_core with their left edges in line, so that its na and eb exits drop straight onto tsm_core's ea and eb pins across the channel between them.
+- tsm_amp, flipped left to right, stands right of tsm_ptat with en, pgate and nbias facing the gap between them. tsm_bias, flipped too, stands over tsm_amp with its ports facing the same gap, where pcas meets tsm_ptat's riser on its right edge.
+- tsm_mirror and tsm_follower share the bottom row with tsm_core, above the pins. The follower is flipped so that pbias, en_b and nbias arrive on its left and vdd on its right.
+- Straps run across on met2 and along on met3, with the long vdd and vss straps on met4. None crosses a block, apart from the vdd feed that lies on tsm_ptat's own source strap.
+- The nets between the blocks are labelled on their straps, so that a bench still finds nb, eb and the op-amp's nodes in an extraction that fails to match.
+
+### Pins
+
+Every pin is on the bottom edge (y = 0) and labelled on the pin purpose of its metal, which Magic turns into a port for the LEF.
+
+| Pin | Metal | x (um) |
+|---|---|---|
+| vss | met3, 16 um wide | 205.45 to 221.45 |
+| trim0 .. trim4 | met2, 0.26 um wide, on a 1.38 um pitch | 229.41 to 235.19, straight below tsm_mirror's inputs |
+| vdd | met3, 8 um wide | 239.64 to 247.64 |
+| vout | met3, 4.2 um wide | 397.92 to 402.12 |
+| en | met3, 1.2 um wide | 451.33 to 452.53 |
+
+### Returns to vss
+
+Four straps leave the vss pin, and they meet nowhere else in metal.
+
+- tsm_core's pad: met3 of 4 um along the bottom edge for 189 um, 80 via2 and a met2 stub of 3.5 um up to the pad, about 2.9 ohm. It carries only the pnp collectors' current, at most 5.8 uA, so the pad sits at most 17 uV above the pin. No other block's return passes the base star, and the collectors' 17 uV of VCB moves no figure.
+- The string's bottom in tsm_mirror: met3 of 3 um up the gap beside tsm_core, 49 via2 and met2 into the block's vss strip, about 0.9 ohm. It carries the string's current, 1.4 to 2.9 uA, and the vtap capacitor's charge, so vtap sits at most 2.6 uV, 0.0014 C, above the pin, and 1.1 uV more inside the block.
+- The follower: met4 of 3 um under the bottom row for 166 um, and a via stack and met2 stub up to its pad, about 3.3 ohm. Its 9.5 to 15 uA lift the whole follower by at most 50 uV, which its input does not see, since the load's and the output stage's sources move together.
+- The rest: met3 of 3 um up the gap beside tsm_core, met4 along the channel to tsm_ptat's vss bar and to the gap beside tsm_ptat, and met3 up that gap to tsm_amp's top rail and under tsm_bias to its pad. tsm_ptat's lift, tsm_amp and tsm_bias return here, together at most about 15 uA on 2.5 ohm to tsm_ptat's bar. That lifts all nine pnp bases and the bias sinks alike.
+
+### eb
+
+The top cell's part of eb is tsm_ptat's met3 exit continued at 2.4 um for 37.5 um down to tsm_core's eb pin, 0.73 ohm with no via. With tsm_ptat's 2.2 ohm the strap is 2.9 ohm of the 5 ohm budget. Its coefficient adds 2.5e-3 ohm/K, 0.7 % of R1's correction, about -0.003 K at 125 C by the scratch run in section "Straps between the blocks".
+
+inn, the op-amp's sense of ea, leaves the ea strap 2.5 um above tsm_core's ea pin on its own met2, and nb runs from tsm_ptat's sense exit to the pair's inp on its own met2. Neither carries current.
+
+### What the top level adds
+
+Extraction is capacitance only. The top level's share of each net is the whole macro's extraction less the six blocks' own (`signoff extract` of `signoff/sietempmonitor_macro.toml` and of `signoff/sietempmonitor.toml`, summed by net, commit ccd3b41). The old column is the wire load that the top netlist carried before the top cell was drawn.
+
+| Net | Top level | Blocks | Old wire load |
+|---|---|---|---|
+| pbias | 80 fF | 97 fF | 20 fF |
+| en | 54 fF | 38 fF | |
+| en_b | 50 fF | 28 fF | |
+| tail | 41 fF | 274 fF | |
+| dn | 37 fF | 321 fF | |
+| nbias | 36 fF | 163 fF | 30 fF |
+| dp | 36 fF | 930 fF | |
+| copy | 26 fF | 109 fF | |
+| vtap | 16 fF | 466 fF, and the 10 pF MIM | 10 fF |
+| base, ea | 15 fF each | 83 and 375 fF | |
+| pgate | 12 fF | 668 fF | 30 fF |
+| nb | 6 fF | 359 fF | |
+| pcas | 3 fF | 81 fF | 20 fF |
+| vout | 2 fF | 77 fF, and the ADC's 2 pF | 20 fF |
+| eb | 1.3 fF | 35 fF | |
+
+The main configuration lists the leaves, so none of its benches holds these straps, and the top netlist no longer carries wire loads, since LVS refuses ideal elements. The follower_loop bench, which places the follower and tsm_bias apart, takes pbias, nbias and vtap's figures above as its loads.
+
+We ran ptat, psrr, settle and ripple at the three corners on the whole extracted macro (a scratch copy of `signoff/sietempmonitor_macro.toml` with those benches) and on the six extracted leaves (`signoff/sietempmonitor.toml`), before trim, on commit ccd3b41. ptat ran at tt only.
+
+| Figure | Whole macro, ss_cold / tt / ff_hot | Leaves |
+|---|---|---|
+| slope and nonlinearity at tt | 1.80148 mV/K, 0.1090 C | 1.80148 mV/K, 0.1090 C |
+| least supply rejection, 100 Hz to 100 MHz | 24.7 / 26.0 / 25.4 dB | 24.3 / 25.6 / 25.2 dB |
+| supply rejection at 1 MHz | 43.5 / 44.1 / 40.9 dB | 45.3 / 42.8 / 40.2 dB |
+| supply rejection at 10 MHz | 35.4 / 36.0 / 34.9 dB | 39.2 / 39.8 / 38.8 dB |
+| supply rejection at 100 MHz | 36.8 / 39.9 / 41.0 dB | 32.4 / 34.3 / 35.0 dB |
+| settling error | 0.067 / 0.064 / 0.061 mV | 0.070 / 0.065 / 0.061 mV |
+| ripple_shift | 0.329 / 0.277 / 0.271 mV | 0.230 / 0.191 / 0.196 mV |
+
+- The straps move no DC figure, as capacitance cannot.
+- They take about 4 dB off the rejection at 10 MHz and add 4 to 6 dB at 100 MHz. The least rejection and the 1 MHz figure stay within 2 dB, and `signoff/sietempmonitor_macro.toml` holds both of those rows on the whole macro at every corner.
+- They raise the ripple bench's shift by 0.07 to 0.10 mV, still under a third of its 0.9 mV. We have not split that rise by net. The ripple bench takes about 8 minutes a corner on the whole macro, so it is not one of the macro's CI rows.
+
+### Results
+
+From `signoff run signoff/sietempmonitor_macro.toml` on the whole drawn macro, before trim, on commit ccd3b41:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS, netgen, against netlist/sietempmonitor.spice and the six blocks' netlists | match, with 9 ports |
+| LEF, build/lef/sietempmonitor.lef | size, pins on their own nets' metal and obstruction cover |
+| macro_slope, 1.7915 to 1.8115 mV/K at tt | 1.80148 mV/K |
+| macro_nonlinearity, at most 0.159 C at tt | 0.1090 C |
+| planted fault `trim_straps_crossed` | caught by LVS and by macro_slope |
+
 ## Straps between the blocks
 
 Extraction is capacitance only, so no bench sees a strap's resistance. The straps that carry the core's signal current are therefore budgeted here by hand, from the sheet and contact resistances of Magic's sky130A tech file and the temperature coefficients of the kit's combined models.
@@ -513,7 +607,7 @@ A scratch copy of the main configuration with 5 ohm of the kit's res_generic_m1 
 | ss_cold | 1.8010 / 1.8003 mV/K | 0.109 / 0.107 C | -0.038 / -0.058 C | -0.020 K |
 | ff_hot | 1.7995 / 1.7989 mV/K | 0.089 / 0.087 C | +0.136 / +0.118 C | -0.018 K |
 
-The error at -40 C moves by +0.008 to +0.009 K. At 5 ohm the strap costs about a twentieth of the 100 ohm case, as the linear estimate predicts, and no row moves by a visible amount. The budget is met by drawing, not by a bench. tsm_ptat's part, from the segment's contacts to its bottom edge, is 2.2 ohm (section tsm_ptat), which leaves 2.8 ohm for the top cell's strap to tsm_core's eb pin, still to be drawn.
+The error at -40 C moves by +0.008 to +0.009 K. At 5 ohm the strap costs about a twentieth of the 100 ohm case, as the linear estimate predicts, and no row moves by a visible amount. The budget is met by drawing, not by a bench. tsm_ptat's part, from the segment's contacts to its bottom edge, is 2.2 ohm (section tsm_ptat), and the top cell's strap to tsm_core's eb pin is 0.73 ohm (section The top cell), 2.9 ohm in all.
 
 ### nb and ea
 
