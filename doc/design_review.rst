@@ -211,12 +211,12 @@ The power-down release was reviewed once it had signed off, by a reviewer with n
      - Ripple on vss against the ADC's own ground reaches the sample one to one, since the output is single-ended on vss, and no bench applied it. 1 mV of clock-locked ground bounce is 0.56 C of offset.
      - serious
      - The datasheet's integration section asks for vss to be joined to the ADC's reference ground at one point, with the error per millivolt. The string's bottom and the vtap capacitor return to the vss pin by their own strap (``layout/README.md``).
-     - The ground bench of ``make datasheet-runs`` at every corner, vss moved against the ADC's ground with vdd quiet and together with vdd, 100 Hz to 100 MHz, recorded in ``doc/datasheet.md``. The strap is a drawing budget, checked when tsm_mirror and the top cell are drawn.
+     - The ground bench of ``make datasheet-runs`` at every corner, vss moved against the ADC's ground with vdd quiet and together with vdd, 100 Hz to 100 MHz, recorded in ``doc/datasheet.md``. The strap is drawn in the top cell, about 0.9 ohm from the pin to tsm_mirror's edge by hand calculation, and it meets the other returns only at the pin (``layout/README.md``).
    * - 31
      - The eb strap from R1 to the Q8 emitters sits in series with R1, and metal's coefficient rivals the n+ segment's correction. 100 ohm of met1 moves the error at 125 C after an ideal trim by -0.33 to -0.43 K.
      - serious
      - Budget of 5 ohm with vias counted, R1's eb end facing tsm_core, nb and ea sensed by their own wires (``layout/README.md``).
-     - A scratch ptat and nominal trim run with 5 ohm of res_generic_m1 in eb at every corner: -0.018 to -0.020 K at 125 C after an ideal trim, recorded in ``layout/README.md``. tsm_ptat's drawn part of the strap is 2.2 ohm by hand calculation from its drawing, about -0.004 K at 125 C, which leaves 2.8 ohm for the top cell's part, still to be drawn.
+     - A scratch ptat and nominal trim run with 5 ohm of res_generic_m1 in eb at every corner: -0.018 to -0.020 K at 125 C after an ideal trim, recorded in ``layout/README.md``. tsm_ptat's drawn part of the strap is 2.2 ohm and the top cell's 0.73 ohm by hand calculation from the drawings, 2.9 ohm in all, about -0.007 K at 125 C.
    * - 32
      - The copy stack sat in tsm_mirror and the core stacks in tsm_ptat, so two scripts could match them only in orientation. 1 mV of copy-to-core threshold moves the error at 125 C after an ideal trim by +0.61 to +0.74 K.
      - serious
@@ -227,6 +227,11 @@ The power-down release was reviewed once it had signed off, by a reviewer with n
      - serious
      - Four rectifiers found by measurement and cut: the follower's well (the well filter of finding 29), Q1's emitter, fed ripple through the op-amp pair's overlap (2 pF on na and nb), the op-amp's second stage (1 pF from dp to pgate) and the trim tree (2 pF on the string's top). The sources' gates were not a path (``doc/failures.rst``).
      - Row ripple_shift, the largest shift of the sample's mean over 1, 3, 10, 20 and 30 MHz, at most 0.9 mV at every corner. Each frequency's figure is recorded in ``doc/datasheet.md``.
+   * - lesser
+     - The main configuration simulates the six blocks' extractions under the schematic top netlist, so no bench of it holds the top cell's straps. On the whole extracted macro they take about 4 dB off the supply rejection at 10 MHz and raise the output shift under ripple by 0.07 to 0.10 mV.
+     - minor
+     - ``signoff/sietempmonitor_macro.toml`` simulates the whole extracted macro and holds supply_rejection_1mhz and supply_rejection_least on it at every corner, with the slope and nonlinearity at tt within 0.01 mV/K and 0.05 C of the leaves' figures.
+     - Rows macro_supply_rejection_1mhz, macro_supply_rejection_least, macro_slope and macro_nonlinearity, with planted fault ``trim_straps_crossed``. The ripple bench on the whole macro, a scratch run at every corner recorded in ``layout/README.md``.
    * - lesser
      - A 100 mV supply step in 100 ns rings the sample by up to 4.8 mV, 2.7 K, and the datasheet did not say so.
      - minor

@@ -308,13 +308,14 @@ At ss, 125 C, 1.62 V with resistors and capacitors high (the crossing ss_hot_res
 
 Planted faults that no bench reached once their blocks were drawn
 -----------------------------------------------------------------
-Three of the main configuration's planted faults, core_startup_removed, trim_pair_swapped and r1_unit_short, patched the schematics of tsm_amp, tsm_mirror and tsm_ptat.
+Four of the main configuration's planted faults, core_startup_removed, trim_pair_swapped, r1_unit_short and bias_startup_ungated, patched the schematics of tsm_amp, tsm_mirror, tsm_ptat and tsm_bias.
 
 - Cause: once a block has its layout key in ``signoff/sietempmonitor.toml``, every bench simulates its extraction, so a patch to its schematic reaches no bench and the fault can no longer be caught.
 - Fix: each fault is now planted in the block's layout script, as a slip of the drawing.
 
   - core_startup_removed leaves the clamp and the boost out of tsm_amp's NMOS row. core_startup reads 63.0 us at tt against 50 us (startup bench on a scratch copy with the patch, tsm_core, tsm_amp and tsm_mirror extracted, before trim).
   - trim_pair_swapped turns the gate heads of one trim2 switch pair of tsm_mirror the other way. trim_law reads 4.006 steps at tt (codes bench on a scratch copy with the patch, tsm_core and tsm_mirror extracted).
+  - bias_startup_ungated writes the start-up's pull-up chain onto vdd in place of pull0 and xms6's drain onto vss in place of kick, in tsm_bias's drawing, so that with en low the chain raises kick and the start-up joins the parked pbias to the parked nbias. off_current reads 54 uA at tt against 1 uA (powerdown bench on a scratch copy with the patch and tsm_bias extracted, tsm_follower from its schematic).
   - r1_unit_short had no one-line counterpart in the drawn serpentine, where moving one joint by a unit removes two units or opens the chain. It is replaced by r1_branch_joint_off, the first bottom joint of R1's seven-unit branch drawn one unit to the right, which leaves unit 7 beside xr1p and units 6 to 1 open, so R1 falls by 1.5 % in place of 4 %. model_slope reads 1.8277 mV/K at tt against at most 1.809 (model bench on a scratch copy with the patch, tsm_core, tsm_ptat, tsm_amp and tsm_mirror extracted, before trim).
 
 Operating-point probes lost on extraction
@@ -324,3 +325,9 @@ The opamp_margin row read Vds and Vdsat of tsm_amp's tail, load, second stage an
 - Cause: Magic renumbers the devices of an extracted block, so none of those names exists once the block is drawn.
 - Fix: each probed MOSFET has a replica of its schematic size in the bench, driven by ideal copies of its four terminal voltages, and Vdsat is read from the replica. The replicas draw their current from those copies alone. On the schematic blocks, with the extracted core, at tt before trim, the ptat and codes benches gave the same figures with the replicas as with the devices (opamp_margin 154.3 mV, the copy's margin 166.94 mV, supply current 24.944 uA). The noise bench's post-processing now asks that the poly resistors of each of the five blocks that hold them show thermal noise, found by their prefix in the noise summary.
 
+Layout: top-level vss strap on pcas's riser
+-------------------------------------------
+The first match of the top cell, on a scratch schematic of the four blocks then drawn, found pcas joined to vss.
+
+- Cause: the vss strap that rises in the gap beside tsm_ptat was drawn from tsm_ptat's right edge, where the pcas riser comes out on met3 along the whole edge. The two touched, and touching shapes raise no DRC error.
+- Fix: the strap stands 1 um off the edge, and the pcas line meets the riser by a via2 from met2. The match of the whole macro now passes in ``signoff/sietempmonitor_macro.toml``.

@@ -5,13 +5,13 @@ sietempmonitor is a trimmed die-temperature sensor, a hard macro on SKY130 for a
 ```
  vdd ──┬──────────────┬───────────────────────────┬──────────────────────┐
        │              │ pgate, pcas, pbias        │                      │ pbias
-   tsm_bias       tsm_ptat (drawn): three     tsm_mirror (drawn): R2   tsm_follower:
-   beta           cascoded lvt stacks (a, b,  string, 32 taps,  ──vtap─► lvt-input two-stage
-   multiplier,    copy) in one array ──copy─► 10 pF on vtap            buffer, class-A ──► vout ──► ADC input
+   tsm_bias       tsm_ptat: three cascoded    tsm_mirror: R2 string,   tsm_follower:
+   beta           lvt stacks (a, b, copy) in  32 taps,  ──────vtap───► lvt-input two-stage
+   multiplier,    one array ──────────copy──► 10 pF on vtap            buffer, class-A ──► vout ──► ADC input
    en inverter    base lift, R1               trim4..trim0             output, pull-down
  en ──┤               ea │   base │   │ nb
-       │ nbias        tsm_core (drawn): Q1 (centre unit), Q8 (eight around it), 16 dummies, op-amp NMOS input pair
-       └────────► tsm_amp (drawn): op-amp tail, lvt load, second stage, Miller cap,
+       │ nbias        tsm_core: Q1 (centre unit), Q8 (eight around it), 16 dummies, op-amp NMOS input pair
+       └────────► tsm_amp: op-amp tail, lvt load, second stage, Miller cap,
                            core loop start-up, parks ──► pgate
 ```
 
@@ -26,8 +26,9 @@ The specification's five blocks map onto six cells:
 | two-stage Miller op-amp with its own start-up | tsm_core (its NMOS input pair, drawn beside the pnp field) and tsm_amp (the rest) |
 | cascoded PMOS mirror into the trimmed string | tsm_ptat (the copy stack and its cascode) and tsm_mirror (the R2 string, the tap tree, the trim inverters and the vtap capacitor) |
 
-Four cells are drawn, tsm_core, tsm_ptat, tsm_amp and tsm_mirror, each by one script in `layout/` with its own configuration in `signoff/`. tsm_bias, tsm_follower and the top cell are not drawn yet (`signoff/pending`).
 | two-stage PMOS-input follower | tsm_follower |
+
+All six cells are drawn, each by one script in `layout/` with its own configuration in `signoff/`. The top cell, `layout/sietempmonitor.py`, places them and joins them with straps drawn by hand into one hard macro of 543.0 x 253.7 um with every pin on its bottom edge, and Magic writes its LEF abstract. `signoff/sietempmonitor_macro.toml` checks the whole drawn macro (`layout/README.md`, `doc/datasheet.md`).
 
 The mirror's copy stack sits in tsm_ptat beside the two core stacks, so that the three stacks are drawn as one common-centroid array. A threshold difference of 1 mV between the copy and the core stacks moves the trimmed error at 125 C by 0.6 to 0.7 K, and drawn in two cells by two scripts they could be matched only in orientation. tsm_mirror takes the copy's drain as its port tap31, the top of the string.
 
@@ -128,7 +129,7 @@ What is not built yet, and every row not met, is listed in `signoff/pending`, wh
 | en | digital input, 1.8 V | high runs the macro, low powers it down |
 | trim4 .. trim0 | digital inputs, 1.8 V | binary gain trim code, trim4 the MSB, 16 is the untrimmed default |
 
-The port order is `vdd vss vout en trim4 trim3 trim2 trim1 trim0`. en goes through a kit inverter in tsm_bias and another in tsm_amp, and the trim pins steer the tap mux directly through five kit inverters, so no pin draws static current. Take no reading for 45 us after en rises (`doc/datasheet.md`).
+The port order is `vdd vss vout en trim4 trim3 trim2 trim1 trim0`. Every pin sits on the drawn macro's bottom edge, at the places that `doc/datasheet.md` and the LEF give. en goes through a kit inverter in tsm_bias and another in tsm_amp, and the trim pins steer the tap mux directly through five kit inverters, so no pin draws static current. Take no reading for 45 us after en rises (`doc/datasheet.md`).
 
 ## Use
 
@@ -142,9 +143,9 @@ Every test, as CI runs it (builds the generated netlist and the Python environme
 
 CI itself is `bash .ci/run`, which installs what it uses and then calls `make test`.
 
-The drawn blocks' GDS, which is not committed, is written to `build/gds/` by:
+The drawn blocks' and the top cell's GDS, and the macro's LEF abstract for the microcontroller's place and route, none of them committed, are written to `build/gds/` and `build/lef/sietempmonitor.lef` by:
 
-    make gds
+    make gds lef
 
 Runs too long for CI are make targets whose results are recorded in `doc/`:
 
@@ -161,13 +162,14 @@ Runs too long for CI are make targets whose results are recorded in `doc/`:
 | `make trim-yield` | the model's block runs over 40 mismatch samples at seed 3, then 10 000 parts through the model and the production trim at the three corners | `doc/model.rst` |
 | `make datasheet-runs` | the noise, supply current, trim-code step and ground benches, and every CI bench but trim and powerdown, at the three corners | `doc/datasheet.md` |
 | `make plots` | the runs behind the datasheet's plots, then `doc/plots.py`, which redraws the five PNGs in `doc/` | `doc/datasheet.md` |
+| `make layout-plot` | `doc/plots.py` alone for the drawn macro's picture, which needs no run | `doc/datasheet.md` |
 
 ## Tools
 
 - `signoff`, the project's sign-off command, must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 and the sky130A kit under `$PDK_ROOT`.
 - OpenVAF, which compiles `veriloga/sietempmonitor.va` into `build/veriloga/sietempmonitor.osdi`. Every simulation of the main configuration loads it.
-- Magic and netgen, which signoff runs for DRC, LVS and extraction of the drawn blocks.
+- Magic and netgen, which signoff runs for DRC, LVS and extraction of the drawn blocks. Magic also writes the macro's LEF (`layout/sietempmonitor_lef.tcl`).
 - Python 3.9 or later with NumPy 2, Matplotlib for the plots, pytest for the tests and the klayout module for the layout scripts and the layout picture. `make` creates a virtual environment in `build/venv` with all four. The benches run their scripts as modules from the project's root, so they import the package `sietempmonitor` from the tree. `pip install .` installs it elsewhere.
 
 The kit has no transmission-gate cell, so the ADC's sampling switch in `bench/adc_input.spice` is built from nfet_01v8 and pfet_01v8 and driven by kit inverters. That cell is part of the benches, not of the macro.
@@ -177,10 +179,10 @@ The kit has no transmission-gate cell, so the ADC's sampling switch in `bench/ad
 | Path | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a block, and the top `sietempmonitor.spice`. `tsm_mirror.spice` is generated by `tsm_mirror.py`. |
-| `layout/` | one klayout.db script a drawn block, writing `build/gds/CELL.gds`, the small module `drawing.py` that they share, and the layout note with each block's drawing, results and hand-calculated straps |
+| `layout/` | one klayout.db script a drawn block, writing `build/gds/CELL.gds`, the top cell's script and the Magic script for its LEF, the small module `drawing.py` that they share, and the layout note with each block's and the top cell's drawing, results and hand-calculated straps |
 | `bench/` | ngspice decks, their post-processing scripts and the shared fixture |
 | `veriloga/` | the macro's Verilog-A model |
 | `sietempmonitor/` | product Python: measurement code, the production trim procedure, the model's equation and the trim-yield prediction |
-| `signoff/` | the macro's configuration, one configuration for each drawn block, the locked limits and the pending list |
+| `signoff/` | the macro's configuration on its six leaves, the whole drawn macro's configuration, one configuration for each block, the locked limits and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table, the notes on design failures, crossings, mismatch and the model, and the datasheet's PNGs, generated by `plots.py` |

@@ -15,20 +15,20 @@ Every figure here is a simulation in ngspice on the kit's models. The ci run sim
    beta           cascoded stacks (a, b,    32-tap tree mux ──vtap─► two-stage buffer,
    multiplier,    copy), base lift, R1 ──copy─►  10 pF to vss          class-A output ──► vout
    en inverter    ea │   base │   │ nb       ▲                                             │
-       │          tsm_core (drawn): Q1, Q8,   trim4 .. trim0                             ▼
+       │          tsm_core: Q1, Q8,         trim4 .. trim0                             ▼
   en ──┤          op-amp input pair                                            ADC sampling input
        └────────► tsm_amp: rest of the core op-amp, core start-up ──► pgate      (2 pF, off-macro)
 ```
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| vdd | supply | 1.62 to 1.98 V |
-| vss | ground | ground and substrate |
-| vout | analog output | 1.8 mV/K times absolute temperature after trim, drives the ADC's sampling input, at vss while en is low |
-| en | digital input, 1.8 V | high runs the macro, low powers it down |
-| trim4 .. trim0 | digital inputs, 1.8 V | binary gain trim code, trim4 the MSB, 16 is the untrimmed default |
+| Pin | Direction | Description | Place on the bottom edge |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | met3, x = 239.64 to 247.64 um |
+| vss | ground | ground and substrate | met3, x = 205.45 to 221.45 um |
+| vout | analog output | 1.8 mV/K times absolute temperature after trim, drives the ADC's sampling input, at vss while en is low | met3, x = 397.92 to 402.12 um |
+| en | digital input, 1.8 V | high runs the macro, low powers it down | met3, x = 451.33 to 452.53 um |
+| trim4 .. trim0 | digital inputs, 1.8 V | binary gain trim code, trim4 the MSB, 16 is the untrimmed default | met2, 0.26 um wide, trim0 at x = 229.41 um and each next bit 1.38 um to the right |
 
 The subcircuit's port order is `vdd vss vout en trim4 trim3 trim2 trim1 trim0`. en and the trim pins drive kit inverters and switch gates only, so they draw no static current. They must be held at vss or vdd.
 
@@ -320,27 +320,30 @@ Most of the noise lies below the vtap pole near 50 kHz, so readings a few micros
 
 The single reading from the weighted spectrum agrees with the bench's own integral within 0.1 uV. At tt about half of the mean of 16's variance lies below 1 kHz and three quarters of the mean of 64's, which no burst of readings a few hundred microseconds long removes. The band starts at 1 Hz, so flicker noise below 1 Hz is left out and shows as a slow wander between sets. At the crossings (scratch runs on commit 81fdd6f) the mean of 16 reaches 173 uV rms and the mean of 64 147 uV rms, both at ff, 1.98 V, -40 C with resistors high.
 
-## Area
+## Hard macro
+
+The macro is one cell, sietempmonitor, of 543.0 x 253.7 um (137,760 um²), with every pin on its bottom edge at the places in the pins table. `make gds lef` writes its GDS, `build/gds/sietempmonitor.gds`, and its LEF abstract, `build/lef/sietempmonitor.lef`, where every shape but the pins lies under obstructions on each layer. Neither is committed. The LEF's pins are metal pieces at the edge, vdd and vss marked as power and ground. The top cell uses metal up to met4 and leaves met5 free over the whole macro.
 
 | Cell | Drawn size | Area | Source |
 |---|---|---|---|
+| sietempmonitor, the whole macro | 543.0 x 253.7 um | 137,760 um² | `layout/README.md` |
 | tsm_core | 196.9 x 57.5 um | 11,314 um² | `layout/README.md` |
 | tsm_ptat | 306.3 x 130.2 um | 39,875 um² | `layout/README.md` |
 | tsm_amp | 220.2 x 93.2 um | 20,527 um² | `layout/README.md` |
 | tsm_mirror | 107.5 x 75.0 um | 8,059 um² | `layout/README.md` |
+| tsm_bias | 147.6 x 42.5 um | 6,267 um² | `layout/README.md` |
+| tsm_follower | 102.0 x 67.9 um | 6,930 um² | `layout/README.md` |
 
-tsm_core holds the 5 x 5 pnp field (Q1 at the centre, Q8 around it, 16 dummies) and the core op-amp's input pair in its own guard ring. tsm_ptat holds the three source stacks in one common-centroid array, R1 with its n+ segment, the base lift and the 2 pF capacitors on the op-amp's inputs. tsm_amp holds the op-amp's load quad, second stage, start-up and power-down, and its Miller and ripple capacitors. tsm_mirror holds the serpentine string, the tap tree, the five trim inverters and the vtap and string-top capacitors over them. Each passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction in its own configuration (`layout/README.md`).
+tsm_core holds the 5 x 5 pnp field (Q1 at the centre, Q8 around it, 16 dummies) and the core op-amp's input pair in its own guard ring. tsm_ptat holds the three source stacks in one common-centroid array, R1 with its n+ segment, the base lift and the 2 pF capacitors on the op-amp's inputs. tsm_amp holds the op-amp's load quad, second stage, start-up and power-down, and its Miller and ripple capacitors. tsm_mirror holds the serpentine string, the tap tree, the five trim inverters and the vtap and string-top capacitors over them. tsm_bias holds the beta multiplier's 4:1 array, its degeneration units, the cascode gate generators and the start-up. tsm_follower holds the lvt input pair in its filtered well, the mirror load, the output stage and its Miller and well capacitors. Each passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction in its own configuration, and the whole macro passes them with the LEF check in `signoff/sietempmonitor_macro.toml` (`layout/README.md`).
 
-![tsm_core as drawn](tsm_core_layout.png)
+![sietempmonitor as drawn](sietempmonitor_layout.png)
 
-## Not yet drawn
+The vss pin feeds four straps that meet only at the pin: tsm_core's pnp collectors, the string's bottom with the vtap capacitor, the follower, and the other blocks. Join vss to the ADC's reference ground at one point (section "Ground and integration").
 
-- tsm_bias and tsm_follower are schematics only, with estimated wire loads, and the top cell is not drawn, so the macro's outline, area and pin positions are not known yet. The follower's well filter adds 2 pF of MIM and a 400 um resistor.
-- The top-level routing between the blocks is not drawn, so its capacitance and the vss return of the whole macro are estimates.
-- Every figure above that involves tsm_bias or tsm_follower therefore rests on their schematics.
+The main configuration simulates the six blocks' extractions under the schematic top netlist, so its figures leave out the top cell's own straps, which add capacitance only: at most 80 fF on a net, on pbias. On the whole extracted macro the slope and nonlinearity are the same to five digits, the rejection at 10 MHz is about 4 dB lower and at 100 MHz 4 to 6 dB higher, and the output shift under ripple rises by 0.07 to 0.10 mV (`layout/README.md`, section "The top cell"). `signoff/sietempmonitor_macro.toml` holds the slope and nonlinearity at tt and the two supply rejection rows at every corner on the whole macro.
 
 Open rows and unbuilt parts are listed in `signoff/pending`.
 
 ## Figures and plots
 
-`make datasheet-runs`, `make enable-pulse`, `make off-current-crossings`, `make descriptions` and `make plots` remake every figure and plot here. The records runs are the ground, noise and step benches of `make datasheet-runs`. `doc/plots.py` draws the five PNGs from `build/plots` and from `build/gds/tsm_core.gds`.
+`make datasheet-runs`, `make enable-pulse`, `make off-current-crossings`, `make descriptions` and `make plots` remake every figure and plot here. The records runs are the ground, noise and step benches of `make datasheet-runs`. `doc/plots.py` draws the five PNGs from `build/plots` and from `build/gds/sietempmonitor.gds`, and `make layout-plot` redraws the macro's picture alone.
