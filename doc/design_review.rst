@@ -235,7 +235,7 @@ The power-down release was reviewed once it had signed off, by a reviewer with n
    * - lesser
      - A 100 mV supply step in 100 ns rings the sample by up to 4.8 mV, 2.7 K, and the datasheet did not say so.
      - minor
-     - The datasheet states the ring and the recovery, and asks that readings within 8 us of a supply step be discarded.
+     - The datasheet states the ring and the recovery, and asks that readings within 9 us of a supply step be discarded.
      - Row supply_step_recovery, the sample back within 0.5 C of its settled value after a step towards the middle of the supply range and after the step back, at most 10 us at every corner.
    * - lesser
      - The output's noise is correlated, so the mean of 16 readings keeps about 150 uV rms, against the datasheet's claim of under 0.05 C. The trim procedure's noise figure sat just under ff_hot's and left out the converter's noise.

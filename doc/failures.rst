@@ -331,3 +331,10 @@ The first match of the top cell, on a scratch schematic of the four blocks then 
 
 - Cause: the vss strap that rises in the gap beside tsm_ptat was drawn from tsm_ptat's right edge, where the pcas riser comes out on met3 along the whole edge. The two touched, and touching shapes raise no DRC error.
 - Fix: the strap stands 1 um off the edge, and the pcas line meets the riser by a via2 from met2. The match of the whole macro now passes in ``signoff/sietempmonitor_macro.toml``.
+
+Model bench without the kit inverter
+------------------------------------
+The first CI run with all six blocks extracted gave no value for model_match and model_slope at any corner, and so r1_branch_joint_off, which model_slope catches, could catch nothing.
+
+- Cause: the model bench writes its own decks, which hold the ADC's sampling input with its three kit inverters, and takes its subcircuits from the cells that its entry in the configuration lists. While tsm_bias and tsm_follower were simulated from their schematics, their netlists brought the kit inverter with them. Their extracted netlists are flat, so ngspice met an unknown subcircuit.
+- Fix: the bench's entry lists sky130_fd_sc_hd__inv_1 beside the six blocks. At tt the bench gives model_match 0.1006 mV and model_slope 1.8004 mV/K (``signoff sim`` of the model bench, all six blocks extracted, before trim).

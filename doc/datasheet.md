@@ -4,7 +4,7 @@ sietempmonitor is a die-temperature sensor, a hard macro on SKY130 for a microco
 
 A 1:8 pair of substrate pnp transistors develops delta-VBE, which a two-stage op-amp forces across R1. A third cascoded source stack, drawn in one array with the core's two, copies the core current into a res_high_po string, the trim pins select one of its 32 taps, a 10 pF capacitor filters the tap, and a two-stage follower drives the tap voltage into the ADC's 2 pF sampling input. Smaller capacitors on the op-amp's inputs, its first stage's output, the string's top and the follower's filtered well keep supply ripple from shifting the output.
 
-Every figure here is a simulation in ngspice on the kit's models. The ci run simulates tsm_core, tsm_ptat, tsm_amp and tsm_mirror extracted from their drawn layouts (capacitance only) and tsm_bias and tsm_follower from their schematics with estimated wire loads. The other runs were made before tsm_ptat, tsm_amp and tsm_mirror were drawn, with tsm_core extracted and the other blocks from their schematics. Each figure names its run and says whether it is before or after trim. A Verilog-A model of the macro is described in `doc/model.rst`.
+Every figure here is a simulation in ngspice on the kit's models. The ci, own, main and plots runs simulate all six blocks extracted from their drawn layouts (capacitance only), and the macro's own configuration simulates the whole drawn macro with its top-level straps (section "Hard macro"). Runs outside these that name an earlier commit were made before every block was drawn, and say which blocks were. Each figure names its run and says whether it is before or after trim. A Verilog-A model of the macro is described in `doc/model.rst`.
 
 ## Block diagram
 
@@ -53,48 +53,46 @@ The three corners are those of the specification:
 
 Benches that sweep temperature cover -40 to 125 C at every corner. Min and max are over the three corners and Typ is tt, at code 16 and with en high unless the row says otherwise. The runs are:
 
-- **ci**, `bash .ci/run` on a clean clone of commit b6befde, the rows of `signoff/sietempmonitor.toml` at their corners, with four blocks extracted.
-- **own**, `make datasheet-runs`, the noise, supply and code_step benches of `bench/datasheet.toml` at the three corners.
-- **main**, `make datasheet-runs`, the main configuration's benches other than trim and powerdown, at their rows' corners.
-- **plots**, `make plots`, the runs behind the plots, at tt.
-- **ripple**, `signoff sim signoff/sietempmonitor.toml BENCH --corner tt,ss_cold,ff_hot -j 3`, one bench at a time, for settle, follower_loop, psrr, startup, core_loop, ptat, powerdown and ripple, on commit ab1caa0.
-- **records**, the two `signoff sim` commands of `make datasheet-runs` limited to the noise and ground benches (own) and the step bench (main), at the three corners.
+- **ci**, `bash .ci/run` on a clean clone of commit CICOMMIT, the rows of `signoff/sietempmonitor.toml` at their corners.
+- **own**, `make datasheet-runs`, the noise, supply, code_step and ground benches of `bench/datasheet.toml` at the three corners, on commit c729fdf.
+- **main**, `make datasheet-runs`, the main configuration's benches other than trim and powerdown, at their rows' corners, on commit c729fdf.
+- **plots**, `make plots`, the runs behind the plots, at tt, on commit PLOTCOMMIT.
 
-The own, main and plots runs, and the runs outside CI named below unless they name a later commit, were made on the netlists and benches of commit 5bdc1f4. The ripple filters came after, so the rows of the benches that the ripple runs cover now quote those runs. Their ptat figures equal the main run's, since the filters change no DC level. The line, codes, noise, supply, code_step and trim benches, the model and the plots were not rerun on ab1caa0. The records runs were made on commit 3f58f66, with the ripple filters. Every figure below but those of the ci run is from the extracted tsm_core (capacitance only) with the other blocks on their schematics. The ci run's figures are with tsm_ptat, tsm_amp and tsm_mirror extracted too, as `signoff sim` now simulates this configuration.
+Every run here simulates all six blocks extracted from their drawn layouts (capacitance only) under the schematic top netlist, so the top cell's own straps are left out (section "Hard macro"). Runs outside CI that name an earlier commit were made on earlier views, which they name.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Trim state | Run |
 |---|---|---|---|---|---|---|---|
-| Output slope | best fit over -40 to 125 C | 1.7995 | 1.8009 | 1.8010 | mV/K | before trim | main, ptat |
-| Output at 27 C | | 539.5 | 540.3 | 541.1 | mV | before trim | main, ptat |
-| Nonlinearity | largest deviation from the best-fit line | 0.089 | 0.107 | 0.109 | C | before trim | main, ptat |
+| Output slope | best fit over -40 to 125 C | 1.8000 | 1.8015 | 1.8017 | mV/K | before trim | main, ptat |
+| Output at 27 C | | 539.4 | 540.3 | 541.0 | mV | before trim | main, ptat |
+| Nonlinearity | largest deviation from the best-fit line | 0.092 | 0.109 | 0.110 | C | before trim | main, ptat |
 | Error after trim | mean ± 3 sigma of 30 mismatch samples, -40 to 125 C | -3.07 | -3.07 / +3.19 | +3.44 | C | after trim | ci, trim |
 | Span, -40 to 125 C | smallest of 30 samples | 0.2895 | 0.2895 | | V | after trim | ci, trim |
-| Trim law error | each code's output over code 16's against the law | 0.0086 | 0.0094 | 0.0112 | steps | all 32 codes | main, codes |
-| Line sensitivity | 1.62 to 1.98 V at 27 C | 0.017 | 0.030 | 0.050 | mV/V | before trim | main, line |
-| Supply current | 27 C | 21.5 | 24.9 | 30.4 | uA | | own, supply |
-| Supply current | largest over -40 to 125 C | 26.7 | 31.1 | 38.2 | uA | | own, supply |
+| Trim law error | each code's output over code 16's against the law | 0.0038 | 0.0045 | 0.0048 | steps | all 32 codes | main, codes |
+| Line sensitivity | 1.62 to 1.98 V at 27 C | 0.015 | 0.041 | 0.074 | mV/V | before trim | main, line |
+| Supply current | 27 C | 21.4 | 25.0 | 30.5 | uA | | own, supply |
+| Supply current | largest over -40 to 125 C | 26.6 | 31.1 | 38.3 | uA | | own, supply |
 | Supply current, en low | mean over the last 10 us of 38 us low | 0.0021 | 0.0033 | 0.055 | uA | | ripple, powerdown |
 | Output, en low | largest over the last 10 us of 38 us low | 0.0003 | 0.0003 | 0.026 | mV | | ripple, powerdown |
 | Wake-up time | en rising to vout within 0.5 C of its final value | 18.3 | 18.3 | 27.8 | us | before trim | ripple, powerdown |
 | Core current | 27 C, per branch | 1.771 | 1.993 | 2.305 | uA | | own, supply |
-| Settling error | 1 us after the discharged 2 pF is connected | 0.0236 | 0.0334 | 0.0334 | mV | before trim | ripple, settle |
-| Trim code step | 16 to 17, settled within 0.3 mV | 5.8 | 6.2 | 6.7 | us | | own, code_step |
-| Start-up error | 50 us after vdd reaches 1.62 V, 100 us ramp | 0.0003 | 0.0016 | 0.0149 | C | before trim | ripple, startup |
-| Start-up error | 50 us after vdd reaches 1.62 V, 1 us ramp | 0.0019 | 0.0067 | 0.0348 | C | before trim | ripple, startup |
-| Core loop phase margin | | 63.2 | 70.4 | 77.8 | deg | | ripple, core_loop |
-| Follower phase margin | sampling load connected, at the corner's own vtap | 60.6 | 67.7 | 73.5 | deg | | ripple, follower_loop |
-| Supply rejection | 1 kHz | 68.9 | 74.4 | 76.0 | dB | before trim | ripple, psrr |
-| Supply rejection | 1 MHz | 38.8 | 41.0 | 44.1 | dB | before trim | ripple, psrr |
-| Supply rejection | least over 100 Hz to 100 MHz | 25.7 | 27.0 | 27.0 | dB | before trim | ripple, psrr |
-| Output shift under supply ripple | 100 mV peak-to-peak at 1 to 30 MHz, largest magnitude of the sample's mean | 0.24 | 0.25 | 0.30 | mV | before trim | ripple, ripple |
-| Supply step recovery | 100 mV in 100 ns and back, sample within 0.5 C of its settled value, longer edge | 7.20 | 7.50 | 7.51 | us | before trim | records, step |
-| Supply step ring | largest excursion of the sample from its settled value | 2.17 | 2.17 | 2.51 | mV | before trim | records, step |
-| Ground ripple to the sample | vss against the ADC's ground, vdd quiet, 1 MHz | +0.25 | +0.44 | +0.65 | dB | before trim | records, ground |
-| Ground ripple to the sample | the same, largest over 100 Hz to 100 MHz | +1.11 | +1.39 | +1.71 | dB | before trim | records, ground |
-| Output noise | on the sampling capacitor, 1 Hz to 1 GHz, estimate from .noise | 231 | 260 | 299 | uV rms | before trim | records, noise |
-| Output noise | the same, at 1.8 mV/K | 128 | 145 | 166 | mK rms | before trim | records, noise |
-| Noise of a mean | 16 readings 2.2 us apart, estimate from .noise | 145 | 148 | 150 | uV rms | before trim | records, noise |
-| Noise of a mean | 64 readings 2.2 us apart, estimate from .noise | 115 | 118 | 118 | uV rms | before trim | records, noise |
+| Settling error | 1 us after the discharged 2 pF is connected | 0.0613 | 0.0651 | 0.0696 | mV | before trim | main, settle |
+| Trim code step | 16 to 17, settled within 0.3 mV | 7.2 | 7.8 | 8.4 | us | | own, code_step |
+| Start-up error | 50 us after vdd reaches 1.62 V, 100 us ramp | 0.0000 | 0.0017 | 0.0124 | C | before trim | main, startup |
+| Start-up error | 50 us after vdd reaches 1.62 V, 1 us ramp | 0.0021 | 0.0065 | 0.0194 | C | before trim | main, startup |
+| Core loop phase margin | | 65.0 | 71.8 | 79.0 | deg | | main, core_loop |
+| Follower phase margin | sampling load connected, at the corner's own vtap | 59.8 | 66.0 | 71.3 | deg | | main, follower_loop |
+| Supply rejection | 1 kHz | 66.8 | 71.0 | 73.1 | dB | before trim | main, psrr |
+| Supply rejection | 1 MHz | 40.2 | 42.8 | 45.3 | dB | before trim | main, psrr |
+| Supply rejection | least over 100 Hz to 100 MHz | 24.3 | 25.6 | 25.6 | dB | before trim | main, psrr |
+| Output shift under supply ripple | 100 mV peak-to-peak at 1 to 30 MHz, largest magnitude of the sample's mean | 0.19 | 0.19 | 0.23 | mV | before trim | main, ripple |
+| Supply step recovery | 100 mV in 100 ns and back, sample within 0.5 C of its settled value, longer edge | 7.79 | 8.15 | 8.15 | us | before trim | main, step |
+| Supply step ring | largest excursion of the sample from its settled value | 2.53 | 2.53 | 2.96 | mV | before trim | main, step |
+| Ground ripple to the sample | vss against the ADC's ground, vdd quiet, 1 MHz | +0.27 | +0.46 | +0.67 | dB | before trim | own, ground |
+| Ground ripple to the sample | the same, largest over 100 Hz to 100 MHz | +1.14 | +1.44 | +1.76 | dB | before trim | own, ground |
+| Output noise | on the sampling capacitor, 1 Hz to 1 GHz, estimate from .noise | 228 | 257 | 294 | uV rms | before trim | own, noise |
+| Output noise | the same, at 1.8 mV/K | 127 | 143 | 164 | mK rms | before trim | own, noise |
+| Noise of a mean | 16 readings 2.2 us apart, estimate from .noise | 144 | 148 | 150 | uV rms | before trim | own, noise |
+| Noise of a mean | 64 readings 2.2 us apart, estimate from .noise | 115 | 118 | 118 | uV rms | before trim | own, noise |
 | Model against transistors | largest difference over -40 to 125 C at code 16 | | 0.119 | | mV | before trim | ci, model |
 
 The specification bounds the supply current at 40 uA, and the project holds it there at every corner from the start-up bench's transient (row supply_current_corners). At the crossing of slow devices, 1.62 V and 125 C with low resistors the macro draws 41.5 uA, and with typical devices at 1.8 V, 125 C and low resistors 39.8 uA (`doc/crossings.rst`).
@@ -122,9 +120,9 @@ The production trim is `sietempmonitor.trim.trim_code`. The part runs at a known
 5. A mean that needs a code outside 0 to 31, a mean that is not positive, or a temperature outside -40 to 125 C is refused.
 6. The code goes on trim4 .. trim0 and stays there.
 
-One reading carries 0.23 to 0.30 mV rms of the macro's noise (records, noise), up to 0.14 of a trim step. A single reading would lock that in as a gain error of up to 0.17 C rms at the trim temperature. The noise is correlated from one reading to the next, so averaging helps less than the root of the count. At the ADC's rate of one reading every 2.2 us, the mean of 16 readings keeps 145 to 150 uV rms and the mean of 64 keeps 115 to 118 uV rms (records, noise). That is 83 and 66 mK rms at the trim temperature at worst, and 0.11 and 0.09 C rms at 125 C after trim, where a gain error grows as 398 / 300. The converter's own noise adds to these figures, divided by the root of the count where it is white.
+One reading carries 0.23 to 0.29 mV rms of the macro's noise (own, noise), up to 0.14 of a trim step. A single reading would lock that in as a gain error of up to 0.17 C rms at the trim temperature. The noise is correlated from one reading to the next, so averaging helps less than the root of the count. At the ADC's rate of one reading every 2.2 us, the mean of 16 readings keeps 144 to 150 uV rms and the mean of 64 keeps 115 to 118 uV rms (own, noise). That is 83 and 66 mK rms at the trim temperature at worst, and 0.11 and 0.09 C rms at 125 C after trim, where a gain error grows as 398 / 300. The converter's own noise adds to these figures, divided by the root of the count where it is white.
 
-The macro's figure of 0.35 mV rms in `trim_code` lies about 15 % above the largest corner's 0.303 mV (ff_hot, own run, before the ripple filters), and 17 % above the 0.299 mV of the records run. At the seven crossings of `bench/crossings.toml`, with the swept ones at -40 and 125 C, the noise bench gives at most 0.289 mV (scratch `signoff sim` runs on commit 81fdd6f). The converter's noise (`adc_noise_v`) adds to the macro's as a root sum of squares. The microcontroller's converter is not part of this design, so its default is zero, which keeps the refusal as tight as the macro's noise alone. Pass the converter's own figure with its quantisation (0.13 mV rms for 12 bits over 1.8 V), or a good part's set may be refused.
+The macro's figure of 0.35 mV rms in `trim_code` lies about 19 % above the largest corner's 0.294 mV (ff_hot, own), and 15 % above the 0.303 mV that the same bench gave before the ripple filters (commit 5bdc1f4). At the seven crossings of `bench/crossings.toml`, with the swept ones at -40 and 125 C, the noise bench gives at most 0.289 mV (scratch `signoff sim` runs on commit 81fdd6f). The converter's noise (`adc_noise_v`) adds to the macro's as a root sum of squares. The microcontroller's converter is not part of this design, so its default is zero, which keeps the refusal as tight as the macro's noise alone. Pass the converter's own figure with its quantisation (0.13 mV rms for 12 bits over 1.8 V), or a good part's set may be refused.
 
 A trim step is 0.4 % of the output, about 1.2 C at 300 K, so the quantisation alone leaves up to ±0.6 C at the trim temperature.
 
@@ -200,10 +198,10 @@ The benches load vout with the ADC's input as `bench/adc_input.spice` draws it. 
 | Sampling capacitor | cap_mim_m3_1 31.5 x 31.5 um, 2 pF |
 | Discharge switch | nfet_01v8 1/0.15 to vss |
 
-The ADC discharges the capacitor before each sample, opens the discharge switch, and closes the sampling switch at least 1 us before it converts. The settle bench opens the discharge switch 100 ns before the sampling switch closes. 1 us after the switch closes the capacitor is within 0.034 mV of its final value at every corner (ripple, settle).
+The ADC discharges the capacitor before each sample, opens the discharge switch, and closes the sampling switch at least 1 us before it converts. The settle bench opens the discharge switch 100 ns before the sampling switch closes. 1 us after the switch closes the capacitor is within 0.070 mV of its final value at every corner (main, settle).
 
 - vout drives only the sampling input. A larger capacitor on vout has not been simulated.
-- The trim pins are static. A code step of one moves vout by 1.7 to 2.9 mV, which settles within 0.3 mV in 5.8 to 6.7 us, set by the vtap capacitor's time constant (own, code_step).
+- The trim pins are static. A code step of one moves vout by 1.7 to 2.9 mV, which settles within 0.3 mV in 7.2 to 8.4 us, set by the vtap capacitor's time constant (own, code_step).
 
 ![Settling after the sampling kick](settle.png)
 
@@ -219,14 +217,14 @@ The ground bench drives the ADC's ground 1 V ac against the macro's vss, which s
 
 | Corner | Case | 1 kHz | 1 MHz | 10 MHz | Largest, 100 Hz to 100 MHz | Run |
 |---|---|---|---|---|---|---|
-| tt | vdd quiet | 0.00 dB | +0.44 dB | -7.15 dB | +1.39 dB at 2.5 MHz | records, ground |
-| ss_cold | vdd quiet | 0.00 dB | +0.65 dB | -9.70 dB | +1.11 dB at 1.8 MHz | records, ground |
-| ff_hot | vdd quiet | 0.00 dB | +0.25 dB | -4.91 dB | +1.71 dB at 3.5 MHz | records, ground |
-| tt | vdd with vss | 0.00 dB | +0.47 dB | -7.07 dB | +1.43 dB at 2.5 MHz | records, ground |
-| ss_cold | vdd with vss | 0.00 dB | +0.69 dB | -9.59 dB | +1.15 dB at 1.8 MHz | records, ground |
-| ff_hot | vdd with vss | 0.00 dB | +0.29 dB | -4.85 dB | +1.73 dB at 3.5 MHz | records, ground |
+| tt | vdd quiet | 0.00 dB | +0.46 dB | -8.04 dB | +1.44 dB at 2.5 MHz | own, ground |
+| ss_cold | vdd quiet | 0.00 dB | +0.67 dB | -10.77 dB | +1.14 dB at 1.8 MHz | own, ground |
+| ff_hot | vdd quiet | 0.00 dB | +0.27 dB | -5.63 dB | +1.76 dB at 3.5 MHz | own, ground |
+| tt | vdd with vss | 0.00 dB | +0.50 dB | -7.96 dB | +1.48 dB at 2.5 MHz | own, ground |
+| ss_cold | vdd with vss | 0.00 dB | +0.71 dB | -10.65 dB | +1.21 dB at 2.0 MHz | own, ground |
+| ff_hot | vdd with vss | 0.00 dB | +0.31 dB | -5.58 dB | +1.79 dB at 3.5 MHz | own, ground |
 
-Up to 100 kHz the sample follows vss within 0.01 dB when vdd moves with it, and within 0.32 dB with vdd quiet, where the macro's supply rejection adds its share (scratch runs of the same deck with 100 kHz added, on commit 81fdd6f). Near the follower's closed-loop bandwidth, 2 to 4 MHz, it follows with up to 1.7 dB of peaking, so 1 mV of ground ripple there puts up to 1.22 mV (0.68 C) on the sample. Above that the 2 pF holds the sample to the ADC's ground, 4 to 10 dB down at 10 MHz. The macro rejects no ground ripple below 10 MHz, so the joint above is the only remedy. The two cases differ by 0.04 dB or less at 1 MHz, since the macro rejects the 1 V that the first case also puts between vdd and vss by 39 dB or more there.
+Up to 100 kHz the sample follows vss within 0.01 dB when vdd moves with it, and within 0.32 dB with vdd quiet, where the macro's supply rejection adds its share (scratch runs of the same deck with 100 kHz added, on commit 81fdd6f). Near the follower's closed-loop bandwidth, 2 to 4 MHz, it follows with up to 1.8 dB of peaking, so 1 mV of ground ripple there puts up to 1.23 mV (0.68 C) on the sample. Above that the 2 pF holds the sample to the ADC's ground, 5.6 to 10.8 dB down at 10 MHz. The macro rejects no ground ripple below 10 MHz, so the joint above is the only remedy. The two cases differ by 0.04 dB or less at 1 MHz, since the macro rejects the 1 V that the first case also puts between vdd and vss by 40 dB or more there.
 
 ## Supply rejection
 
@@ -236,23 +234,23 @@ The psrr bench applies a 1 V ac source behind the fixture's 10 Ohm supply resist
 
 | Corner | 1 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz | Least, 100 Hz to 100 MHz | Run |
 |---|---|---|---|---|---|---|---|
-| tt | 74.4 dB | 29.8 dB | 41.0 dB | 41.2 dB | 44.1 dB | 27.0 dB | ripple, psrr |
-| ss_cold | 68.9 dB | 28.8 dB | 44.1 dB | 40.6 dB | 41.5 dB | 25.7 dB | ripple, psrr |
-| ff_hot | 76.0 dB | 29.2 dB | 38.8 dB | 40.1 dB | 44.5 dB | 26.3 dB | ripple, psrr |
+| tt | 71.0 dB | 28.1 dB | 42.8 dB | 39.8 dB | 34.3 dB | 25.6 dB | main, psrr |
+| ss_cold | 66.8 dB | 27.2 dB | 45.3 dB | 39.2 dB | 32.4 dB | 24.3 dB | main, psrr |
+| ff_hot | 73.1 dB | 27.7 dB | 40.2 dB | 38.8 dB | 35.0 dB | 25.2 dB | main, psrr |
 
-The least rejection lies near 160 to 180 kHz at every corner, between vtap's pole and the core loop's crossover, and at 100 kHz the rejection at vtap is within 0.1 dB of these figures, so there the ripple on vout is the ripple on vtap. 100 mV of ripple at 1 MHz leaves about 1 mV peak-to-peak on vout, so the ADC should sample away from a switching supply's edges or the readings should be averaged. At the crossings of the specification's ranges the least rejection is at least 23.6 dB (`doc/crossings.rst`).
+On commit ab1caa0 the least rejection lay near 160 to 180 kHz at every corner, between vtap's pole and the core loop's crossover. At 100 kHz the rejection at vtap is within 0.1 dB of these figures, so there the ripple on vout is the ripple on vtap. 100 mV of ripple at 1 MHz leaves under 1 mV peak-to-peak on vout, so the ADC should sample away from a switching supply's edges or the readings should be averaged. At the crossings of the specification's ranges the least rejection is at least 23.6 dB (`doc/crossings.rst`, not rerun on the drawn blocks). On the whole extracted macro, with the top cell's straps, the rejection at 10 MHz is about 4 dB lower and at 100 MHz 4 to 6 dB higher (section "Hard macro").
 
 ### Output shift under ripple
 
-Ripple also rectifies into a fixed shift of the output, which averaging does not remove. The ripple bench puts 100 mV peak-to-peak of sine on the supply behind the fixture's 10 Ohm, with the ADC's switch closed on the ADC's own quiet supply. It takes the mean of the held sample over the last 2 us of a 40 us run and subtracts the same mean from the run without ripple. The row ripple_shift holds the largest magnitude over the five frequencies at 0.9 mV (0.5 C) at every corner. The figures are the schematic blocks with tsm_core extracted, as signoff gives them, before trim at code 16, from the ripple run on commit ab1caa0.
+Ripple also rectifies into a fixed shift of the output, which averaging does not remove. The ripple bench puts 100 mV peak-to-peak of sine on the supply behind the fixture's 10 Ohm, with the ADC's switch closed on the ADC's own quiet supply. It takes the mean of the held sample over the last 2 us of a 40 us run and subtracts the same mean from the run without ripple. The row ripple_shift holds the largest magnitude over the five frequencies at 0.9 mV (0.5 C) at every corner. The figures are before trim at code 16, from the main run.
 
 | Corner | 1 MHz | 3 MHz | 10 MHz | 20 MHz | 30 MHz | Run |
 |---|---|---|---|---|---|---|
-| tt | -0.070 mV | -0.137 mV | -0.206 mV | -0.239 mV | -0.248 mV | ripple, ripple |
-| ss_cold | -0.082 mV | -0.144 mV | -0.244 mV | -0.288 mV | -0.298 mV | ripple, ripple |
-| ff_hot | -0.074 mV | -0.168 mV | -0.212 mV | -0.232 mV | -0.238 mV | ripple, ripple |
+| tt | -0.072 mV | -0.135 mV | -0.172 mV | -0.189 mV | -0.191 mV | main, ripple |
+| ss_cold | -0.085 mV | -0.148 mV | -0.207 mV | -0.230 mV | -0.229 mV | main, ripple |
+| ff_hot | -0.077 mV | -0.170 mV | -0.189 mV | -0.196 mV | -0.196 mV | main, ripple |
 
-The shift reads as a lower temperature, at most 0.17 C. Nearly all of it is a fall of the core current, by 0.04 to 0.08 % at 30 MHz, since Q1's emitter and the op-amp still rectify a little of the ripple. The follower adds under 0.005 mV. In a scratch run of the same circuit at ss_cold and 20 MHz, the last two 2 us windows of the 40 us differ by 3 uV, so the figures are settled within about 0.01 mV. At ss, 125 C and 1.62 V with resistors high the shift is at most 0.11 mV (`doc/crossings.rst`). Before the ripple filters it reached -2.64 mV at ss_cold and 30 MHz (`doc/failures.rst`).
+The shift reads as a lower temperature, at most 0.13 C. Nearly all of it is a fall of the core current, by 0.03 to 0.06 % at 30 MHz, since Q1's emitter and the op-amp still rectify a little of the ripple. The follower adds under 0.01 mV. In a scratch run at ss_cold and 20 MHz on commit ab1caa0, the last two 2 us windows of the 40 us differed by 3 uV, so the figures are settled within about 0.01 mV. On the whole extracted macro, with the top cell's straps, the largest shift is 0.27 to 0.33 mV (`layout/README.md`). At ss, 125 C and 1.62 V with resistors high the shift is at most 0.11 mV (`doc/crossings.rst`). Before the ripple filters it reached -2.64 mV at ss_cold and 30 MHz (`doc/failures.rst`).
 
 ### Supply step
 
@@ -260,27 +258,27 @@ A load step elsewhere on the microcontroller can move vdd faster than the macro'
 
 | Corner | Supply | Recovery, rise | Ring, rise | Recovery, fall | Ring, fall | Run |
 |---|---|---|---|---|---|---|
-| tt | 1.8 to 1.7 V and back | 7.50 us | +1.43 / -2.17 mV | 6.95 us | +1.46 / -1.23 mV | records, step |
-| ss_cold | 1.62 to 1.72 V and back | 7.51 us | +1.80 / -2.51 mV | 7.13 us | +1.51 / -1.64 mV | records, step |
-| ff_hot | 1.98 to 1.88 V and back | 7.20 us | +1.32 / -2.31 mV | 6.68 us | +1.84 / -1.36 mV | records, step |
+| tt | 1.8 to 1.7 V and back | 8.15 us | +1.76 / -2.53 mV | 7.60 us | +1.67 / -1.51 mV | main, step |
+| ss_cold | 1.62 to 1.72 V and back | 8.13 us | +2.10 / -2.96 mV | 7.66 us | +1.74 / -1.89 mV | main, step |
+| ff_hot | 1.98 to 1.88 V and back | 7.79 us | +1.58 / -2.62 mV | 7.38 us | +2.04 / -1.35 mV | main, step |
 
-The ring is the sample's largest excursion above and below its settled value after the edge, before trim at code 16. A 100 mV step therefore moves the sample by up to 2.5 mV (1.4 C) for a few microseconds. Before the ripple filters, on commit 81fdd6f, the same bench gave up to 4.8 mV and 7.67 us. Readings taken within 8 us of such a step should be discarded. On those earlier records, `trim_code` refused a set of 16 readings 2.2 us apart that held the ring's peak, but a set that held only the tail could pass with its mean up to 0.33 mV (0.18 C) off, at ss_cold (noiseless sets started every 0.1 us from 35 us before each edge to 10 us after it). That scan was not repeated with the filters.
+The ring is the sample's largest excursion above and below its settled value after the edge, before trim at code 16. A 100 mV step therefore moves the sample by up to 3.0 mV (1.6 C) for a few microseconds. Before the ripple filters, on commit 81fdd6f, the same bench gave up to 4.8 mV and 7.67 us, and with only tsm_core drawn, on commit 3f58f66, up to 2.5 mV and 7.51 us. Readings taken within 9 us of such a step should be discarded. On those earlier records, `trim_code` refused a set of 16 readings 2.2 us apart that held the ring's peak, but a set that held only the tail could pass with its mean up to 0.33 mV (0.18 C) off, at ss_cold (noiseless sets started every 0.1 us from 35 us before each edge to 10 us after it). That scan was not repeated with the filters.
 
 ## Start-up
 
-The macro has its own start-up in the bias reference and in the core loop. With en tied high it runs from vdd alone. From vdd at 0 V on a 100 us ramp, the output is within 0.015 C of its final value 50 us after vdd reaches 1.62 V at every corner, and the core current is within 1 % by 14.9 us at ss_cold (ripple, startup). On a 1 us ramp the core current settles within 20.0 us at ss_cold, and the output error 50 us after 1.62 V is at most 0.035 C. The plot below is from the plots run, before the ripple filters.
+The macro has its own start-up in the bias reference and in the core loop. With en tied high it runs from vdd alone. From vdd at 0 V on a 100 us ramp, the output is within 0.013 C of its final value 50 us after vdd reaches 1.62 V at every corner, and the core current is within 1 % by 11.8 us at ss_cold (main, startup). On a 1 us ramp the core current settles within 15.5 us at ss_cold, and the output error 50 us after 1.62 V is at most 0.020 C. The plot below is from the plots run, before the ripple filters.
 
 ![Start-up on the 100 us ramp](startup.png)
 
 | Corner | Bias settle, 100 us ramp | Core settle, 100 us ramp | Bias settle, 1 us ramp | Core settle, 1 us ramp | Run |
 |---|---|---|---|---|---|
-| tt | 0 us | 0 us | 7.7 us | 13.4 us | ripple, startup |
-| ss_cold | 3.2 us | 14.9 us | 9.8 us | 20.0 us | ripple, startup |
-| ff_hot | 0 us | 0 us | 3.9 us | 10.7 us | ripple, startup |
+| tt | 0 us | 0 us | 7.7 us | 12.1 us | main, startup |
+| ss_cold | 4.0 us | 11.8 us | 10.6 us | 15.5 us | main, startup |
+| ff_hot | 0 us | 0 us | 4.2 us | 10.6 us | main, startup |
 
 Settle times count from the moment vdd reaches 1.62 V, so 0 us means settled by then.
 
-With tsm_ptat, tsm_amp and tsm_mirror extracted, the core settles by 6.7 us at ss_cold on the 100 us ramp (ci, startup) and by 15.0 us on the 1 us ramp (`signoff sim` of the startup bench at ss_cold on commit 7b6ba3e). With any one of the three extracted alone it took 12.9 to 14.8 us on the 100 us ramp, and with all six blocks from their schematics 15.0 us (scratch copies of the configuration, the same bench and corner). The figure moves by several microseconds with small changes of the loop's capacitances, so we design against the slowest of them, 15.0 us, under the 25 us of the project's row.
+With all six blocks extracted the core settles by 11.8 us at ss_cold on the 100 us ramp. With tsm_core, tsm_ptat, tsm_amp and tsm_mirror extracted it settled by 6.7 us (CI on commit b6befde), with any one of the last three extracted alone by 12.9 to 14.8 us, and with all six blocks from their schematics by 15.0 us (scratch copies of the configuration, the same bench and corner). At ss_cold on the 100 us ramp the core current overshoots and dips near 12 us to within a few thousandths of the 1 % line, so whether the dip crosses it decides between about 7 and 12 us (`layout/README.md`, section tsm_bias). The figure moves by several microseconds with small changes of the loop's capacitances, so we design against the slowest of them, 15.0 us, under the 25 us of the project's row.
 
 ## Supply current over temperature
 
@@ -288,11 +286,11 @@ The current rises with temperature, as the core current beside it does. All figu
 
 | Corner | vdd | -40 C | 27 C | 125 C | Largest | Core current at -40 / 27 / 125 C |
 |---|---|---|---|---|---|---|
-| tt | 1.8 V | 20.16 uA | 24.94 uA | 31.11 uA | 31.11 uA | 1.585 / 1.993 / 2.523 uA |
-| ss_cold | 1.62 V | 17.43 uA | 21.47 uA | 26.69 uA | 26.69 uA | 1.409 / 1.771 / 2.241 uA |
-| ff_hot | 1.98 V | 24.43 uA | 30.43 uA | 38.21 uA | 38.21 uA | 1.832 / 2.305 / 2.918 uA |
+| tt | 1.8 V | 20.18 uA | 24.95 uA | 31.11 uA | 31.11 uA | 1.585 / 1.993 / 2.523 uA |
+| ss_cold | 1.62 V | 17.39 uA | 21.43 uA | 26.62 uA | 26.62 uA | 1.409 / 1.771 / 2.241 uA |
+| ff_hot | 1.98 V | 24.51 uA | 30.51 uA | 38.29 uA | 38.29 uA | 1.832 / 2.305 / 2.918 uA |
 
-The follower runs on 9.5 units of the reference's bias current, 2.5 in its tail and 7 in its output stage, which keeps 38.2 uA at ff_hot under the 40 uA of the specification with 1.8 uA to spare.
+The follower runs on 9.5 units of the reference's bias current, 2.5 in its tail and 7 in its output stage, which keeps 38.3 uA at ff_hot under the 40 uA of the specification with 1.7 uA to spare.
 
 ## Noise
 
@@ -300,13 +298,13 @@ The noise bench runs `.noise` on the voltage of the closed 2 pF sampling capacit
 
 | Corner | Noise | At 1.8 mV/K | Switch's own share | Run |
 |---|---|---|---|---|
-| tt | 260 uV rms | 145 mK rms | 25 uV rms | records, noise |
-| ss_cold | 231 uV rms | 128 mK rms | 21 uV rms | records, noise |
-| ff_hot | 299 uV rms | 166 mK rms | 32 uV rms | records, noise |
+| tt | 257 uV rms | 143 mK rms | 25 uV rms | own, noise |
+| ss_cold | 228 uV rms | 127 mK rms | 21 uV rms | own, noise |
+| ff_hot | 294 uV rms | 164 mK rms | 32 uV rms | own, noise |
 
-The switch's own share is the thermal noise of the ADC's sampling switch, which the total includes. Before the ripple filters (own run) the totals were 263, 233 and 303 uV rms.
+The switch's own share is the thermal noise of the ADC's sampling switch, which the total includes. Before the ripple filters (own run on commit 5bdc1f4) the totals were 263, 233 and 303 uV rms, and with only tsm_core drawn (commit 3f58f66) 260, 231 and 299 uV rms.
 
-The spectrum at tt falls as 1/f from 38 uV/√Hz at 1 Hz to 1.4 uV/√Hz at 1 kHz, and from 0.8 uV/√Hz at 10 kHz it falls with the vtap capacitor's pole to 0.05 uV/√Hz at 1 MHz. About 66 % of the noise power comes from MOSFETs, 25 % from the pnp pair and 10 % from the poly resistors. The follower's devices and its zero resistor, which the vtap capacitor does not filter, give about 27 %. MOSFET flicker noise is about 3 % of the power in this band.
+On commit 3f58f66 the spectrum at tt fell as 1/f from 38 uV/√Hz at 1 Hz to 1.4 uV/√Hz at 1 kHz, and from 0.8 uV/√Hz at 10 kHz it fell with the vtap capacitor's pole to 0.05 uV/√Hz at 1 MHz. On that run about 66 % of the noise power came from MOSFETs, 25 % from the pnp pair and 10 % from the poly resistors. The follower's devices and its zero resistor, which the vtap capacitor does not filter, gave about 27 %, and MOSFET flicker noise about 3 % of the power in this band. The split was not redone on the drawn blocks.
 
 ### Mean of several readings
 
@@ -314,9 +312,9 @@ Most of the noise lies below the vtap pole near 50 kHz, so readings a few micros
 
 | Corner | One reading | Mean of 16 | Mean of 64 | Mean of 16 at 1.8 mV/K | Mean of 64 at 1.8 mV/K | Run |
 |---|---|---|---|---|---|---|
-| tt | 260 uV rms | 148 uV rms | 118 uV rms | 82 mK rms | 66 mK rms | records, noise |
-| ss_cold | 231 uV rms | 145 uV rms | 118 uV rms | 80 mK rms | 66 mK rms | records, noise |
-| ff_hot | 299 uV rms | 150 uV rms | 115 uV rms | 83 mK rms | 64 mK rms | records, noise |
+| tt | 257 uV rms | 148 uV rms | 118 uV rms | 82 mK rms | 66 mK rms | own, noise |
+| ss_cold | 228 uV rms | 144 uV rms | 118 uV rms | 80 mK rms | 66 mK rms | own, noise |
+| ff_hot | 294 uV rms | 150 uV rms | 115 uV rms | 83 mK rms | 64 mK rms | own, noise |
 
 The single reading from the weighted spectrum agrees with the bench's own integral within 0.1 uV. At tt about half of the mean of 16's variance lies below 1 kHz and three quarters of the mean of 64's, which no burst of readings a few hundred microseconds long removes. The band starts at 1 Hz, so flicker noise below 1 Hz is left out and shows as a slow wander between sets. At the crossings (scratch runs on commit 81fdd6f) the mean of 16 reaches 173 uV rms and the mean of 64 147 uV rms, both at ff, 1.98 V, -40 C with resistors high.
 
@@ -346,4 +344,4 @@ Open rows and unbuilt parts are listed in `signoff/pending`.
 
 ## Figures and plots
 
-`make datasheet-runs`, `make enable-pulse`, `make off-current-crossings`, `make descriptions` and `make plots` remake every figure and plot here. The records runs are the ground, noise and step benches of `make datasheet-runs`. `doc/plots.py` draws the five PNGs from `build/plots` and from `build/gds/sietempmonitor.gds`, and `make layout-plot` redraws the macro's picture alone.
+`make datasheet-runs`, `make enable-pulse`, `make off-current-crossings`, `make descriptions` and `make plots` remake every figure and plot here. `doc/plots.py` draws the five PNGs from `build/plots` and from `build/gds/sietempmonitor.gds`, and `make layout-plot` redraws the macro's picture alone.
