@@ -73,7 +73,7 @@ def transfer(runs):
     axes.set_title("Output against temperature at codes 0, 16 and 31, before trim")
     figure.subplots_adjust(left=0.11, right=0.97, top=0.91, bottom=0.2)
     save(figure, "transfer.png", "ptat bench at tt and codes 0, 16 and 31 (make plots), no mismatch.\n"
-         "Extracted tsm_core, other blocks schematic, before trim.")
+         "All six blocks extracted, before trim.")
 
 
 # ERROR AFTER TRIM
@@ -110,7 +110,7 @@ def trim_error(runs):
     axes.set_title("Error after the one-point trim at 27 C")
     figure.subplots_adjust(left=0.11, right=0.97, top=0.91, bottom=0.2)
     save(figure, "trim_error.png", "trim bench at tt, 30 mismatch samples at CI's default seed and the nominal part "
-         "(make plots).\nExtracted tsm_core, other blocks schematic, after trim. Red: the 4.0 C row.")
+         "(make plots).\nAll six blocks extracted, after trim. Red: the 4.0 C row.")
 
 
 # START-UP
@@ -141,7 +141,7 @@ def startup(runs):
     lower.set_xlabel("Time (us)")
     lower.set_xlim(time_us[0], time_us[-1])
     figure.subplots_adjust(left=0.11, right=0.97, top=0.93, bottom=0.17, hspace=0.12)
-    save(figure, "startup.png", "startup bench at tt (make plots), extracted tsm_core, other blocks schematic, before trim.\n"
+    save(figure, "startup.png", "startup bench at tt (make plots), all six blocks extracted, before trim.\n"
          "Error against the DC operating point. Grey: supply at 1.62 V. Red: 50 us later, and the 0.5 C row.")
 
 
@@ -171,7 +171,7 @@ def settle(runs):
     lower.set_xlabel("Time after the switch closes (us)")
     lower.set_xlim(after_us[0], after_us[-1])
     figure.subplots_adjust(left=0.11, right=0.97, top=0.93, bottom=0.17, hspace=0.12)
-    save(figure, "settle.png", "settle bench at tt (make plots), extracted tsm_core, other blocks schematic, before trim.\n"
+    save(figure, "settle.png", "settle bench at tt (make plots), all six blocks extracted, before trim.\n"
          "Error against vout 10 ns before the switch closes. Red: 1 us after, and the 0.3 mV row.")
 
 

@@ -25,7 +25,6 @@ The specification's five blocks map onto six cells:
 | 1:8 pnp core in a 3x3 common-centroid array | tsm_core, with the base lift and R1 in tsm_ptat |
 | two-stage Miller op-amp with its own start-up | tsm_core (its NMOS input pair, drawn beside the pnp field) and tsm_amp (the rest) |
 | cascoded PMOS mirror into the trimmed string | tsm_ptat (the copy stack and its cascode) and tsm_mirror (the R2 string, the tap tree, the trim inverters and the vtap capacitor) |
-
 | two-stage PMOS-input follower | tsm_follower |
 
 All six cells are drawn, each by one script in `layout/` with its own configuration in `signoff/`. The top cell, `layout/sietempmonitor.py`, places them and joins them with straps drawn by hand into one hard macro of 543.0 x 253.7 um with every pin on its bottom edge, and Magic writes its LEF abstract. `signoff/sietempmonitor_macro.toml` checks the whole drawn macro (`layout/README.md`, `doc/datasheet.md`).
@@ -36,52 +35,64 @@ en low powers the macro down: the bias lines and the core op-amp's nodes are par
 
 ## Results
 
-All figures below come from `signoff run` of `signoff/sietempmonitor.toml` and of the four drawn blocks' configurations in `bash .ci/run` on a clean clone of commit b6befde with an empty HOME, which ended SIGNOFF PASS on all five in 31 min 41 s while `make trim-200` shared the machine's cores. CI on commit d5ffeb6, which changes only the documents, gave the same figures and ended SIGNOFF PASS on all five in 20 min 9 s on a quiet machine. tsm_core, tsm_ptat, tsm_amp and tsm_mirror are simulated from their extracted layouts (capacitance only) in every bench, and tsm_bias and tsm_follower from their schematics. The slope, linearity, supply, settling, start-up, stability, power-down, ripple and step rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given, and the view "extracted" means these four blocks. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
+All figures below come from `signoff run` of `signoff/sietempmonitor.toml`, of the whole drawn macro's configuration and of the six blocks' configurations in `bash .ci/run` on a clean clone of commit 558a98a with an empty HOME, which ended SIGNOFF PASS on all eight in 27 min on a quiet machine. Every bench of the main configuration simulates all six blocks from their extracted layouts (capacitance only), under the schematic top netlist, so the top cell's own straps are left out (`layout/README.md`). The slope, linearity, supply, settling, start-up, stability, power-down, ripple and step rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
+
+signoff marks a row "met on the schematic" where its deck holds kit devices that are in no layout. Here these are the benches' own fixture, the ADC's sampling switch and its kit inverters in `bench/adc_input.spice`, so the macro's six blocks are extracted in those rows too.
 
 | Row | Limit | Value | Corner | View, trim |
 |---|---|---|---|---|
-| ptat_typical | 1.764 to 1.836 mV/K | 1.8012 mV/K | tt | extracted, before trim |
-| ptat_corners | 1.70 to 1.92 mV/K | 1.7997 to 1.8014 mV/K | all three | extracted, before trim |
-| nonlinearity | at most 0.75 C, extracted core | 0.114 C | ss_cold | extracted, before trim |
-| nonlinearity_stretch | at most 0.3 C | 0.114 C | ss_cold | extracted, before trim |
-| trim_error | within ±4.0 C, mean ± 3 sigma | -2.89 / +3.44 C | ss_cold | extracted, after trim |
-| trim_error_stretch | within ±2.5 C | +3.44 C, missed | ss_cold | extracted, after trim |
-| span | at least 0.28 V | 0.2895 V | tt | extracted, after trim |
-| line_sensitivity | at most 2.5 mV/V | 0.041 mV/V | ff_hot, 27 C | extracted, before trim |
-| supply_current | at most 40 uA | 24.9 uA | tt | extracted |
-| settling | at most 0.3 mV | 0.031 mV | tt | extracted |
+| ptat_typical | 1.764 to 1.836 mV/K | 1.8015 mV/K | tt | extracted, before trim |
+| ptat_corners | 1.70 to 1.92 mV/K | 1.8000 to 1.8017 mV/K | all three | extracted, before trim |
+| nonlinearity | at most 0.75 C, extracted core | 0.110 C | ss_cold | extracted, before trim |
+| nonlinearity_stretch | at most 0.3 C | 0.110 C | ss_cold | extracted, before trim |
+| trim_error | within ±4.0 C, mean ± 3 sigma | -3.09 / +3.72 C | ff_hot | extracted, after trim |
+| trim_error_stretch | within ±2.5 C | +3.72 C, missed | ff_hot | extracted, after trim |
+| span | at least 0.28 V | 0.2920 V | tt | extracted, after trim |
+| line_sensitivity | at most 2.5 mV/V | 0.074 mV/V | ff_hot, 27 C | extracted, before trim |
+| supply_current | at most 40 uA | 25.0 uA | tt | extracted |
+| settling | at most 0.3 mV | 0.070 mV | ss_cold | extracted |
 | startup | at most 0.5 C | 0.012 C | ss_cold | extracted |
-| bias_startup | at most 50 us | 3.9 us | ss_cold | extracted |
-| core_startup | at most 50 us | 6.7 us | ss_cold | extracted |
+| bias_startup | at most 50 us | 4.0 us | ss_cold | extracted |
+| core_startup | at most 50 us | 11.8 us | ss_cold | extracted |
 | core_stability | at least 45 deg | 65.0 deg | ff_hot | extracted |
-| follower_stability | at least 45 deg | 60.6 deg | ff_hot | extracted |
-| model_match | at most 0.5 mV | 0.119 mV | tt | model against the extracted blocks, before trim |
+| follower_stability | at least 45 deg | 59.8 deg | ff_hot | extracted |
+| model_match | at most 0.5 mV | 0.101 mV | tt | model against the extracted blocks, before trim |
 
 The project adds rows of its own:
 
 | Row | Limit | Value | Corner | View |
 |---|---|---|---|---|
 | startup_final, output at the end of the 100 us ramp's transient against the live DC operating point | at most 0.1 C | 0.0001 C | ss_cold | extracted |
-| startup_fast_error, output error 50 us after 1.62 V on a 1 us ramp | at most 0.5 C | 0.014 C | ss_cold | extracted |
-| startup_fast_final, the 1 us ramp's end against the live operating point | at most 0.1 C | 0.0001 C | tt | extracted |
-| core_settle, core current within 1 % after 1.62 V on the 100 us ramp | at most 25 us | 6.7 us | ss_cold | extracted |
-| supply_current_corners, supply current from the start-up bench's transient | at most 40 uA | 38.2 uA | ff_hot | extracted |
-| supply_rejection_1mhz, rejection at the closed 2 pF at 1 MHz | at least 26 dB | 39.1 dB | ff_hot | extracted |
-| supply_rejection_least, least rejection over 100 Hz to 100 MHz | at least 20 dB | 24.0 dB | ss_cold | extracted |
-| ripple_shift, largest shift of the sample's mean under 100 mV peak-to-peak of supply ripple at 1 to 30 MHz | at most 0.9 mV | 0.223 mV | ss_cold | extracted |
+| startup_fast_error, output error 50 us after 1.62 V on a 1 us ramp | at most 0.5 C | 0.019 C | ss_cold | extracted |
+| startup_fast_final, the 1 us ramp's end against the live operating point | at most 0.1 C | 0.0001 C | ss_cold | extracted |
+| core_settle, core current within 1 % after 1.62 V on the 100 us ramp | at most 25 us | 11.8 us | ss_cold | extracted |
+| supply_current_corners, supply current from the start-up bench's transient | at most 40 uA | 38.3 uA | ff_hot | extracted |
+| supply_rejection_1mhz, rejection at the closed 2 pF at 1 MHz | at least 26 dB | 40.2 dB | ff_hot | extracted |
+| supply_rejection_least, least rejection over 100 Hz to 100 MHz | at least 20 dB | 24.3 dB | ss_cold | extracted |
+| ripple_shift, largest shift of the sample's mean under 100 mV peak-to-peak of supply ripple at 1 to 30 MHz | at most 0.9 mV | 0.230 mV | ss_cold | extracted |
 | opamp_margin, smallest Vds - Vdsat of the core op-amp over -40 to 125 C | at least 50 mV | 150.3 mV | ff_hot | extracted |
-| trim_law, every code's output over code 16's against 1 + 0.004 (code - 16) | at most 0.5 step | 0.011 step | ss_cold | extracted |
+| trim_law, every code's output over code 16's against 1 + 0.004 (code - 16) | at most 0.5 step | 0.0048 step | ff_hot | extracted |
 | model_slope, the model's S at vtap from its block runs | 1.791 to 1.809 mV/K | 1.7993 to 1.8006 mV/K | all three | extracted, before trim |
 | off_current, supply current with en low | at most 1 uA | 0.055 uA | ff_hot | extracted |
-| off_output, vout with en low | at most 10 mV | 0.029 mV | ff_hot | extracted |
-| wake_error, output error 50 us after en rises | at most 0.5 C | 0.0058 C | ss_cold | extracted |
+| off_output, vout with en low | at most 10 mV | 0.024 mV | ff_hot | extracted |
+| wake_error, output error 50 us after en rises | at most 0.5 C | 0.0035 C | ss_cold | extracted |
 | wake_core_settle, core current within 1 % after en rises | at most 25 us | 18.4 us | ss_cold | extracted |
 | wake_pulse_final, output 150 us after a 200 ns en low pulse against the live operating point | at most 0.1 C | 0.0003 C | ss_cold | extracted |
 | wake_ramp_final, en low from 50 to 80 us of the 100 us supply ramp, the end against the live operating point | at most 0.1 C | 0.0002 C | ss_cold | extracted |
-| supply_step_recovery, the sample within 0.5 C after a 100 mV supply step in 100 ns and after the step back | at most 10 us | 8.20 us | tt | extracted |
-| core_dvbe_slope, tsm_core alone, delta-VBE at 2 uA a branch over -40 to 125 C | 175 to 187 uV/K | 182.43 to 182.46 uV/K | all three | extracted layout (signoff/tsm_core.toml) |
+| supply_step_recovery, the sample within 0.5 C after a 100 mV supply step in 100 ns and after the step back | at most 10 us | 8.15 us | tt | extracted |
 
-Each drawn block passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction, and holds one row on the block alone, with SIGNOFF PASS on its own configuration in the same CI run. Each has a planted layout fault, caught by LVS and by its row (`layout/README.md`).
+The whole drawn macro has a configuration of its own, `signoff/sietempmonitor_macro.toml`. It passes DRC (the kit's KLayout deck and Magic), LVS of the whole macro against the top netlist and the six blocks' netlists (506 devices and 9 ports), extraction and signoff's LEF check, and holds four rows on the whole extracted macro with the top cell's straps, before trim.
+
+| Row | Limit | Value | Corner |
+|---|---|---|---|
+| macro_slope, slope over -40 to 125 C at code 16 | 1.7915 to 1.8115 mV/K | 1.8015 mV/K | tt |
+| macro_nonlinearity | at most 0.159 C | 0.109 C | tt |
+| macro_supply_rejection_1mhz | at least 26 dB | 40.9 dB | ff_hot |
+| macro_supply_rejection_least, 100 Hz to 100 MHz | at least 20 dB | 24.7 dB | ss_cold |
+
+Its planted fault, `trim_straps_crossed`, exchanges the trim3 and trim4 pins at the macro's edge, so that each drives the other's input of tsm_mirror. LVS finds the trim4 pin on trim3's inverter, and macro_slope reads 1.7438 mV/K, code 8's slope for code 16 on the pins.
+
+Each block passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction, and holds one row on the block alone, with SIGNOFF PASS on its own configuration in the same CI run. Each has a planted layout fault, caught by LVS and by its row (`layout/README.md`).
 
 | Block | Row | Limit | Value | Planted fault |
 |---|---|---|---|---|
@@ -89,15 +100,17 @@ Each drawn block passes DRC (the kit's KLayout deck and Magic), LVS (netgen) and
 | tsm_ptat | ptat_source_match, a's and the copy's currents against b's at the core's bias | at most 0.01 % | 1.2e-4 % at ff_hot | one copy unit's drain on b's |
 | tsm_amp | amp_systematic_offset, the op-amp's input offset with tsm_core's pair | -250 to +250 uV | -58 to +112 uV | a load dummy wired to dp |
 | tsm_mirror | mirror_law, vtap at every code against 1 + 0.004 (code - 16) | at most 0.25 step | 0.003 step at ff_hot | tap 7 brought out one unit low |
+| tsm_bias | bias_current_tt, _ss_cold, _ff_hot, the reference current against its schematic's within 10 % | 0.91 to 1.11, 0.63 to 0.77, 1.42 to 1.74 uA | 1.009, 0.695, 1.580 uA | one source of the 4:1 array left off the degeneration |
+| tsm_follower | follower_systematic_offset, in unity gain | -500 to +500 uV | +36 to +64 uV | a pair dummy wired to vfb |
 
-The main configuration's planted faults are caught as follows. The first three are slips in the layout scripts of the drawn blocks, since a patch to a drawn block's schematic no longer reaches any bench (`doc/failures.rst`).
+The main configuration's planted faults are caught as follows. All four are slips in the layout scripts of the drawn blocks, since a patch to a drawn block's schematic no longer reaches any bench (`doc/failures.rst`).
 
 | Fault | Caught by | Figure |
 |---|---|---|
-| core_startup_removed, the core loop's start-up clamp and boost left out of tsm_amp's drawing | core_startup | 98.6 us at ss_cold |
+| core_startup_removed, the core loop's start-up clamp and boost left out of tsm_amp's drawing | core_startup | 99.3 us at ss_cold |
 | trim_pair_swapped, one trim2 switch pair of tsm_mirror drawn with its gates swapped | trim_law | 4.0 steps at every corner |
 | r1_branch_joint_off, a joint of R1's seven-unit branch in tsm_ptat drawn one unit to the right | model_slope | 1.827 to 1.828 mV/K at every corner |
-| bias_startup_ungated, the reference start-up's power-down devices left out | off_current | 54.0 to 72.2 uA at every corner |
+| bias_startup_ungated, the reference start-up's pull-up chain and kick drain drawn onto vdd and vss in tsm_bias | off_current | 54.1 to 71.8 uA at every corner |
 
 The error after trim, with the three new blocks extracted and with their schematics. Extraction gives every finger a mismatch draw of its own, so every sample at a seed is a new part and the two views compare as populations.
 
@@ -115,7 +128,7 @@ With tsm_ptat, tsm_amp and tsm_mirror from their schematics, a nominal part trim
 
 The supply current stays within 40 uA at every corner of the lock, and reaches 41.5 uA at the crossing of slow devices, 1.62 V and 125 C with low resistors (`doc/crossings.rst`).
 
-The outer codes at tt (`make plots`, the ptat bench at codes 0, 16 and 31, extracted core and schematic tsm_ptat, tsm_amp and tsm_mirror, before trim, not rerun on the drawn blocks) give 1.6856, 1.8009 and 1.9090 mV/K, 0.936 and 1.060 of code 16's slope as the trim law asks, with nonlinearity of 0.107 C at each. `make ptat-codes` runs the same two outer codes alone.
+The outer codes at tt (`make plots` on commit 558a98a, the ptat bench at codes 0, 16 and 31, all six blocks extracted, before trim) give 1.6862, 1.8015 and 1.9096 mV/K, 0.936 and 1.060 of code 16's slope as the trim law asks, with nonlinearity of 0.109 to 0.110 C. `make ptat-codes` runs the same two outer codes alone.
 
 What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
 

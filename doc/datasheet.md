@@ -1,6 +1,6 @@
 # sietempmonitor datasheet
 
-sietempmonitor is a die-temperature sensor, a hard macro on SKY130 for a microcontroller. It gives the microcontroller's SAR ADC a buffered voltage proportional to absolute temperature, 1.8 mV/K after a one-point gain trim at 27 C, so 419.7 mV at -40 C, 540.3 mV at 27 C and 716.7 mV at 125 C. It runs from 1.62 to 1.98 V on 1.8 V devices only, draws 25 uA at the typical corner and at most 38.2 uA at the specification's corners, and powers down to a few nanoamps with en low.
+sietempmonitor is a die-temperature sensor, a hard macro on SKY130 for a microcontroller. It gives the microcontroller's SAR ADC a buffered voltage proportional to absolute temperature, 1.8 mV/K after a one-point gain trim at 27 C, so 419.7 mV at -40 C, 540.3 mV at 27 C and 716.7 mV at 125 C. It runs from 1.62 to 1.98 V on 1.8 V devices only, draws 25 uA at the typical corner and at most 38.3 uA at the specification's corners, and powers down to a few nanoamps with en low.
 
 A 1:8 pair of substrate pnp transistors develops delta-VBE, which a two-stage op-amp forces across R1. A third cascoded source stack, drawn in one array with the core's two, copies the core current into a res_high_po string, the trim pins select one of its 32 taps, a 10 pF capacitor filters the tap, and a two-stage follower drives the tap voltage into the ADC's 2 pF sampling input. Smaller capacitors on the op-amp's inputs, its first stage's output, the string's top and the follower's filtered well keep supply ripple from shifting the output.
 
@@ -53,10 +53,10 @@ The three corners are those of the specification:
 
 Benches that sweep temperature cover -40 to 125 C at every corner. Min and max are over the three corners and Typ is tt, at code 16 and with en high unless the row says otherwise. The runs are:
 
-- **ci**, `bash .ci/run` on a clean clone of commit CICOMMIT, the rows of `signoff/sietempmonitor.toml` at their corners.
+- **ci**, `bash .ci/run` on a clean clone of commit 558a98a, the rows of `signoff/sietempmonitor.toml` at their corners.
 - **own**, `make datasheet-runs`, the noise, supply, code_step and ground benches of `bench/datasheet.toml` at the three corners, on commit c729fdf.
 - **main**, `make datasheet-runs`, the main configuration's benches other than trim and powerdown, at their rows' corners, on commit c729fdf.
-- **plots**, `make plots`, the runs behind the plots, at tt, on commit PLOTCOMMIT.
+- **plots**, `make plots`, the runs behind the plots, at tt, on commit 558a98a.
 
 Every run here simulates all six blocks extracted from their drawn layouts (capacitance only) under the schematic top netlist, so the top cell's own straps are left out (section "Hard macro"). Runs outside CI that name an earlier commit were made on earlier views, which they name.
 
@@ -65,15 +65,15 @@ Every run here simulates all six blocks extracted from their drawn layouts (capa
 | Output slope | best fit over -40 to 125 C | 1.8000 | 1.8015 | 1.8017 | mV/K | before trim | main, ptat |
 | Output at 27 C | | 539.4 | 540.3 | 541.0 | mV | before trim | main, ptat |
 | Nonlinearity | largest deviation from the best-fit line | 0.092 | 0.109 | 0.110 | C | before trim | main, ptat |
-| Error after trim | mean ± 3 sigma of 30 mismatch samples, -40 to 125 C | -3.07 | -3.07 / +3.19 | +3.44 | C | after trim | ci, trim |
-| Span, -40 to 125 C | smallest of 30 samples | 0.2895 | 0.2895 | | V | after trim | ci, trim |
+| Error after trim | mean ± 3 sigma of 30 mismatch samples, -40 to 125 C | -3.09 | -2.88 / +3.18 | +3.72 | C | after trim | ci, trim |
+| Span, -40 to 125 C | smallest of 30 samples | 0.2920 | 0.2920 | | V | after trim | ci, trim |
 | Trim law error | each code's output over code 16's against the law | 0.0038 | 0.0045 | 0.0048 | steps | all 32 codes | main, codes |
 | Line sensitivity | 1.62 to 1.98 V at 27 C | 0.015 | 0.041 | 0.074 | mV/V | before trim | main, line |
 | Supply current | 27 C | 21.4 | 25.0 | 30.5 | uA | | own, supply |
 | Supply current | largest over -40 to 125 C | 26.6 | 31.1 | 38.3 | uA | | own, supply |
-| Supply current, en low | mean over the last 10 us of 38 us low | 0.0021 | 0.0033 | 0.055 | uA | | ripple, powerdown |
-| Output, en low | largest over the last 10 us of 38 us low | 0.0003 | 0.0003 | 0.026 | mV | | ripple, powerdown |
-| Wake-up time | en rising to vout within 0.5 C of its final value | 18.3 | 18.3 | 27.8 | us | before trim | ripple, powerdown |
+| Supply current, en low | mean over the last 10 us of 38 us low | 0.0025 | 0.0038 | 0.055 | uA | | ci, powerdown |
+| Output, en low | largest over the last 10 us of 38 us low | 0.0000 | 0.0000 | 0.024 | mV | | ci, powerdown |
+| Wake-up time | en rising to vout within 0.5 C of its final value | 20.0 | 26.4 | 26.4 | us | before trim | ci, powerdown |
 | Core current | 27 C, per branch | 1.771 | 1.993 | 2.305 | uA | | own, supply |
 | Settling error | 1 us after the discharged 2 pF is connected | 0.0613 | 0.0651 | 0.0696 | mV | before trim | main, settle |
 | Trim code step | 16 to 17, settled within 0.3 mV | 7.2 | 7.8 | 8.4 | us | | own, code_step |
@@ -130,9 +130,9 @@ A trim step is 0.4 % of the output, about 1.2 C at 300 K, so the quantisation al
 
 | Corner | Mean - 3 sigma | Mean + 3 sigma | Smallest span | Run |
 |---|---|---|---|---|
-| tt | -3.07 C | +3.19 C | 0.2895 V | ci, trim |
-| ss_cold | -2.89 C | +3.44 C | 0.2895 V | ci, trim |
-| ff_hot | -2.28 C | +2.34 C | 0.2903 V | ci, trim |
+| tt | -2.88 C | +3.18 C | 0.2920 V | ci, trim |
+| ss_cold | -2.60 C | +3.38 C | 0.2922 V | ci, trim |
+| ff_hot | -3.09 C | +3.72 C | 0.2927 V | ci, trim |
 
 All are after the one-point trim at 27 C, over 30 mismatch samples at CI's seed, with the four drawn blocks extracted. The specification asks for ±4.0 C and sets a stretch goal of ±2.5 C, which these samples miss at ff_hot by 0.16 C and at tt and ss_cold by 0.7 to 0.9 C. On 200 samples at seed 2 (`make trim-200` on commit 7b6ba3e, the same blocks extracted) the same circuit gives +3.07 / -2.52 C at ff_hot and +2.93 / -2.84 C at ss_cold, against +3.16 / -2.71 C and +3.21 / -2.81 C with the schematics of tsm_ptat, tsm_amp and tsm_mirror on commit 3f58f66. `doc/mismatch.rst` attributes the spread by block on the earlier R1 and again at ff_hot on the circuit built now, and the model's yield prediction in `doc/model.rst` was not rerun on the R1 built here (`signoff/pending`).
 
@@ -160,20 +160,20 @@ en low powers the macro down. The reference's bias lines are parked (nbias at vs
 
 | Corner | Supply current, en low | vout, en low | Wake-up, steady supply | Core settled | Wake-up after a 200 ns pulse | Run |
 |---|---|---|---|---|---|---|
-| tt | 3.3 nA | 0.3 uV | 18.3 us | 10.5 us | 31.1 us | ripple, powerdown |
-| ss_cold | 2.1 nA | 5.5 uV | 27.8 us | 16.7 us | 39.6 us | ripple, powerdown |
-| ff_hot | 55 nA | 26 uV | 21.0 us | 12.3 us | 20.7 us | ripple, powerdown |
+| tt | 3.8 nA | under 0.05 uV | 26.4 us | 16.7 us | 33.9 us | ci, powerdown |
+| ss_cold | 2.5 nA | 0.1 uV | 20.7 us | 18.4 us | 42.5 us | ci, powerdown |
+| ff_hot | 55 nA | 24 uV | 20.0 us | 12.2 us | 23.8 us | ci, powerdown |
 
-The wake-up time runs from en rising to vout staying within 0.5 C of its final value, and the core settles when its current stays within 1 %. After an en low pulse, the core's nodes have not all discharged, and the loop overshoots before it settles. `make enable-pulse` sweeps the pulse from 50 ns to 20 us. The table below is that target on commit 3f58f66, with the ripple filters.
+The wake-up time runs from en rising to vout staying within 0.5 C of its final value, and the core settles when its current stays within 1 %. After an en low pulse, the core's nodes have not all discharged, and the loop overshoots before it settles. `make enable-pulse` sweeps the pulse from 50 ns to 20 us. The table below is that target on commit 558a98a, with all six blocks extracted.
 
 | Corner | 50 ns | 200 ns | 1 us | 5 us | 20 us |
 |---|---|---|---|---|---|
-| ss_cold | 24.5 us | 39.6 us | 39.6 us | 29.4 us | 28.5 us |
-| ff_hot | 17.9 us | 20.7 us | 19.6 us | 20.6 us | 21.1 us |
+| ss_cold | 29.1 us | 42.5 us | 43.0 us | 36.1 us | 22.0 us |
+| ff_hot | 21.5 us | 23.8 us | 23.0 us | 18.9 us | 20.3 us |
 
-The core settles within 24.0 us in every case, and every run ends within 0.0002 C of the live operating point. At the 125 C crossings (`make off-current-crossings` on 5bdc1f4, not rerun) the off current is 28 nA at ss and 1.62 V, 54 nA at ff and 1.62 V, and 28 nA at ss, 1.62 V with low resistors, and the steady wake-up takes up to 31.5 us.
+The core settles within 26.3 us in every case, and every run ends within 0.0003 C of the live operating point. The wake_core_settle row's 25 us judges the steady supply only, and the pulses of 200 ns and 1 us at ss_cold take 25.7 and 26.3 us. 50 us after en rises, every pulse leaves the output within 0.13 C. With only tsm_core, tsm_ptat, tsm_amp and tsm_mirror drawn (commit 3f58f66) the longest wake-up was 39.6 us and the core settled within 24.0 us. At the 125 C crossings (`make off-current-crossings` on 5bdc1f4, not rerun) the off current is 28 nA at ss and 1.62 V, 54 nA at ff and 1.62 V, and 28 nA at ss, 1.62 V with low resistors, and the steady wake-up takes up to 31.5 us.
 
-**Take no reading for 45 us after en rises.** The longest wake-up recorded is 39.6 us, at ss_cold after a 200 ns or 1 us pulse. It was 38.2 us before the ripple filters, when the datasheet asked for 40 us, and the wait now keeps 5 us of margin within the 50 us that the wake_error row holds. A reading taken earlier is plausible and wrong, since vout passes through the valid range while it settles. The trim procedure refuses a set that still drifts, but the microcontroller's own readings rely on the wait.
+**Take no reading for 45 us after en rises.** The longest wake-up recorded is 43.0 us, at ss_cold after a 1 us pulse, so the wait keeps 2 us of margin at the lock's corners. The crossings were not rerun on the drawn blocks. It was 38.2 us before the ripple filters, when the datasheet asked for 40 us, and 39.6 us with four blocks drawn. A reading taken earlier is plausible and wrong, since vout passes through the valid range while it settles. The trim procedure refuses a set that still drifts, but the microcontroller's own readings rely on the wait.
 
 en may change during the supply ramp. With en low from 50 to 80 us of a 100 us ramp, the output ends within 0.0002 C of the live operating point at every corner (ci, powerdown).
 
@@ -266,7 +266,7 @@ The ring is the sample's largest excursion above and below its settled value aft
 
 ## Start-up
 
-The macro has its own start-up in the bias reference and in the core loop. With en tied high it runs from vdd alone. From vdd at 0 V on a 100 us ramp, the output is within 0.013 C of its final value 50 us after vdd reaches 1.62 V at every corner, and the core current is within 1 % by 11.8 us at ss_cold (main, startup). On a 1 us ramp the core current settles within 15.5 us at ss_cold, and the output error 50 us after 1.62 V is at most 0.020 C. The plot below is from the plots run, before the ripple filters.
+The macro has its own start-up in the bias reference and in the core loop. With en tied high it runs from vdd alone. From vdd at 0 V on a 100 us ramp, the output is within 0.013 C of its final value 50 us after vdd reaches 1.62 V at every corner, and the core current is within 1 % by 11.8 us at ss_cold (main, startup). On a 1 us ramp the core current settles within 15.5 us at ss_cold, and the output error 50 us after 1.62 V is at most 0.020 C. The plot below is from the plots run.
 
 ![Start-up on the 100 us ramp](startup.png)
 

@@ -366,7 +366,7 @@ The pbias mirror's vdd comes from the top edge on a met2 strap 1.6 um wide and 2
 
 ### Results
 
-From `signoff run signoff/tsm_bias.toml` on the drawn block. The bias_current bench runs the block alone, enabled, and reads the reference current through a bench copy of xmn1 (2/8) whose drain is held at 0.9 V.
+From `signoff run signoff/tsm_bias.toml` on the drawn block, in CI on commit 558a98a. The bias_current bench runs the block alone, enabled, and reads the reference current through a bench copy of xmn1 (2/8) whose drain is held at 0.9 V.
 
 | Check | Result |
 |---|---|
@@ -458,7 +458,7 @@ The d2 track from the pair's riser to the Miller MIM's tab (18.3 um of met2, 3 v
 
 ### Results
 
-From `signoff run signoff/tsm_follower.toml` on the drawn block. The follower_offset bench holds the extracted block in unity gain, with vfb on vout, pbias from one bias unit into the unit's diode of 4/8, en_b at vss and 2 pF on vout. vtap sits at 1.8 mV/K times the corner's temperature, where the trimmed output sits.
+From `signoff run signoff/tsm_follower.toml` on the drawn block, in CI on commit 558a98a. The follower_offset bench holds the extracted block in unity gain, with vfb on vout, pbias from one bias unit into the unit's diode of 4/8, en_b at vss and 2 pF on vout. vtap sits at 1.8 mV/K times the corner's temperature, where the trimmed output sits.
 
 | Check | Result |
 |---|---|
@@ -561,16 +561,20 @@ We ran ptat, psrr, settle and ripple at the three corners on the whole extracted
 
 ### Results
 
-From `signoff run signoff/sietempmonitor_macro.toml` on the whole drawn macro, before trim, on commit ccd3b41:
+From `signoff run signoff/sietempmonitor_macro.toml` on the whole drawn macro, before trim, in CI on commit 558a98a:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS, netgen, against netlist/sietempmonitor.spice and the six blocks' netlists | match, with 9 ports |
+| LVS, netgen, against netlist/sietempmonitor.spice and the six blocks' netlists | 506 devices and 9 ports match |
 | LEF, build/lef/sietempmonitor.lef | size, pins on their own nets' metal and obstruction cover |
 | macro_slope, 1.7915 to 1.8115 mV/K at tt | 1.80148 mV/K |
-| macro_nonlinearity, at most 0.159 C at tt | 0.1090 C |
-| planted fault `trim_straps_crossed` | caught by LVS and by macro_slope |
+| macro_nonlinearity, at most 0.159 C at tt | 0.109 C |
+| macro_supply_rejection_1mhz, at least 26 dB | 44.1 / 43.5 / 40.9 dB at tt / ss_cold / ff_hot |
+| macro_supply_rejection_least, at least 20 dB over 100 Hz to 100 MHz | 26.0 / 24.7 / 25.4 dB at tt / ss_cold / ff_hot |
+| planted fault `trim_straps_crossed` | caught by LVS, and by macro_slope at 1.7438 mV/K |
+
+The area is 137,757 um2, of which the six blocks take 92,970 um2, and the whole macro's extraction holds 9,975 fF of wiring capacitance.
 
 ## Straps between the blocks
 
