@@ -320,11 +320,11 @@ The single reading from the weighted spectrum agrees with the bench's own integr
 
 ## Hard macro
 
-The macro is one cell, sietempmonitor, of 543.0 x 253.7 um (137,760 um²), with every pin on its bottom edge at the places in the pins table. `make gds lef` writes its GDS, `build/gds/sietempmonitor.gds`, and its LEF abstract, `build/lef/sietempmonitor.lef`, where every shape but the pins lies under obstructions on each layer. Neither is committed. The LEF's pins are metal pieces at the edge, vdd and vss marked as power and ground. The top cell uses metal up to met4 and leaves met5 free over the whole macro.
+The macro is one cell, sietempmonitor, of 543.0 x 253.7 um (137,757 um²), with every pin on its bottom edge at the places in the pins table. `make gds lef` writes its GDS, `build/gds/sietempmonitor.gds`, and its LEF abstract, `build/lef/sietempmonitor.lef`, where every shape but the pins lies under obstructions on each layer. Neither is committed. The LEF's pins are metal pieces at the edge, vdd and vss marked as power and ground. The top cell uses metal up to met4 and leaves met5 free over the whole macro.
 
 | Cell | Drawn size | Area | Source |
 |---|---|---|---|
-| sietempmonitor, the whole macro | 543.0 x 253.7 um | 137,760 um² | `layout/README.md` |
+| sietempmonitor, the whole macro | 543.0 x 253.7 um | 137,757 um² | `layout/README.md` |
 | tsm_core | 196.9 x 57.5 um | 11,314 um² | `layout/README.md` |
 | tsm_ptat | 306.3 x 130.2 um | 39,875 um² | `layout/README.md` |
 | tsm_amp | 220.2 x 93.2 um | 20,527 um² | `layout/README.md` |

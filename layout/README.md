@@ -482,7 +482,7 @@ At the crossings the extracted block's offset reads +36.4 uV at ss, 125 C and 1.
 
 `sietempmonitor.py` reads the six blocks' GDS from `build/gds/`, places them, and joins them with straps drawn by hand. It writes `build/gds/sietempmonitor.gds`, and `make lef` has Magic write the LEF abstract `build/lef/sietempmonitor.lef` from it (`sietempmonitor_lef.tcl`), with every inner shape hidden under obstructions. Neither file is committed. `signoff/sietempmonitor_macro.toml` checks the whole macro, and `make layout-plot` draws `doc/sietempmonitor_layout.png` from it.
 
-The macro is 543.0 x 253.7 um (137,760 um²), of which the six blocks take 92,970 um².
+The macro is 543.0 x 253.7 um (137,757 um²), of which the six blocks take 92,970 um².
 
 ### Floor plan
 
@@ -574,7 +574,7 @@ From `signoff run signoff/sietempmonitor_macro.toml` on the whole drawn macro, b
 | macro_supply_rejection_least, at least 20 dB over 100 Hz to 100 MHz | 26.0 / 24.7 / 25.4 dB at tt / ss_cold / ff_hot |
 | planted fault `trim_straps_crossed` | caught by LVS, and by macro_slope at 1.7438 mV/K |
 
-The area is 137,757 um2, of which the six blocks take 92,970 um2, and the whole macro's extraction holds 9,975 fF of wiring capacitance.
+The whole macro's extraction holds 9,975 fF of wiring capacitance.
 
 ## Straps between the blocks
 
