@@ -40,9 +40,9 @@ Parameters from block runs
 - The core loop with its copy and string (tsm_bias, tsm_ptat, the drawn tsm_core, tsm_amp and tsm_mirror), loaded at vtap by the follower and the ADC input. A sweep from -40 to 125 C in 5 C steps at code 16 gives V0, S and C by a least-squares quadratic in T - T0. The same run at the corner's temperature reads codes 0, 16 and 31, and a line through 1 at code 16 gives s.
 - The follower alone, with its bias, driven through 270 kOhm (the string's impedance at tap 16) by a source that follows the core run's fit, and loaded by the ADC input. Vf is the mean of vout - vin over the sweep. The follower's offset drifts nearly linearly, from 67 to 34 uV at tt, so the mean splits the drift between the two ends.
 
-The bench then simulates the compiled model with these parameters, and the whole macro on transistors with the extracted core, over the same sweep at code 16, and prints ``max_error_mv``.
+The bench then simulates the compiled model with these parameters, and the whole macro on transistors with every block as the configuration gives it, now all six extracted, over the same sweep at code 16, and prints ``max_error_mv``.
 
-.. list-table:: The model bench in CI, ``bash .ci/run`` on a clean clone of commit 312dda4, before trim, code 16
+.. list-table:: The model bench in CI, ``bash .ci/run`` on a clean clone of commit 558a98a, all six blocks extracted, before trim, code 16
    :header-rows: 1
    :widths: 22 14 16 18 14 14 14
 
@@ -54,30 +54,30 @@ The bench then simulates the compiled model with these parameters, and the whole
      - Vf
      - max_error_mv
    * - tt
-     - 540.284 mV
-     - 1.80147 mV/K
-     - 14.88 nV/K^2
+     - 540.228 mV
+     - 1.80044 mV/K
+     - 37.43 nV/K^2
      - 0.4000 %
-     - +0.048 mV
-     - 0.172 mV
+     - +0.049 mV
+     - 0.101 mV
    * - ss_cold
-     - 540.597 mV
-     - 1.79974 mV/K
-     - 13.20 nV/K^2
+     - 541.020 mV
+     - 1.80058 mV/K
+     - 37.03 nV/K^2
      - 0.4000 %
-     - +0.050 mV
-     - 0.186 mV
+     - +0.037 mV
+     - 0.103 mV
    * - ff_hot
-     - 540.202 mV
-     - 1.80342 mV/K
-     - 6.35 nV/K^2
-     - 0.4001 %
-     - +0.046 mV
-     - 0.201 mV
+     - 539.350 mV
+     - 1.79933 mV/K
+     - 27.10 nV/K^2
+     - 0.4000 %
+     - +0.064 mV
+     - 0.142 mV
 
-The locked row ``model_match`` holds the model within 0.5 mV of the transistors at tt, and it is met with 0.172 mV. The bench runs at every corner, since ``model_slope`` judges its S there, and the other two corners stay within 0.21 mV.
+The locked row ``model_match`` holds the model within 0.5 mV of the transistors at tt, and it is met with 0.101 mV. The bench runs at every corner, since ``model_slope`` judges its S there, and the other two corners stay within 0.15 mV. In CI on commit 312dda4, with only tsm_core drawn, the same bench gave 0.172 mV at tt and at most 0.21 mV at the other corners.
 
-The residual is the quadratic's. In a check at tt before the cuts, the block runs added up to the whole macro within 0.03 uV. At tt the model lies within 0.08 mV of the transistors from -40 to 110 C, and above 110 C the transistors fall below the quadratic, by 0.17 mV at 125 C, where the largest error sits.
+The residual is the quadratic's. On commit 312dda4, in a check at tt before the cuts, the block runs added up to the whole macro within 0.03 uV. At tt the model lies within 0.08 mV of the transistors from -40 to 110 C, and above 110 C the transistors fall below the quadratic, by 0.17 mV at 125 C, where the largest error sits.
 
 The model's slope as a row
 --------------------------

@@ -93,7 +93,7 @@ Every run here simulates all six blocks extracted from their drawn layouts (capa
 | Output noise | the same, at 1.8 mV/K | 127 | 143 | 164 | mK rms | before trim | own, noise |
 | Noise of a mean | 16 readings 2.2 us apart, estimate from .noise | 144 | 148 | 150 | uV rms | before trim | own, noise |
 | Noise of a mean | 64 readings 2.2 us apart, estimate from .noise | 115 | 118 | 118 | uV rms | before trim | own, noise |
-| Model against transistors | largest difference over -40 to 125 C at code 16 | | 0.119 | | mV | before trim | ci, model |
+| Model against transistors | largest difference over -40 to 125 C at code 16 | | 0.101 | | mV | before trim | ci, model |
 
 The specification bounds the supply current at 40 uA, and the project holds it there at every corner from the start-up bench's transient (row supply_current_corners). At the crossing of slow devices, 1.62 V and 125 C with low resistors the macro draws 41.5 uA, and with typical devices at 1.8 V, 125 C and low resistors 39.8 uA (`doc/crossings.rst`).
 
