@@ -36,12 +36,16 @@ def classic(name):
 # The combined set that signoff loads already defines every name below, and ngspice keeps the
 # first definition of a subcircuit, so the classic models are renamed in copies in the run's
 # folder and the netlists' instances follow them. Magic names a drawn unit by its width
-# (sky130_fd_pr__res_high_po_1p41) and its instances with a capital X, so both forms are renamed
+# (sky130_fd_pr__res_high_po_1p41, _0p69) and its instances with a capital X, so both forms are renamed
 # and searched for.
 def scalable():
     models = [(classic(f"{DEVICE}.model.spice"), rf"\b{DEVICE}\b", "scalable_res_high_po")]
     plain = [kit_path("libs.tech", "ngspice", "parasitics", "sky130_fd_pr__model__parasitic__res_po.model.spice")]
-    instances = [(rf"\b{DEVICE} ", "scalable_res_high_po "), (rf"\b{DEVICE}_1p41 ", "scalable_res_high_po w=1.41 ")]
+    instances = [
+        (rf"\b{DEVICE} ", "scalable_res_high_po "),
+        (rf"\b{DEVICE}_1p41 ", "scalable_res_high_po w=1.41 "),
+        (rf"\b{DEVICE}_0p69 ", "scalable_res_high_po w=0.69 "),
+    ]
     return models, plain, instances
 
 
@@ -54,6 +58,7 @@ def fixed():
         (rf"\b{DEVICE} w=1\.41 ", "fixed_res_high_po_1p41 "),
         (rf"\b{DEVICE} w=0\.69 ", "fixed_res_high_po_0p69 "),
         (rf"\b{DEVICE}_1p41 ", "fixed_res_high_po_1p41 "),
+        (rf"\b{DEVICE}_0p69 ", "fixed_res_high_po_0p69 "),
     ]
     return models, [], instances
 

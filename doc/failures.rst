@@ -338,3 +338,10 @@ The first CI run with all six blocks extracted gave no value for model_match and
 
 - Cause: the model bench writes its own decks, which hold the ADC's sampling input with its three kit inverters, and takes its subcircuits from the cells that its entry in the configuration lists. While tsm_bias and tsm_follower were simulated from their schematics, their netlists brought the kit inverter with them. Their extracted netlists are flat, so ngspice met an unknown subcircuit.
 - Fix: the bench's entry lists sky130_fd_sc_hd__inv_1 beside the six blocks. At tt the bench gives model_match 0.1006 mV and model_slope 1.8004 mV/K (``signoff sim`` of the model bench, all six blocks extracted, before trim).
+
+Descriptions bench with the drawn tsm_bias
+------------------------------------------
+``make descriptions`` refused every run under the classic scalable and fixed-width models once tsm_bias was simulated from its extraction.
+
+- Cause: Magic names the drawn 0.69 um units of tsm_bias's degeneration and of the follower's zero resistor sky130_fd_pr__res_high_po_0p69, and the bench renamed only the 1.41 um units in that form. It stops on any resistor left to the combined models, so no run gave a figure.
+- Fix: the bench renames the 0.69 um units as well. ptat at tt under the scalable and fixed-width models then gives 1.8011 and 1.8005 mV/K (``signoff sim bench/descriptions.toml ptat_scalable ptat_fixed --corner tt``, all six blocks extracted, before trim).
