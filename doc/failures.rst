@@ -343,5 +343,5 @@ Descriptions bench with the drawn tsm_bias
 ------------------------------------------
 ``make descriptions`` refused every run under the classic scalable and fixed-width models once tsm_bias was simulated from its extraction.
 
-- Cause: Magic names the drawn 0.69 um units of tsm_bias's degeneration and of the follower's zero resistor sky130_fd_pr__res_high_po_0p69, and the bench renamed only the 1.41 um units in that form. It stops on any resistor left to the combined models, so no run gave a figure.
+- Cause: Magic names the drawn 0.69 um units of tsm_bias's degeneration and of the follower's resistors sky130_fd_pr__res_high_po_0p69, and the bench renamed only the 1.41 um units in that form. It stops on any resistor left to the combined models, so no run gave a figure.
 - Fix: the bench renames the 0.69 um units as well. ptat at tt under the scalable and fixed-width models then gives 1.8011 and 1.8005 mV/K (``signoff sim bench/descriptions.toml ptat_scalable ptat_fixed --corner tt``, all six blocks extracted, before trim).
