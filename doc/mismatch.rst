@@ -669,3 +669,29 @@ Against the same run on commit 5bdc1f4 (+3.05 / -2.70 C at ff_hot, +3.15 / -2.98
      - -2.841 C
 
 An extracted block holds every finger as a device of its own with its own mismatch draw, so every sample at the seed is a new part again. Against the schematic blocks of commit 3f58f66 the sigma fell by 0.04 to 0.05 C, about the sampling error of a sigma from 200 samples (5 %), and the means moved by 0.05 and 0.15 C. No sample of the 400 lies beyond 2.4 C. We read the drawing as leaving the population where it was. ss_cold now meets the 3.0 C goal, and ff_hot misses it by 0.07 C.
+
+``make trim-200`` on commit 558a98a, with all six blocks drawn and simulated from their extraction (200 samples at seed 2, after trim), took 77 min on five cores while other runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 18
+
+   * - Corner
+     - Mean
+     - Sigma
+     - Mean + 3 sigma
+     - Mean - 3 sigma
+   * - ff_hot
+     - +0.224 C
+     - 0.910 C
+     - +2.955 C
+     - -2.507 C
+   * - ss_cold
+     - +0.111 C
+     - 0.973 C
+     - +3.031 C
+     - -2.809 C
+
+Against four blocks drawn (commit 7b6ba3e) the extremes moved by 0.12 C or less and the sigma by 0.02 C, within the sampling error of 200 samples. No sample of the 400 lies beyond 2.5 C. ff_hot now meets the 3.0 C goal and ss_cold misses it by 0.03 C.
+
+At 125 C the sigma after the ideal trim is 0.73 and 0.74 C, as in the attribution above, and after the real trim 0.87 and 0.90 C. CI's 30 samples on the same commit give 0.86 C after the ideal trim at ff_hot but 1.06 C after the real one, +3.72 C at mean + 3 sigma. Those 30 drew more of the quantisation than the 200 did, and a sigma from 30 samples is uncertain by about 13 %.

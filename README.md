@@ -112,17 +112,19 @@ The main configuration's planted faults are caught as follows. All four are slip
 | r1_branch_joint_off, a joint of R1's seven-unit branch in tsm_ptat drawn one unit to the right | model_slope | 1.827 to 1.828 mV/K at every corner |
 | bias_startup_ungated, the reference start-up's pull-up chain and kick drain drawn onto vdd and vss in tsm_bias | off_current | 54.1 to 71.8 uA at every corner |
 
-The error after trim, with the three new blocks extracted and with their schematics. Extraction gives every finger a mismatch draw of its own, so every sample at a seed is a new part and the two views compare as populations.
+The error after trim, mean ± 3 sigma, in the views that the blocks had as they were drawn. Extraction gives every finger a mismatch draw of its own, so every sample at a seed is a new part and the views compare as populations.
 
 | Run | View | ff_hot | ss_cold | tt |
 |---|---|---|---|---|
-| CI, 30 samples, commit b6befde | extracted | +2.34 / -2.28 C | +3.44 / -2.89 C | +3.19 / -3.07 C |
+| CI, 30 samples, commit 558a98a | all six extracted | +3.72 / -3.09 C | +3.38 / -2.60 C | +3.18 / -2.88 C |
+| `make trim-200`, 200 samples at seed 2, commit 558a98a | all six extracted | +2.96 / -2.51 C | +3.03 / -2.81 C | not run |
+| CI, 30 samples, commit b6befde | tsm_core, tsm_ptat, tsm_amp, tsm_mirror extracted | +2.34 / -2.28 C | +3.44 / -2.89 C | +3.19 / -3.07 C |
 | CI, 30 samples, commit e1c6037 | tsm_core extracted, schematic tsm_ptat, tsm_amp, tsm_mirror | +2.86 / -2.29 C | +3.32 / -2.86 C | +3.37 / -3.12 C |
-| `make trim-200`, 200 samples at seed 2, commit 7b6ba3e | extracted | +3.07 / -2.52 C | +2.93 / -2.84 C | not run |
+| `make trim-200`, 200 samples at seed 2, commit 7b6ba3e | tsm_core, tsm_ptat, tsm_amp, tsm_mirror extracted | +3.07 / -2.52 C | +2.93 / -2.84 C | not run |
 | `make trim-200`, 200 samples at seed 2, commit 3f58f66 | tsm_core extracted, schematic tsm_ptat, tsm_amp, tsm_mirror | +3.16 / -2.71 C | +3.21 / -2.81 C | not run |
 | `make trim-200`, 200 samples at seed 2, commit 5bdc1f4, copy stack in tsm_mirror | tsm_core extracted | +3.05 / -2.70 C | +3.15 / -2.98 C | not run |
 
-Over 200 samples the sigma fell by 0.04 to 0.05 C, about the sampling error of a sigma from 200 samples, and no sample of the 400 lies beyond 2.4 C (`doc/mismatch.rst`). The worst corner of CI's 30 samples moved from tt to ss_cold, by 0.07 C.
+CI's 30 samples put the worst corner at ff_hot, +3.72 C, where 200 samples at another seed give +2.96 C, and no sample of those 400 lies beyond 2.5 C. A sigma from 30 samples is uncertain by about 13 %, and at ff_hot these 30 drew a larger share of quantisation than the 200 (`doc/mismatch.rst`). With all six blocks drawn the 200 samples moved by 0.12 C or less against four blocks drawn.
 
 With tsm_ptat, tsm_amp and tsm_mirror from their schematics, a nominal part trims to code 16 at every corner and keeps +0.18, +0.61 and -0.45 C at tt, ss_cold and ff_hot (`make descriptions`, the trim bench at `--samples 0`, not rerun on the drawn blocks), most of it the trim's quantisation: after an ideal trim it keeps at most 0.23 C. `make descriptions` gives the same figures under the kit's two other descriptions of res_high_po within 0.1 C after an ideal trim (`doc/datasheet.md`). The copy stack's move into tsm_ptat changed the order of the mismatch draws, so every sample at a given seed is a new part, and 200 samples give the same figures within 0.17 C. `doc/mismatch.rst` takes the spread apart on the earlier R1 and again at ff_hot on the R1 and netlist built here, where the shares agree, and records three attempts at the 2.5 C stretch row, which stays out of reach because the pnp pair's XTI mismatch and the trim quantisation alone leave about 0.87 K of sigma at 125 C. `doc/model.rst` compares the model's prediction with the transistors on the earlier R1, and was not rerun.
 

@@ -134,7 +134,7 @@ A trim step is 0.4 % of the output, about 1.2 C at 300 K, so the quantisation al
 | ss_cold | -2.60 C | +3.38 C | 0.2922 V | ci, trim |
 | ff_hot | -3.09 C | +3.72 C | 0.2927 V | ci, trim |
 
-All are after the one-point trim at 27 C, over 30 mismatch samples at CI's seed, with the four drawn blocks extracted. The specification asks for ±4.0 C and sets a stretch goal of ±2.5 C, which these samples miss at ff_hot by 0.16 C and at tt and ss_cold by 0.7 to 0.9 C. On 200 samples at seed 2 (`make trim-200` on commit 7b6ba3e, the same blocks extracted) the same circuit gives +3.07 / -2.52 C at ff_hot and +2.93 / -2.84 C at ss_cold, against +3.16 / -2.71 C and +3.21 / -2.81 C with the schematics of tsm_ptat, tsm_amp and tsm_mirror on commit 3f58f66. `doc/mismatch.rst` attributes the spread by block on the earlier R1 and again at ff_hot on the circuit built now, and the model's yield prediction in `doc/model.rst` was not rerun on the R1 built here (`signoff/pending`).
+All are after the one-point trim at 27 C, over 30 mismatch samples at CI's seed, with all six blocks extracted. The specification asks for ±4.0 C and sets a stretch goal of ±2.5 C, which these samples miss at every corner, by up to 1.22 C at ff_hot. On 200 samples at seed 2 (`make trim-200` on commit 558a98a, all six blocks extracted) the same circuit gives +2.96 / -2.51 C at ff_hot and +3.03 / -2.81 C at ss_cold, and no sample of the 400 lies beyond 2.5 C. With four blocks drawn (commit 7b6ba3e) the 200 samples gave +3.07 / -2.52 C and +2.93 / -2.84 C. CI's 30 samples at ff_hot drew more of the trim's quantisation than the 200 did, and a sigma from 30 samples is uncertain by about 13 %. `doc/mismatch.rst` attributes the spread by block on the earlier R1 and again at ff_hot on the circuit built now, and the model's yield prediction in `doc/model.rst` was not rerun on the R1 built here (`signoff/pending`).
 
 ### Under each description of the resistor
 
