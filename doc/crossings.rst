@@ -220,6 +220,45 @@ The tables above were run on commit 312dda4 and were not rerun for the second re
 
 The crossing of slow devices, 1.62 V and low resistors draws 41.5 uA, above the 40 uA of the specification, and stays listed in ``signoff/pending``. The reference's current rises with temperature and falls with resistance, and the follower now takes 9.5 of its units, so the rest of the cut that finding 27 asks for would come from a reference that rises less over temperature and resistor corner. The start-up at ff, 1.98 V, 125 C with high resistors is the slowest recorded on the 1 us ramp, still within 0.13 C at 50 us against the 0.5 C of the rows' corners. The wake-up after en rises takes 28.0, 31.5 and 21.7 us at the three crossings of the power-down run.
 
+With all six blocks drawn, on commit 12aca4d, we reran the startup bench at the two low-resistor crossings at 125 C (``signoff sim bench/crossings.toml startup --corner ss_res_low,tt_res_low --at temp=125``) and ``make off-current-crossings``, before trim at code 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 16 16 14 14
+
+   * - Crossing at 125 C
+     - Supply current (uA)
+     - Error 50 us after 1.62 V, 1 us ramp (C)
+     - Core settled, 1 us ramp (us)
+     - Off current (nA)
+     - Wake-up (us)
+   * - ss, 1.62 V, typical resistors
+     - not run
+     - not run
+     - not run
+     - 28
+     - 22.7
+   * - ff, 1.62 V, typical resistors
+     - not run
+     - not run
+     - not run
+     - 54
+     - 34.2
+   * - ss, 1.62 V, low resistors
+     - 41.3
+     - 0.003
+     - 15.1
+     - 28
+     - 27.9
+   * - tt, 1.8 V, low resistors
+     - 39.7
+     - 0.002
+     - 10.0
+     - not run
+     - not run
+
+The crossing of slow devices, 1.62 V and low resistors still draws more than 40 uA, 41.3 uA against 41.5 uA on the schematic blocks.
+
 Supply rejection at the crossings
 ---------------------------------
 

@@ -126,9 +126,9 @@ The error after trim, mean ± 3 sigma, in the views that the blocks had as they 
 
 CI's 30 samples put the worst corner at ff_hot, +3.72 C, where 200 samples at another seed give +2.96 C, and no sample of those 400 lies beyond 2.5 C. A sigma from 30 samples is uncertain by about 13 %, and at ff_hot these 30 drew a larger share of quantisation than the 200 (`doc/mismatch.rst`). With all six blocks drawn the 200 samples moved by 0.12 C or less against four blocks drawn.
 
-With tsm_ptat, tsm_amp and tsm_mirror from their schematics, a nominal part trims to code 16 at every corner and keeps +0.18, +0.61 and -0.45 C at tt, ss_cold and ff_hot (`make descriptions`, the trim bench at `--samples 0`, not rerun on the drawn blocks), most of it the trim's quantisation: after an ideal trim it keeps at most 0.23 C. `make descriptions` gives the same figures under the kit's two other descriptions of res_high_po within 0.1 C after an ideal trim (`doc/datasheet.md`). The copy stack's move into tsm_ptat changed the order of the mismatch draws, so every sample at a given seed is a new part, and 200 samples give the same figures within 0.17 C. `doc/mismatch.rst` takes the spread apart on the earlier R1 and again at ff_hot on the R1 and netlist built here, where the shares agree, and records three attempts at the 2.5 C stretch row, which stays out of reach because the pnp pair's XTI mismatch and the trim quantisation alone leave about 0.87 K of sigma at 125 C. `doc/model.rst` compares the model's prediction with the transistors on the earlier R1, and was not rerun.
+With all six blocks extracted, a nominal part trims to code 16 at every corner and keeps +0.18, +0.62 and -0.49 C at tt, ss_cold and ff_hot (`make descriptions` on commit 12aca4d, the trim bench at `--samples 0`), most of it the trim's quantisation: after an ideal trim it keeps at most 0.20 C. `make descriptions` gives the same figures under the kit's two other descriptions of res_high_po within 0.1 C after an ideal trim, but for the fixed-width models at ss_cold, whose sweep did not finish (`doc/datasheet.md`). The copy stack's move into tsm_ptat changed the order of the mismatch draws, so every sample at a given seed is a new part, and 200 samples give the same figures within 0.17 C. `doc/mismatch.rst` takes the spread apart on the earlier R1 and again at ff_hot on the R1 and netlist built here, where the shares agree, and records three attempts at the 2.5 C stretch row, which stays out of reach because the pnp pair's XTI mismatch and the trim quantisation alone leave about 0.87 K of sigma at 125 C. `doc/model.rst` compares the model's prediction with the transistors on the earlier R1, and was not rerun.
 
-The supply current stays within 40 uA at every corner of the lock, and reaches 41.5 uA at the crossing of slow devices, 1.62 V and 125 C with low resistors (`doc/crossings.rst`).
+The supply current stays within 40 uA at every corner of the lock, and reaches 41.3 uA at the crossing of slow devices, 1.62 V and 125 C with low resistors, with all six blocks extracted (`doc/crossings.rst`).
 
 The outer codes at tt (`make plots` on commit 558a98a, the ptat bench at codes 0, 16 and 31, all six blocks extracted, before trim) give 1.6862, 1.8015 and 1.9096 mV/K, 0.936 and 1.060 of code 16's slope as the trim law asks, with nonlinearity of 0.109 to 0.110 C. `make ptat-codes` runs the same two outer codes alone.
 

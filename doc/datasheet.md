@@ -95,7 +95,7 @@ Every run here simulates all six blocks extracted from their drawn layouts (capa
 | Noise of a mean | 64 readings 2.2 us apart, estimate from .noise | 115 | 118 | 118 | uV rms | before trim | own, noise |
 | Model against transistors | largest difference over -40 to 125 C at code 16 | | 0.101 | | mV | before trim | ci, model |
 
-The specification bounds the supply current at 40 uA, and the project holds it there at every corner from the start-up bench's transient (row supply_current_corners). At the crossing of slow devices, 1.62 V and 125 C with low resistors the macro draws 41.5 uA, and with typical devices at 1.8 V, 125 C and low resistors 39.8 uA (`doc/crossings.rst`).
+The specification bounds the supply current at 40 uA, and the project holds it there at every corner from the start-up bench's transient (row supply_current_corners). At the crossing of slow devices, 1.62 V and 125 C with low resistors the macro draws 41.3 uA, and with typical devices at 1.8 V, 125 C and low resistors 39.7 uA (`doc/crossings.rst`, all six blocks extracted).
 
 ## Transfer function and trim
 
@@ -138,21 +138,23 @@ All are after the one-point trim at 27 C, over 30 mismatch samples at CI's seed,
 
 ### Under each description of the resistor
 
-The kit describes res_high_po three ways: the combined models that every bench loads, and the classic library's scalable model and fixed-width models, which give the resistor's head a temperature coefficient or a different value. `make descriptions` reruns ptat and the nominal trim (`--samples 0`) under each at the three corners. The fixed-width runs at ss_cold and ff_hot were repeated alone once the bench took their models' overflow in a rejected Newton step (`doc/failures.rst`). Nonlinearity is before trim. The nominal error is after the quantised one-point trim at 27 C, and the ideal error after a trim to the exact fractional code, both worst over -40 to 125 C.
+The kit describes res_high_po three ways: the combined models that every bench loads, and the classic library's scalable model and fixed-width models, which give the resistor's head a temperature coefficient or a different value. `make descriptions` reruns ptat and the nominal trim (`--samples 0`) under each at the three corners. The table is that target on commit 12aca4d, all six blocks extracted. Nonlinearity is before trim. The nominal error is after the quantised one-point trim at 27 C, and the ideal error after a trim to the exact fractional code, both worst over -40 to 125 C.
 
 | Description | Corner | Slope | Nonlinearity | Nominal error after trim | Ideal error after trim |
 |---|---|---|---|---|---|
-| combined | tt | 1.8009 mV/K | 0.107 C | +0.18 C | +0.14 C |
-| combined | ss_cold | 1.8010 mV/K | 0.109 C | +0.61 C | +0.23 C |
-| combined | ff_hot | 1.7995 mV/K | 0.089 C | -0.45 C | +0.14 C |
-| classic scalable | tt | 1.8005 mV/K | 0.141 C | +0.16 C | +0.19 C |
-| classic scalable | ss_cold | 1.8006 mV/K | 0.143 C | +0.57 C | +0.28 C |
-| classic scalable | ff_hot | 1.7994 mV/K | 0.123 C | -0.47 C | +0.20 C |
-| classic fixed-width | tt | 1.7999 mV/K | 0.098 C | +0.24 C | +0.17 C |
-| classic fixed-width | ss_cold | 1.8001 mV/K | 0.096 C | -0.94 C | +0.28 C |
-| classic fixed-width | ff_hot | 1.7985 mV/K | 0.086 C | -0.58 C | +0.10 C |
+| combined | tt | 1.8015 mV/K | 0.109 C | +0.18 C | +0.18 C |
+| combined | ss_cold | 1.8017 mV/K | 0.110 C | +0.62 C | +0.20 C |
+| combined | ff_hot | 1.8000 mV/K | 0.092 C | -0.49 C | +0.20 C |
+| classic scalable | tt | 1.8011 mV/K | 0.143 C | +0.14 C | +0.24 C |
+| classic scalable | ss_cold | 1.8013 mV/K | 0.144 C | +0.58 C | +0.25 C |
+| classic scalable | ff_hot | 1.7998 mV/K | 0.126 C | -0.51 C | +0.26 C |
+| classic fixed-width | tt | 1.8005 mV/K | 0.100 C | +0.18 C | +0.14 C |
+| classic fixed-width | ss_cold | 1.8008 mV/K | 0.097 C | not finished | not finished |
+| classic fixed-width | ff_hot | 1.7990 mV/K | 0.089 C | -0.57 C | +0.17 C |
 
-Every nominal part trims to code 16 but the one under the fixed-width models at ss_cold, whose reading of 541.4 mV lies just past half a step and takes code 15. The descriptions now agree within 0.1 C on the ideal error and 0.05 C on the nonlinearity at each corner, against up to 0.55 C between descriptions on the earlier R1 (finding 21 of `doc/design_review.rst`). The project's goal of ±0.3 C of nominal error is met by the ideal trim under every description and missed by the quantised trim at ss_cold and ff_hot. Under the combined models the nominal part's reading at 27 C sits 0.37 and 0.38 of a step from code 16's (541.1 and 539.5 mV against 540.3 mV), and the three corners' readings span 0.75 of a step, so no centring puts all three within 0.3 C of a code.
+The trim under the fixed-width models at ss_cold read its part at 27 C and then had not finished its sweep after 30 minutes. Those models give a unit's resistance as a polynomial in its own voltage, which overflows in Newton steps far from the solution, and the drawn tsm_bias and tsm_follower now bring 26 units of 0.69 um under them. On the schematic blocks with the extracted core (commit 3f58f66) the same run trimmed the nominal part to code 15 and left -0.94 C, with +0.28 C after the ideal trim.
+
+Every other nominal part trims to code 16. The descriptions agree within 0.1 C on the ideal error and 0.05 C on the nonlinearity at each corner, against up to 0.55 C between descriptions on the earlier R1 (finding 21 of `doc/design_review.rst`). The project's goal of ±0.3 C of nominal error is met by the ideal trim under every description and missed by the quantised trim at ss_cold and ff_hot. Under the combined models the nominal part's reading at 27 C sits 0.36 and 0.40 of a step from code 16's (541.0 and 539.4 mV against 540.3 mV), and the three corners' readings span 0.76 of a step, so no centring puts all three within 0.3 C of a code.
 
 ## Power-down
 
@@ -171,9 +173,9 @@ The wake-up time runs from en rising to vout staying within 0.5 C of its final v
 | ss_cold | 29.1 us | 42.5 us | 43.0 us | 36.1 us | 22.0 us |
 | ff_hot | 21.5 us | 23.8 us | 23.0 us | 18.9 us | 20.3 us |
 
-The core settles within 26.3 us in every case, and every run ends within 0.0003 C of the live operating point. The wake_core_settle row's 25 us judges the steady supply only, and the pulses of 200 ns and 1 us at ss_cold take 25.7 and 26.3 us. 50 us after en rises, every pulse leaves the output within 0.13 C. With only tsm_core, tsm_ptat, tsm_amp and tsm_mirror drawn (commit 3f58f66) the longest wake-up was 39.6 us and the core settled within 24.0 us. At the 125 C crossings (`make off-current-crossings` on 5bdc1f4, not rerun) the off current is 28 nA at ss and 1.62 V, 54 nA at ff and 1.62 V, and 28 nA at ss, 1.62 V with low resistors, and the steady wake-up takes up to 31.5 us.
+The core settles within 26.3 us in every case, and every run ends within 0.0003 C of the live operating point. The wake_core_settle row's 25 us judges the steady supply only, and the pulses of 200 ns and 1 us at ss_cold take 25.7 and 26.3 us. 50 us after en rises, every pulse leaves the output within 0.13 C. With only tsm_core, tsm_ptat, tsm_amp and tsm_mirror drawn (commit 3f58f66) the longest wake-up was 39.6 us and the core settled within 24.0 us. At the 125 C crossings (`make off-current-crossings` on commit 12aca4d, all six blocks extracted) the off current is 28 nA at ss and 1.62 V, 54 nA at ff and 1.62 V, and 28 nA at ss, 1.62 V with low resistors, and the steady wake-up takes up to 34.2 us. The en pulses were not run at the crossings.
 
-**Take no reading for 45 us after en rises.** The longest wake-up recorded is 43.0 us, at ss_cold after a 1 us pulse, so the wait keeps 2 us of margin at the lock's corners. The crossings were not rerun on the drawn blocks. It was 38.2 us before the ripple filters, when the datasheet asked for 40 us, and 39.6 us with four blocks drawn. A reading taken earlier is plausible and wrong, since vout passes through the valid range while it settles. The trim procedure refuses a set that still drifts, but the microcontroller's own readings rely on the wait.
+**Take no reading for 45 us after en rises.** The longest wake-up recorded is 43.0 us, at ss_cold after a 1 us pulse, so the wait keeps 2 us of margin at the lock's corners. At the crossings only the steady wake-up was run. It was 38.2 us before the ripple filters, when the datasheet asked for 40 us, and 39.6 us with four blocks drawn. A reading taken earlier is plausible and wrong, since vout passes through the valid range while it settles. The trim procedure refuses a set that still drifts, but the microcontroller's own readings rely on the wait.
 
 en may change during the supply ramp. With en low from 50 to 80 us of a 100 us ramp, the output ends within 0.0002 C of the live operating point at every corner (ci, powerdown).
 
