@@ -35,7 +35,7 @@ en low powers the macro down: the bias lines and the core op-amp's nodes are par
 
 ## Results
 
-All figures below come from `signoff run` of `signoff/sietempmonitor.toml`, of the whole drawn macro's configuration and of the six blocks' configurations in `bash .ci/run` on a clean clone of commit 558a98a with an empty HOME, which ended SIGNOFF PASS on all eight in 27 min on a quiet machine. Every bench of the main configuration simulates all six blocks from their extracted layouts (capacitance only), under the schematic top netlist, so the top cell's own straps are left out (`layout/README.md`). The slope, linearity, supply, settling, start-up, stability, power-down, ripple and step rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
+All figures below come from `signoff run` of `signoff/sietempmonitor.toml`, of the whole drawn macro's configuration and of the six blocks' configurations in `bash .ci/run` on a clean clone of commit 558a98a with an empty HOME, which ended SIGNOFF PASS on all eight in 27 min on a quiet machine. The same CI took 33 min on commit 9096731, which changes only the documents and the descriptions bench, so the ripple bench now runs each of its five frequencies apart. CI on commit 40c6707, with that change, gave the same figures, frequency by frequency, and ended SIGNOFF PASS on all eight in 20 min. Every bench of the main configuration simulates all six blocks from their extracted layouts (capacitance only), under the schematic top netlist, so the top cell's own straps are left out (`layout/README.md`). The slope, linearity, supply, settling, start-up, stability, power-down, ripple and step rows are before trim at code 16. The trim rows are after the one-point trim at 27 C, over 30 fixed-seed mismatch samples at each corner. The worst corner is given. `doc/datasheet.md` gives min, typ and max over the corners, with the datasheet's own figures beside them.
 
 signoff marks a row "met on the schematic" where its deck holds kit devices that are in no layout. Here these are the benches' own fixture, the ADC's sampling switch and its kit inverters in `bench/adc_input.spice`, so the macro's six blocks are extracted in those rows too.
 

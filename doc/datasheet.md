@@ -53,7 +53,7 @@ The three corners are those of the specification:
 
 Benches that sweep temperature cover -40 to 125 C at every corner. Min and max are over the three corners and Typ is tt, at code 16 and with en high unless the row says otherwise. The runs are:
 
-- **ci**, `bash .ci/run` on a clean clone of commit 558a98a, the rows of `signoff/sietempmonitor.toml` at their corners.
+- **ci**, `bash .ci/run` on a clean clone of commit 558a98a, the rows of `signoff/sietempmonitor.toml` at their corners. CI on commit 40c6707 gave the same figures.
 - **own**, `make datasheet-runs`, the noise, supply, code_step and ground benches of `bench/datasheet.toml` at the three corners, on commit c729fdf.
 - **main**, `make datasheet-runs`, the main configuration's benches other than trim and powerdown, at their rows' corners, on commit c729fdf.
 - **plots**, `make plots`, the runs behind the plots, at tt, on commit 558a98a.
