@@ -345,3 +345,10 @@ Descriptions bench with the drawn tsm_bias
 
 - Cause: Magic names the drawn 0.69 um units of tsm_bias's degeneration and of the follower's resistors sky130_fd_pr__res_high_po_0p69, and the bench renamed only the 1.41 um units in that form. It stops on any resistor left to the combined models, so no run gave a figure.
 - Fix: the bench renames the 0.69 um units as well. ptat at tt under the scalable and fixed-width models then gives 1.8011 and 1.8005 mV/K (``signoff sim bench/descriptions.toml ptat_scalable ptat_fixed --corner tt``, all six blocks extracted, before trim).
+
+CI over its 30 minutes
+----------------------
+CI on a clean clone of commit 9096731 took 33 min, against 27 min for the same circuit on 558a98a.
+
+- Cause: the ripple bench swept its five frequencies in one run a corner, and signoff started those three runs after the trim samples, from the order of the rows. For its last 6 minutes only the three ripple runs were left, each spending about half its time at 30 MHz, so five of the eight cores stood idle.
+- Fix: the deck takes one frequency from the parameter megahertz, the row ripple_shift runs it at 1, 3, 10, 20 and 30 MHz, and the row comes first among the project rows. The figures are the same at every frequency and corner, and CI on commit 40c6707 took 20 min.
