@@ -279,7 +279,7 @@ The ripple bench puts 100 mV peak-to-peak on the supply behind the fixture's 10 
 
 Settling at the slow, hot, low-supply crossing with high resistors
 ------------------------------------------------------------------
-At ss, 125 C, 1.62 V with resistors and capacitors high (the crossing ss_hot_res_high), the sample is 0.554 mV off 1 us after the discharged 2 pF is connected, against the 0.3 mV of the specification's row. vout overshoots by 177 mV about 0.3 us after the switch closes and is still recovering at 1 us. It was 0.629 mV there before the well and ripple filters. The lock's three corners meet the row with at most 0.033 mV.
+At ss, 125 C, 1.62 V with resistors and capacitors high (the crossing ss_hot_res_high), the sample was 0.554 mV off 1 us after the discharged 2 pF is connected, against the 0.3 mV of the specification's row, on the schematic blocks with the extracted core at code 16 (commit 3f58f66). vout overshoots by 177 mV about 0.3 us after the switch closes and is still recovering at 1 us. It was 0.629 mV there before the well and ripple filters. The drawn macro misses the row by more, most at code 31. The lock's three corners meet the row with 0.061 to 0.070 mV, all six blocks extracted (``doc/datasheet.md``).
 
 - Cause: the output stage's 7 uA must recharge the 2 pF from the charge-sharing dip at the highest vout of the range (0.72 V), and at this crossing the reference's current is lowest. The sample at 1 us then sits on the recovery's tail, whose timing moves with Cc and with the output current.
 - Tries, each a scratch copy of commit 3f58f66 with the settle bench at the crossing, schematic with the extracted core, before trim:
@@ -352,3 +352,10 @@ CI on a clean clone of commit 9096731 took 33 min, against 27 min for the same c
 
 - Cause: the ripple bench swept its five frequencies in one run a corner, and signoff started those three runs after the trim samples, from the order of the rows. For its last 6 minutes only the three ripple runs were left, each spending about half its time at 30 MHz, so five of the eight cores stood idle.
 - Fix: the deck takes one frequency from the parameter megahertz, the row ripple_shift runs it at 1, 3, 10, 20 and 30 MHz, and the row comes first among the project rows. The figures are the same at every frequency and corner, and CI on commit 40c6707 took 20 min.
+
+Wake-up wait set from the lock's corners alone
+----------------------------------------------
+The datasheet asked for no reading within 45 us after en rises, with no condition. At the lock's corners the longest wake-up is 43.0 us, at ss_cold after a 1 us en low pulse (``make enable-pulse`` on commit 558a98a, all six blocks extracted). After a short en low pulse (200 ns to 1 us) at 1.62 V with slow devices and high resistors, at 27 C and at 125 C, and on skewed dies there, a reading at 45 us falls outside the 0.5 C band.
+
+- Cause: after a short pulse the core loop's nodes have not discharged, and the loop overshoots before it settles. With slow devices, 1.62 V and high resistors the reference's current is lowest, so that recovery is slowest. ``make enable-pulse`` runs ss_cold and ff_hot only, and at the crossings only the steady wake-up had been run, so the wait was set from cases that leave out the slow one.
+- Not fixed: the README and the datasheet keep the 45 us and say where it holds.

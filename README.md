@@ -144,7 +144,7 @@ What is not built yet, and every row not met, is listed in `signoff/pending`, wh
 | en | digital input, 1.8 V | high runs the macro, low powers it down |
 | trim4 .. trim0 | digital inputs, 1.8 V | binary gain trim code, trim4 the MSB, 16 is the untrimmed default |
 
-The port order is `vdd vss vout en trim4 trim3 trim2 trim1 trim0`. Every pin sits on the drawn macro's bottom edge, at the places that `doc/datasheet.md` and the LEF give. en goes through a kit inverter in tsm_bias and another in tsm_amp, and the trim pins steer the tap mux directly through five kit inverters, so no pin draws static current. Take no reading for 45 us after en rises (`doc/datasheet.md`).
+The port order is `vdd vss vout en trim4 trim3 trim2 trim1 trim0`. Every pin sits on the drawn macro's bottom edge, at the places that `doc/datasheet.md` and the LEF give. en goes through a kit inverter in tsm_bias and another in tsm_amp, and the trim pins steer the tap mux directly through five kit inverters, so no pin draws static current. Take no reading for 45 us after en rises. This holds at the lock's three corners. After a short en low pulse (200 ns to 1 us) at 1.62 V with slow devices and high resistors, at 27 C and at 125 C, and on skewed dies there, a reading at 45 us falls outside the 0.5 C band (`doc/datasheet.md`).
 
 ## Use
 

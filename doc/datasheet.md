@@ -173,9 +173,9 @@ The wake-up time runs from en rising to vout staying within 0.5 C of its final v
 | ss_cold | 29.1 us | 42.5 us | 43.0 us | 36.1 us | 22.0 us |
 | ff_hot | 21.5 us | 23.8 us | 23.0 us | 18.9 us | 20.3 us |
 
-The core settles within 26.3 us in every case, and every run ends within 0.0003 C of the live operating point. The wake_core_settle row's 25 us judges the steady supply only, and the pulses of 200 ns and 1 us at ss_cold take 25.7 and 26.3 us. 50 us after en rises, every pulse leaves the output within 0.13 C. With only tsm_core, tsm_ptat, tsm_amp and tsm_mirror drawn (commit 3f58f66) the longest wake-up was 39.6 us and the core settled within 24.0 us. At the 125 C crossings (`make off-current-crossings` on commit 12aca4d, all six blocks extracted) the off current is 28 nA at ss and 1.62 V, 54 nA at ff and 1.62 V, and 28 nA at ss, 1.62 V with low resistors, and the steady wake-up takes up to 34.2 us. The en pulses were not run at the crossings.
+The core settles within 26.3 us in every case, and every run ends within 0.0003 C of the live operating point. The wake_core_settle row's 25 us judges the steady supply only, and the pulses of 200 ns and 1 us at ss_cold take 25.7 and 26.3 us. 50 us after en rises, every pulse leaves the output within 0.13 C. With only tsm_core, tsm_ptat, tsm_amp and tsm_mirror drawn (commit 3f58f66) the longest wake-up was 39.6 us and the core settled within 24.0 us. At the 125 C crossings (`make off-current-crossings` on commit 12aca4d, all six blocks extracted) the off current is 28 nA at ss and 1.62 V, 54 nA at ff and 1.62 V, and 28 nA at ss, 1.62 V with low resistors, and the steady wake-up takes up to 34.2 us.
 
-**Take no reading for 45 us after en rises.** The longest wake-up recorded is 43.0 us, at ss_cold after a 1 us pulse, so the wait keeps 2 us of margin at the lock's corners. At the crossings only the steady wake-up was run. It was 38.2 us before the ripple filters, when the datasheet asked for 40 us, and 39.6 us with four blocks drawn. A reading taken earlier is plausible and wrong, since vout passes through the valid range while it settles. The trim procedure refuses a set that still drifts, but the microcontroller's own readings rely on the wait.
+**Take no reading for 45 us after en rises. This holds at the lock's three corners. After a short en low pulse (200 ns to 1 us) at 1.62 V with slow devices and high resistors, at 27 C and at 125 C, and on skewed dies there, a reading at 45 us falls outside the 0.5 C band.** With slow devices, 1.62 V and high resistors the reference's current is lowest, so the loop's recovery from the overshoot after a pulse is slowest. At the lock's corners the longest wake-up recorded is 43.0 us, at ss_cold after a 1 us pulse, so the wait keeps 2 us of margin there. A reading taken earlier is plausible and wrong, since vout passes through the valid range while it settles. The trim procedure refuses a set that still drifts, but the microcontroller's own readings rely on the wait.
 
 en may change during the supply ramp. With en low from 50 to 80 us of a 100 us ramp, the output ends within 0.0002 C of the live operating point at every corner (ci, powerdown).
 
