@@ -337,4 +337,4 @@ Once the psrr bench swept to 100 MHz and the follower's well moved onto its RC f
 
 Every crossing holds the rows' 26 dB at 1 MHz and 20 dB least. The least lies between 140 and 220 kHz everywhere, where vtap's own path sets it, and the worst is 23.6 dB at ss_res_low and -40 C. Before the well filter, on commit eeb82a8, ss_hot_res_high gave 17.4 dB at 10 MHz and 1.0 dB near 70 MHz (``doc/failures.rst``).
 
-At ss_hot_res_high we also ran settle, follower_loop and ripple on ab1caa0, with the schematic blocks and the extracted core. The loaded margin is 78.3 degrees and the ripple shift at most 0.11 mV, but the settling error is 0.554 mV at code 16 against the 0.3 mV row. It was 0.629 mV there on eeb82a8, before the well filter and the ripple filters. vout overshoots by 177 mV some 0.3 us after the switch closes, and the sample is still recovering 1 us after. The drawn macro misses the row at this crossing by more than that view, most at code 31, while the lock's three corners give 0.061 to 0.070 mV (``doc/datasheet.md``). The crossing is recorded here and in ``signoff/pending``, and not mended.
+At ss_hot_res_high we also ran settle, follower_loop and ripple on ab1caa0, with the schematic blocks and the extracted core. The loaded margin is 78.3 degrees and the ripple shift at most 0.11 mV, but the settling error is 0.554 mV at code 16 against the 0.3 mV row. It was 0.629 mV there on eeb82a8, before the well filter and the ripple filters. vout overshoots by 177 mV some 0.3 us after the switch closes, and the sample is still recovering 1 us after. The drawn macro misses the row at this crossing by more than that view, most at code 31, while the lock's three corners give 0.061 to 0.070 mV (``make datasheet-runs`` on commit c729fdf, all six blocks extracted, before trim, ``doc/datasheet.md``). The crossing is recorded here and in ``signoff/pending``, and not mended.

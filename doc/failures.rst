@@ -279,7 +279,7 @@ The ripple bench puts 100 mV peak-to-peak on the supply behind the fixture's 10 
 
 Settling at the slow, hot, low-supply crossing with high resistors
 ------------------------------------------------------------------
-At ss, 125 C, 1.62 V with resistors and capacitors high (the crossing ss_hot_res_high), the sample was 0.554 mV off 1 us after the discharged 2 pF is connected, against the 0.3 mV of the specification's row, on the schematic blocks with the extracted core at code 16 (commit 3f58f66). vout overshoots by 177 mV about 0.3 us after the switch closes and is still recovering at 1 us. It was 0.629 mV there before the well and ripple filters. The drawn macro misses the row by more, most at code 31. The lock's three corners meet the row with 0.061 to 0.070 mV, all six blocks extracted (``doc/datasheet.md``).
+At ss, 125 C, 1.62 V with resistors and capacitors high (the crossing ss_hot_res_high), the sample was 0.554 mV off 1 us after the discharged 2 pF is connected, against the 0.3 mV of the specification's row, on the schematic blocks with the extracted core at code 16 (commit 3f58f66). vout overshoots by 177 mV about 0.3 us after the switch closes and is still recovering at 1 us. It was 0.629 mV there before the well and ripple filters. The drawn macro misses the row by more, most at code 31. The lock's three corners meet the row with 0.061 to 0.070 mV (``make datasheet-runs`` on commit c729fdf, all six blocks extracted, before trim, ``doc/datasheet.md``).
 
 - Cause: the output stage's 7 uA must recharge the 2 pF from the charge-sharing dip at the highest vout of the range (0.72 V), and at this crossing the reference's current is lowest. The sample at 1 us then sits on the recovery's tail, whose timing moves with Cc and with the output current.
 - Tries, each a scratch copy of commit 3f58f66 with the settle bench at the crossing, schematic with the extracted core, before trim:
